@@ -1,0 +1,50 @@
+scirail ipd: power-down current from VIN and AUX, EN low
+* Row: power_down (the locked limits), at 105 C: the row's condition
+* replaces the corner's temperature in the run's header.
+* Figure: ipd_ua = I(VIN) + I(AUX), means over 15 to 20 us of a transient
+* with EN held low from the start (VOUT near 0 V through the load with
+* compliance, review R5). The bench bias IBIAS enters its own pin from its
+* own source and is not counted; DVDD is printed apart.
+
+.include $ROOT/spice/scirail_ldo.spice
+.option method=gear reltol=1e-4
+
+.param iload=2m
+
+VVIN  vin   0 {vdd}
+VAUX  aux   0 {vaux}
+VDVDD dvdd  0 {vdvdd}
+VREF  vref  0 0.6
+IBIAS 0 ibias 10u
+VEN   en    0 0
+VT3 trim3 0 {vdvdd}
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
+XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
+* load with compliance (design review R5)
+Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
+
+.save v(vout) i(vvin) i(vaux) i(vdvdd)
+
+.control
+tran 5n 20u 0 20n
+meas tran ivin avg i(vvin) from=15u to=20u
+meas tran iaux avg i(vaux) from=15u to=20u
+meas tran idvdd avg i(vdvdd) from=15u to=20u
+meas tran vout_v avg v(vout) from=15u to=20u
+let ipd = (-ivin - iaux) * 1e6
+let ipdvin = -ivin * 1e6
+let ipdaux = -iaux * 1e6
+let ipddvdd = -idvdd * 1e6
+echo "ipd_vin_ua = $&ipdvin"
+echo "ipd_aux_ua = $&ipdaux"
+echo "i_dvdd_ua = $&ipddvdd"
+echo "ipd_ua = $&ipd"
+.endc
+
+.end

@@ -1,0 +1,53 @@
+scirail iq: quiescent current from VIN and AUX at 0.1 mA load
+* Row: quiescent (the locked limits, typical corner).
+* Figure: iq_ua = I(VIN) + I(AUX) - I(load), means over 25 to 30 us of a
+* transient (EN rises at 1 us), where I(load) is the current measured
+* through the load's own ammeter, not the value set. IBIAS enters its own
+* pin from its own source and is not counted; DVDD is printed apart.
+
+.include $ROOT/spice/scirail_ldo.spice
+.option method=gear reltol=1e-4
+
+.param iload=1e-4
+
+VVIN  vin   0 {vdd}
+VAUX  aux   0 {vaux}
+VDVDD dvdd  0 {vdvdd}
+VREF  vref  0 0.6
+IBIAS 0 ibias 10u
+VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd})
+VT3 trim3 0 {vdvdd}
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
+XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
+* load with compliance (design review R5), behind a 0 V ammeter
+Vml vout vl 0
+Bload vl 0 I={iload}*tanh(max(v(vl),0)/50m)
+
+.save v(vout) i(vvin) i(vaux) i(vdvdd) i(vml)
+
+.control
+tran 5n 30u 0 10n
+meas tran ivin avg i(vvin) from=25u to=30u
+meas tran iaux avg i(vaux) from=25u to=30u
+meas tran idvdd avg i(vdvdd) from=25u to=30u
+meas tran iload_meas avg i(vml) from=25u to=30u
+meas tran vout_v avg v(vout) from=25u to=30u
+let iq = (-ivin - iaux - iload_meas) * 1e6
+let iqvin = (-ivin - iload_meas) * 1e6
+let iqaux = -iaux * 1e6
+let iqdvdd = -idvdd * 1e6
+let il = iload_meas * 1e6
+echo "iq_vin_ua = $&iqvin"
+echo "iq_aux_ua = $&iqaux"
+echo "i_dvdd_ua = $&iqdvdd"
+echo "load_ua = $&il"
+echo "iq_ua = $&iq"
+.endc
+
+.end

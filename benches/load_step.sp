@@ -1,0 +1,79 @@
+scirail load_step: 2 mA to 20 mA and back, 10 ns edges
+* Rows: undershoot, undershoot_stretch (the locked limits).
+* Figures: undershoot_mv  VOUT before the step less its minimum under 20 mA
+*          overshoot_mv   VOUT's maximum after the 20 to 2 mA release less
+*                         VOUT before the release
+*          vg_dip_mv      VG before the step less its minimum under 20 mA
+*                         (negative: VG only rose; the design review, R1)
+*          vg_rise_mv     VG settled at 20 mA less VG at 2 mA
+*          settle_up_us   from the step to the last entry into +-0.5 % of
+*                         VOUT settled at 20 mA
+*          settle_down_us the same after the release, against VOUT settled at 2 mA
+* EN rises at 1 us; the step comes at 20 us, the release at 35 us.
+
+.include $ROOT/spice/scirail_ldo.spice
+.option method=gear reltol=1e-4
+
+.param iload=2m
+.param istep=18m
+
+VVIN  vin   0 {vdd}
+VAUX  aux   0 {vaux}
+VDVDD dvdd  0 {vdvdd}
+VREF  vref  0 0.6
+IBIAS 0 ibias 10u
+VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd})
+VT3 trim3 0 {vdvdd}
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
+XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
+* load with compliance (design review R5); the step term ls is 0 or 1,
+* with 10 ns edges
+Vls ls 0 PWL(0 0 20u 0 20.01u 1 35u 1 35.01u 0)
+Bload vout 0 I=({iload}+{istep}*v(ls))*tanh(max(v(vout),0)/50m)
+
+.save v(vout) v(xldo.xldo.vg)
+
+.control
+tran 1n 50u 0 10n
+* before the step, settled at 2 mA
+meas tran vpre avg v(vout) from=19u to=20u
+meas tran vgpre avg v(xldo.xldo.vg) from=19u to=20u
+meas tran vmin min v(vout) from=20u to=35u
+meas tran vgmin min v(xldo.xldo.vg) from=20u to=35u
+* settled at 20 mA, just before the release
+meas tran vhigh avg v(vout) from=34u to=35u
+meas tran vghigh avg v(xldo.xldo.vg) from=34u to=35u
+meas tran vmax max v(vout) from=35u to=50u
+meas tran vend avg v(vout) from=49u to=50u
+let undershoot = (vpre - vmin) * 1000
+let overshoot = (vmax - vhigh) * 1000
+let vgdip = (vgpre - vgmin) * 1000
+let vgrise = (vghigh - vgpre) * 1000
+let vreg = (vpre - vhigh) * 1000
+* settling: the first sample after the last one outside the band
+let t = time
+let vo = v(vout)
+let outu = (abs(vo - vhigh) gt 0.005 * vhigh) * (t ge 20u) * (t le 35u)
+let tbad = vecmax(t * outu)
+let tset = vecmin(t + (t le tbad) + (t lt 20u))
+let settleup = (tset - 20u) * 1e6
+let outd = (abs(vo - vend) gt 0.005 * vend) * (t ge 35u) * (t le 50u)
+let tbad = vecmax(t * outd)
+let tset = vecmin(t + (t le tbad) + (t lt 35u))
+let settledown = (tset - 35u) * 1e6
+echo "undershoot_mv = $&undershoot"
+echo "overshoot_mv = $&overshoot"
+echo "vg_dip_mv = $&vgdip"
+echo "vg_rise_mv = $&vgrise"
+echo "load_regulation_mv = $&vreg"
+echo "settle_up_us = $&settleup"
+echo "settle_down_us = $&settledown"
+.endc
+
+.end

@@ -1,0 +1,89 @@
+scirail loop: Middlebrook double injection at the feedback node, load {iload}
+* Row: phase_margin (the locked limits), at iload = 0.1 mA and 20 mA.
+* The loop is cut between FBT (the trim tree's output) and FBE (the error
+* amplifier's input) of scirail_ldo_open; the signal runs FBE -> ea -> buf
+* -> pass -> VOUT -> fbtrim -> FBT. Both runs keep the loop closed at DC.
+*   voltage run: Vinj (FBE + , X -) carries AC 1 V:  Tv = -v(x) / v(fbe)
+*   current run: Iinj drives AC 1 A into X:          Ti = i(FBT side) / i(FBE side)
+*                = -i(Vms) / i(Vinj)  (Vms: 0 V ammeter from X to FBT)
+*   T = (Tv Ti - 1) / (Tv + Ti + 2)   (Middlebrook's double injection, which
+*   keeps the loading on both sides of the cut)
+* Figures: pm_deg     180 deg plus the phase of T at the last 0 dB crossing
+*          ugf_hz     that crossing
+*          gm_db      -|T| in dB where the phase of T reaches -180 deg above the
+*                     crossing; printed only where it does
+*          t_dc_db    |T| at 10 Hz
+
+.include $ROOT/spice/scirail_ldo.spice
+.option method=gear reltol=1e-4
+
+VVIN  vin   0 {vdd}
+VAUX  aux   0 {vaux}
+VDVDD dvdd  0 {vdvdd}
+VREF  vref  0 0.6
+IBIAS 0 ibias 10u
+VEN   en    0 {vdvdd}
+VT3 trim3 0 {vdvdd}
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 fbt fbe scirail_ldo_open
+
+* injection at the cut
+Vms   x   fbt DC 0
+Vinj  fbe x   DC 0 AC 1
+Iinj  0   x   DC 0 AC 0
+
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
+XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
+* load with compliance (design review R5)
+Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
+
+.save v(x) v(fbe) v(vout) i(vms) i(vinj) v(xldo.boost)
+
+.control
+op
+let vdc = v(vout)
+let bstdc = v(xldo.boost)
+echo "vout_dc_v = $&vdc"
+* the start-up boost must be off at the operating point
+echo "boost_dc_v = $&bstdc"
+* voltage injection
+ac dec 40 10 1G
+let tv = -v(x) / v(fbe)
+set vplot = $curplot
+* current injection
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 10 1G
+let ti = -i(vms) / i(vinj)
+let tl = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+let tdb = db(tl)
+* phase relative to the low-frequency phase (0 deg for negative feedback)
+let tph = 180 / pi * cph(tl)
+let tph = tph - 360 * floor((tph[0] + 180) / 360)
+meas ac t_dc_db find tdb at=10
+meas ac ugf_hz when tdb=0 fall=last
+meas ac phugf find tph at=ugf_hz
+let pm = 180 + phugf
+echo "pm_deg = $&pm"
+* gain margin, where the phase reaches -180 deg above the crossing
+let fr = real(frequency)
+let past = (tph le -180) * (fr gt ugf_hz)
+if vecmax(past) > 0
+  * the first sample past -180 deg and the one before it, interpolated
+  let f180 = vecmin(fr + 1e12 * (1 - past))
+  let fpre = vecmax(fr * (fr lt f180))
+  meas ac g1 find tdb at=$&f180
+  meas ac p1 find tph at=$&f180
+  meas ac g0 find tdb at=$&fpre
+  meas ac p0 find tph at=$&fpre
+  let gmdb = -(g0 + (g1 - g0) * (-180 - p0) / (p1 - p0))
+  echo "gm_db = $&gmdb"
+else
+  echo "note: the phase of T stays above -180 deg up to 1 GHz; no gain margin printed"
+end
+.endc
+
+.end

@@ -1,0 +1,82 @@
+scirail wakeup: EN to VOUT within 1 % of final, 2 mA load
+* Row: wakeup (the locked limits).
+* Two wake-ups in one transient:
+*   A  EN rises at 1 us from a discharged output (VOUT near 0 V);
+*   B  after a 20 mA burst (11 to 13 us), EN falls at 13 us as the load
+*      returns to 2 mA, and rises again 0.1 us later, with VOUT still charged
+*      (design review R3).
+* Figures, for each wake-up (suffix _a, _b):
+*   t_settle_?_us   EN rising to the last entry into +-1 % of the final VOUT
+*                   (the mean over the last 1 us of its 10 us window)
+*   overshoot_?_mv  VOUT's maximum above that final value
+*   peak_ivin_?_ma  largest current drawn from VIN
+* and t_settle_us, the worse of the two; ramp_v_per_us, VOUT's mean slope
+* from 20 % to 80 % of final in wake-up A (the soft-start, review R2).
+
+.include $ROOT/spice/scirail_ldo.spice
+.option method=gear reltol=1e-4
+
+.param iload=2m
+.param iburst=18m
+
+VVIN  vin   0 {vdd}
+VAUX  aux   0 {vaux}
+VDVDD dvdd  0 {vdvdd}
+VREF  vref  0 0.6
+IBIAS 0 ibias 10u
+VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd} 13u {vdvdd} 13.01u 0 13.1u 0 13.11u {vdvdd})
+VT3 trim3 0 {vdvdd}
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
+XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
+* load with compliance (design review R5); the burst term lb is 0 or 1
+Vlb lb 0 PWL(0 0 11u 0 11.01u 1 13u 1 13.01u 0)
+Bload vout 0 I=({iload}+{iburst}*v(lb))*tanh(max(v(vout),0)/50m)
+
+.save v(vout) i(vvin)
+
+.control
+tran 1n 23.11u 0 5n
+let t = time
+let vo = v(vout)
+let ivin = -i(vvin)
+* wake-up A: EN at 1.01 us (mid-edge at 1.005 us), window to 11 us
+meas tran vfa avg v(vout) from=10u to=11u
+let outa = (abs(vo - vfa) gt 0.01 * vfa) * (t ge 1.005u) * (t le 11u)
+let tbad = vecmax(t * outa)
+let tset = vecmin(t + (t le tbad) + (t lt 1.005u))
+let tsa = (tset - 1.005u) * 1e6
+let osa = (vecmax(vo * (t ge 1.005u) * (t le 11u)) - vfa) * 1000
+let ipa = vecmax(ivin * (t ge 1.005u) * (t le 11u)) * 1000
+* mean slope from 20 % to 80 % of final
+let t20 = vecmin(t + (vo lt 0.2 * vfa) + (t lt 1.005u))
+let t80 = vecmin(t + (vo lt 0.8 * vfa) + (t lt 1.005u))
+let ramp = 0.6 * vfa / (t80 - t20) / 1e6
+* wake-up B: EN again at 13.11 us (mid-edge 13.105 us), window to 23.11 us
+meas tran vfb avg v(vout) from=22.11u to=23.11u
+let outb = (abs(vo - vfb) gt 0.01 * vfb) * (t ge 13.105u)
+let tbad = vecmax(t * outb)
+let tset = vecmin(t + (t le tbad) + (t lt 13.105u))
+let tsb = (tset - 13.105u) * 1e6
+let osb = (vecmax(vo * (t ge 13.105u)) - vfb) * 1000
+let ipb = vecmax(ivin * (t ge 13.105u)) * 1000
+let ts = tsa
+if tsb > tsa
+  let ts = tsb
+end
+echo "t_settle_a_us = $&tsa"
+echo "t_settle_b_us = $&tsb"
+echo "overshoot_a_mv = $&osa"
+echo "overshoot_b_mv = $&osb"
+echo "peak_ivin_a_ma = $&ipa"
+echo "peak_ivin_b_ma = $&ipb"
+echo "ramp_v_per_us = $&ramp"
+echo "t_settle_us = $&ts"
+.endc
+
+.end

@@ -1,0 +1,44 @@
+* scirail_ldo: the whole regulator, hand-written above the xschem leaf cells.
+* The leaf cells (core, bias, pass, fbtrim, clamp, lshift) come from their
+* xschem netlists; this file only wires them. scirail_ldo_open keeps the
+* feedback node apart (FBT: tree output, FBE: amplifier input) for the loop
+* bench; scirail_ldo joins them. There is no second copy of this wiring.
+*
+* Pins, in the order of the architecture plan, section "Pins of scirail_ldo".
+
+.subckt scirail_ldo_open VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FBT FBE
+* EN and TRIM from the DVDD domain to AUX-level true and complement
+xlshift DVDD AUX VSS EN TRIM3 TRIM2 TRIM1 TRIM0 ENA ENAB T3 T3B T2 T2B T1 T1B T0 T0B lshift
+* bias tree, bias_ok, soft-start ramp, switched reference
+xbias AUX VSS IBIAS VREF ENA OFF OFFB VREF_I VRAMP BIAS_OK BOOST IB_EA IB_BUF IB_VB bias
+* OFF = not(ENA and BIAS_OK and VIN_OK): grounds VG, AMPOUT and VBN_BOOST
+xclamp AUX VSS VIN ENA BIAS_OK VG AMPOUT VBN_BOOST OFF OFFB clamp
+* drawn core: error amplifier, variable bias with replica and TBC, VG buffer
+xcore AUX VSS VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB core
+* pass device, schematic, with estimated wire loads below
+xpass VIN_P VG_P VOUT_P VSS pass
+* rppd string and 4-level trim tree
+xfb VOUT FBT VSS T3 T3B T2 T2B T1 T1B T0 T0B fbtrim
+* Estimated wire loads of the pass device (it stays schematic, 10 mm in 1000
+* fingers, about 70 um x 200 um once drawn). Estimated by hand from an assumed
+* floorplan and assumed round sheet values (thin metal about 0.1 Ohm/sq, the
+* thick top metal about 25 mOhm/sq, wire capacitance about 0.1 fF/um); none of
+* them was extracted:
+* - VIN and VOUT buses carry 20 mA on thick top-metal straps about 150 um
+*   long and 20 um wide: about 8 squares at some 25 mOhm/sq, 0.2 Ohm each.
+* - VG runs about 250 um from the core to the gate comb on Metal2, 1 um wide:
+*   250 squares, 25-30 Ohm, plus the poly gate feeds in
+*   parallel, 10 Ohm: 40 Ohm; its wire capacitance, about 0.1 fF/um, 25 fF,
+*   rounded up to 50 fF.
+* - The VOUT bus over the substrate: about 3000 um2 at 0.1 fF/um2 in all,
+*   0.3 pF (the 200 pF load dominates).
+rvin VIN VIN_P 0.2
+rvout VOUT_P VOUT 0.2
+rvg VG VG_P 40
+cvg VG_P VSS 50f
+cvout VOUT_P VSS 0.3p
+.ends scirail_ldo_open
+
+.subckt scirail_ldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
+xldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FB FB scirail_ldo_open
+.ends scirail_ldo

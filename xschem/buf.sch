@@ -1,0 +1,197 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {buf: unity-gain OTA from AMPOUT to VG (the pass gate), complementary input (NMOS pair MN1/MN2 for high common mode,
+PMOS pair MP1/MP2 for VG down to 0.4 V after a re-enable, design review R3), mirrored output branches MPO/MNO into VG.
+Fixed tails from IB_BUF plus load-scaled tails (MPTB from the replica mirror, MNTB from VBN_BOOST: design review R1);
+start-up tail boost while BOOST is high. Transient pull-up MPT2: VOUT falling couples GT down through CFT and MPT2 sources
+the gate charge the pass device needs in a 10 ns load step; RT and CGB make the path a high-pass above about 4 MHz, so the loop does not see it.} -40 -520 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=AUX}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=AMPOUT}
+C {opin.sym} -400 -310 0 0 {name=p4 lab=VG}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=VOUT}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=IB_BUF}
+C {iopin.sym} -400 -220 0 0 {name=p7 lab=RS}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=RD}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=VBN_BOOST}
+C {ipin.sym} -400 -130 0 0 {name=p10 lab=BOOST}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=AUX}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB_BUF}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB_BUF}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AUX}
+T {diode of the 5 uA IB_BUF reference} 40 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MBPB2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=AUX}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=IB_BUF}
+C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VBNB}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=AUX}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MBNB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l9 lab=VBNB}
+C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VBNB}
+C {lab_pin.sym} 20 430 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
+T {NMOS bias diode, 5 uA} 40 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPT l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l13 lab=AUX}
+C {lab_pin.sym} -20 600 0 0 {name=l14 lab=IB_BUF}
+C {lab_pin.sym} 20 630 0 1 {name=l15 lab=TP}
+C {lab_pin.sym} 20 600 0 1 {name=l16 lab=AUX}
+T {PMOS-pair tail 5 uA} 40 640 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MPTB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l17 lab=RS}
+C {lab_pin.sym} -20 800 0 0 {name=l18 lab=RD}
+C {lab_pin.sym} 20 830 0 1 {name=l19 lab=TP}
+C {lab_pin.sym} 20 800 0 1 {name=l20 lab=AUX}
+T {load-scaled PMOS tail, K5 = 1 (20 uA at 20 mA)} 40 840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNT l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l21 lab=TN}
+C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=VBNB}
+C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=VSS}
+T {NMOS-pair tail 5 uA} 40 1040 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNTB l=5u w=13.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=TN}
+C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=VBN_BOOST}
+C {lab_pin.sym} 20 1230 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=VSS}
+T {load-scaled NMOS tail, 1x MNB (60 uA at 20 mA); the TBC kicks it on a step} 40 1240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MNS l=2u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l29 lab=TNS}
+C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=VBNB}
+C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=VSS}
+T {start-up tail boost 15 uA (R2)} 40 1440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MNSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l33 lab=TN}
+C {lab_pin.sym} -20 1600 0 0 {name=l34 lab=BOOST}
+C {lab_pin.sym} 20 1630 0 1 {name=l35 lab=TNS}
+C {lab_pin.sym} 20 1600 0 1 {name=l36 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l37 lab=DPS}
+C {lab_pin.sym} 580 0 0 0 {name=l38 lab=AMPOUT}
+C {lab_pin.sym} 620 30 0 1 {name=l39 lab=TN}
+C {lab_pin.sym} 620 0 0 1 {name=l40 lab=VSS}
+T {NMOS pair, W/L 10: active for inputs above about 1.2 V} 640 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MN2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l41 lab=DP2}
+C {lab_pin.sym} 580 200 0 0 {name=l42 lab=VG}
+C {lab_pin.sym} 620 230 0 1 {name=l43 lab=TN}
+C {lab_pin.sym} 620 200 0 1 {name=l44 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MP1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l45 lab=TP}
+C {lab_pin.sym} 580 400 0 0 {name=l46 lab=AMPOUT}
+C {lab_pin.sym} 620 430 0 1 {name=l47 lab=DNS}
+C {lab_pin.sym} 620 400 0 1 {name=l48 lab=AUX}
+T {PMOS pair, W/L 10: active for inputs below about 1.8 V} 640 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l49 lab=TP}
+C {lab_pin.sym} 580 600 0 0 {name=l50 lab=VG}
+C {lab_pin.sym} 620 630 0 1 {name=l51 lab=DN2}
+C {lab_pin.sym} 620 600 0 1 {name=l52 lab=AUX}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=DPS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=AUX}
+C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=DPS}
+C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=DPS}
+C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=AUX}
+T {sums MN1 and the mirrored MP2 current; MPO copies it 4x into VG} 1240 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=DP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=AUX}
+C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=DP2}
+C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=DP2}
+C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=AUX}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MP2M l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l61 lab=AUX}
+C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=DP2}
+C {lab_pin.sym} 1220 430 0 1 {name=l63 lab=DNS}
+C {lab_pin.sym} 1220 400 0 1 {name=l64 lab=AUX}
+T {MN2's current folded onto the sink side} 1240 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=DNS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l65 lab=DNS}
+C {lab_pin.sym} 1180 600 0 0 {name=l66 lab=DNS}
+C {lab_pin.sym} 1220 630 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1220 600 0 1 {name=l68 lab=VSS}
+T {sums MP1 and the mirrored MN2 current; MNO copies it 4x out of VG} 1240 640 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=DN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l69 lab=DN2}
+C {lab_pin.sym} 1180 800 0 0 {name=l70 lab=DN2}
+C {lab_pin.sym} 1220 830 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1220 800 0 1 {name=l72 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MN2M l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l73 lab=DPS}
+C {lab_pin.sym} 1180 1000 0 0 {name=l74 lab=DN2}
+C {lab_pin.sym} 1220 1030 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l76 lab=VSS}
+T {MP2's current folded onto the source side} 1240 1040 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPO l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l77 lab=AUX}
+C {lab_pin.sym} 1780 0 0 0 {name=l78 lab=DPS}
+C {lab_pin.sym} 1820 30 0 1 {name=l79 lab=VG}
+C {lab_pin.sym} 1820 0 0 1 {name=l80 lab=AUX}
+T {mirrored output branch, sources into VG} 1840 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=MNO l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=l81 lab=VG}
+C {lab_pin.sym} 1780 200 0 0 {name=l82 lab=DNS}
+C {lab_pin.sym} 1820 230 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1820 200 0 1 {name=l84 lab=VSS}
+T {mirrored output branch, sinks from VG (also takes MPT2's idle current)} 1840 240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 500 0 0 {name=MDT l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=AUX}
+C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=GB}
+C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=GB}
+C {lab_pin.sym} 1820 500 0 1 {name=l88 lab=AUX}
+T {bias diode of MPT2 (1/20 of it): about 0.8 uA} 1840 540 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 700 0 0 {name=MDTN l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 670 0 1 {name=l89 lab=GB}
+C {lab_pin.sym} 1780 700 0 0 {name=l90 lab=VBNB}
+C {lab_pin.sym} 1820 730 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1820 700 0 1 {name=l92 lab=VSS}
+
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=CGB model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 870 0 0 {name=l93 lab=GB}
+C {lab_pin.sym} 1800 930 0 0 {name=l94 lab=AUX}
+T {1 pF: holds GB, so GT moves alone at high frequency} 1840 940 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 2200 900 0 0 {name=RT w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 870 0 0 {name=l95 lab=GB}
+C {lab_pin.sym} 2200 930 0 0 {name=l96 lab=GT}
+T {20 kOhm: with CFT and MPT2's gate, about 100 ns} 2240 940 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1070 0 0 {name=l97 lab=GT}
+C {lab_pin.sym} 2200 1130 0 0 {name=l98 lab=VOUT}
+T {2 pF from VOUT: couples a fast VOUT drop onto MPT2's gate} 2240 1140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=MPT2 l=0.45u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l99 lab=AUX}
+C {lab_pin.sym} 2180 500 0 0 {name=l100 lab=GT}
+C {lab_pin.sym} 2220 530 0 1 {name=l101 lab=VG}
+C {lab_pin.sym} 2220 500 0 1 {name=l102 lab=AUX}
+T {transient pull-up, weak inversion at about 17 uA idle: a 100 mV drop at GT gives some hundred uA} 2240 540 0 0 0.2 0.2 {}

@@ -1,0 +1,20 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pass: sg13_hv NMOS source follower, drain VIN, gate VG, source VOUT. It stays schematic;
+its estimated wire loads are in the top level. W = 10 mm in 1000 fingers of 10 um, L = 0.45 um:
+at ss_hot, VIN 1.4 V, 105 C it carries 20 mA with VG 2.21 V, Vgs 2->20 mA = 150 mV (tt 122 mV),
+and VG stays below AUX - 0.35 V at ss_cold (2.25 V at 20 mA). C_VG = Cgd + Cgb + (1 - 1/n) Cgs about 8-10 pF;
+Cgs about 21 pF.} -40 -300 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -150 0 0 {name=p1 lab=VIN}
+C {ipin.sym} -300 -120 0 0 {name=p2 lab=VG}
+C {iopin.sym} -300 -90 0 0 {name=p3 lab=VOUT}
+C {iopin.sym} -300 -60 0 0 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MPASS l=0.45u w=10000u ng=1000 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VOUT}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
