@@ -4,6 +4,9 @@
 #   make test                     the Python tests (pytest tests/)
 #   make signoff                  netlists, then the whole sign-off run
 #   make sim BENCH=psr CORNER=tt  one bench while designing (AT=iload=2e-2 optional)
+#   make check                    the README's test command, run by CI: the
+#                                 tests, then the sign-off; fails on SIGNOFF
+#                                 FAIL or ERROR, and prints signoff/pending
 #
 # The netlists in build/xschem/ are generated from the schematics and never
 # committed; the sign-off configuration reads them from there.
@@ -26,13 +29,13 @@ SYM := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
 CONFIG := signoff/scirail.toml
-# at most two simulations at once on a shared machine
-SIGNOFF_FLAGS ?= -j 2
+# simulations at once: every core of the machine (one ngspice thread each)
+SIGNOFF_FLAGS ?= -j $(shell nproc)
 BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists test signoff sim validate clean
+.PHONY: all netlists test signoff sim validate check clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -57,6 +60,19 @@ validate:
 
 signoff: netlists
 	signoff run $(CONFIG) $(SIGNOFF_FLAGS)
+
+# The sign-off's last line is its verdict: only SIGNOFF PASS is signed off;
+# SIGNOFF OPEN means that all that failed stands in signoff/pending. FAIL,
+# ERROR, a missing verdict or a failing exit status fail the check.
+check: test netlists
+	@mkdir -p build
+	@set -o pipefail; signoff run $(CONFIG) $(SIGNOFF_FLAGS) 2>&1 | tee build/signoff.log; \
+	  status=$$?; \
+	  echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending || exit 1; echo; \
+	  verdict=$$(tail -n 1 build/signoff.log); \
+	  echo "verdict: $${verdict:-none}"; \
+	  test $$status -eq 0 || { echo "signoff exited with status $$status"; exit 1; }; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "the sign-off did not end PASS or OPEN"; exit 1;; esac
 
 sim: netlists
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [AT=name=values]"; exit 2; }

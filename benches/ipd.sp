@@ -11,13 +11,17 @@ scirail ipd: power-down current from VIN and AUX, EN low
 
 .param iload=2m
 
-VVIN  vin   0 {vdd}
-VAUX  aux   0 {vaux}
-VDVDD dvdd  0 {vdvdd}
-VREF  vref  0 0.6
-IBIAS 0 ibias 10u
+* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
+* point at t = 0 is that of a circuit with no supply, which always converges;
+* an operating point at full supplies with EN low failed at tt ('timestep too
+* small' in ngspice's transient fallback) once the error amplifier was resized.
+VVIN  vin   0 PWL(0 0 0.5u {vdd})
+VAUX  aux   0 PWL(0 0 0.5u {vaux})
+VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
+VREF  vref  0 PWL(0 0 0.5u 0.6)
+IBIAS 0 ibias PWL(0 0 0.5u 10u)
 VEN   en    0 0
-VT3 trim3 0 {vdvdd}
+VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0

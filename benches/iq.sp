@@ -10,13 +10,17 @@ scirail iq: quiescent current from VIN and AUX at 0.1 mA load
 
 .param iload=1e-4
 
-VVIN  vin   0 {vdd}
-VAUX  aux   0 {vaux}
-VDVDD dvdd  0 {vdvdd}
-VREF  vref  0 0.6
-IBIAS 0 ibias 10u
+* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
+* point at t = 0 is that of a circuit with no supply, which always converges;
+* an operating point at full supplies with EN low failed at tt ('timestep too
+* small' in ngspice's transient fallback) once the error amplifier was resized.
+VVIN  vin   0 PWL(0 0 0.5u {vdd})
+VAUX  aux   0 PWL(0 0 0.5u {vaux})
+VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
+VREF  vref  0 PWL(0 0 0.5u 0.6)
+IBIAS 0 ibias PWL(0 0 0.5u 10u)
 VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd})
-VT3 trim3 0 {vdvdd}
+VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0

@@ -12,12 +12,12 @@ DVDD 1.2 V and 2 mA, then holds the code over VIN 1.4 and 1.6 V, AUX 3.0 and
 
 and, for the review: vout_trim_error_pct (the error at the trim condition),
 trim_reads and readings (readings taken), unsettled_max_pct (the largest
-change of VOUT between 17-18 us and 19-20 us of any reading, in percent of
+change of VOUT between 9-10 us and 11-12 us of any reading, in percent of
 1.20 V), retried_readings (transients run again with a smaller step).
 
 Each reading is one transient of the whole regulator from a cold start: every
 supply, VREF, IBIAS, EN (tied to DVDD) and the TRIM inputs ramp from 0 V in
-1 us, and VOUT is averaged over 19-20 us. The operating point at t = 0 has
+1 us, and VOUT is averaged over 11-12 us. The operating point at t = 0 has
 every source at zero, so it always converges; an operating point at full
 supplies may fail over into ngspice's transient fallback, which leaves the
 level shifters' latches unsettled (known facts of this kit and ngspice). The
@@ -33,7 +33,7 @@ again, with a smaller largest step, and counted.
 Readings per run: 1 at mid-code, 1 to verify (none where the code is 8),
 0 to 4 toward the target (mostly 1), and 24 held: 26 to 30, mostly 26 or 27.
 The sign-off's 40 samples at tt and 4 corners take about 44 x 27 = 1200
-transients of 20 us.
+transients of 12 us.
 
 Environment (set by the sign-off): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_SEED; the bench starts in the repository root. Run by
@@ -65,14 +65,14 @@ HOLD_ILOAD = (0.1e-3, 20e-3)
 HOLD_DVDD = 1.2
 
 T_RAMP = 1e-6   # supplies, VREF, IBIAS, EN and TRIM rise from 0 in this time
-T_STOP = 20e-6  # wake-up takes at most 2 us; the rest settles the 0.1 mA case
+T_STOP = 12e-6  # wake-up takes at most 2 us; the rest settles the 0.1 mA case
 T_STEP = 100e-9  # also ngspice's largest step
 # A transient that stalls ('timestep too small') is run again with a smaller
 # largest step; the stand-in stalled at about 0.1 us in some readings with
 # 100 ns and ran with 10 ns.
 RETRY_T_MAX = (None, 10e-9, 2e-9)
-WINDOW = (19e-6, 20e-6)   # VOUT is averaged here
-EARLIER = (17e-6, 18e-6)  # and compared with this window (settling)
+WINDOW = (11e-6, 12e-6)   # VOUT is averaged here
+EARLIER = (9e-6, 10e-6)   # and compared with this window (settling)
 
 # 200 pF of cap_cmim at 1.5 fF/um2: 100 units of 36.515 um x 36.515 um (2.000 pF each)
 LOAD_CAP = "XCL vout 0 cap_cmim w=36.515e-6 l=36.515e-6 m=100"

@@ -14,15 +14,19 @@ scirail trimcurve: VOUT at all 16 trim codes, 2 mA, the corner's supplies and te
 * window of code c (c = 0..15) runs from 10 us + 5 us c to 15 us + 5 us c
 .param tw=5u t0w=10u
 
-VVIN  vin   0 {vdd}
-VAUX  aux   0 {vaux}
-VDVDD dvdd  0 {vdvdd}
-VREF  vref  0 0.6
+* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
+* point at t = 0 is that of a circuit with no supply, which always converges;
+* an operating point at full supplies with EN low failed at tt ('timestep too
+* small' in ngspice's transient fallback) once the error amplifier was resized.
+VVIN  vin   0 PWL(0 0 0.5u {vdd})
+VAUX  aux   0 PWL(0 0 0.5u {vaux})
+VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
+VREF  vref  0 PWL(0 0 0.5u 0.6)
 * 10 uA flowing into the IBIAS pin
-IBIAS 0 ibias 10u
+IBIAS 0 ibias PWL(0 0 0.5u 10u)
 VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd})
 * code 8 until t0w, then 0, 1, ..., 15
-VT3 trim3 0 PWL(0 {vdvdd} {t0w} {vdvdd} {t0w+10n} 0 {t0w+8*tw} 0 {t0w+8*tw+10n} {vdvdd})
+VT3 trim3 0 PWL(0 0 0.5u {vdvdd} {t0w} {vdvdd} {t0w+10n} 0 {t0w+8*tw} 0 {t0w+8*tw+10n} {vdvdd})
 VT2 trim2 0 PULSE(0 {vdvdd} {t0w+4*tw} 10n 10n {4*tw-10n} {8*tw})
 VT1 trim1 0 PULSE(0 {vdvdd} {t0w+2*tw} 10n 10n {2*tw-10n} {4*tw})
 VT0 trim0 0 PULSE(0 {vdvdd} {t0w+tw} 10n 10n {tw-10n} {2*tw})

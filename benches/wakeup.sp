@@ -11,7 +11,8 @@ scirail wakeup: EN to VOUT within 1 % of final, 2 mA load
 *   overshoot_?_mv  VOUT's maximum above that final value
 *   peak_ivin_?_ma  largest current drawn from VIN
 * and t_settle_us, the worse of the two; ramp_v_per_us, VOUT's mean slope
-* from 20 % to 80 % of final in wake-up A (the soft-start, review R2).
+* from 20 % to 80 % of final in wake-up A (the soft-start, review R2), and
+* vg_slew_v_per_us, the fastest rise of the pass gate VG in wake-up A.
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -19,13 +20,17 @@ scirail wakeup: EN to VOUT within 1 % of final, 2 mA load
 .param iload=2m
 .param iburst=18m
 
-VVIN  vin   0 {vdd}
-VAUX  aux   0 {vaux}
-VDVDD dvdd  0 {vdvdd}
-VREF  vref  0 0.6
-IBIAS 0 ibias 10u
+* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
+* point at t = 0 is that of a circuit with no supply, which always converges;
+* an operating point at full supplies with EN low failed at tt ('timestep too
+* small' in ngspice's transient fallback) once the error amplifier was resized.
+VVIN  vin   0 PWL(0 0 0.5u {vdd})
+VAUX  aux   0 PWL(0 0 0.5u {vaux})
+VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
+VREF  vref  0 PWL(0 0 0.5u 0.6)
+IBIAS 0 ibias PWL(0 0 0.5u 10u)
 VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd} 13u {vdvdd} 13.01u 0 13.1u 0 13.11u {vdvdd})
-VT3 trim3 0 {vdvdd}
+VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
@@ -38,7 +43,7 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 Vlb lb 0 PWL(0 0 11u 0 11.01u 1 13u 1 13.01u 0)
 Bload vout 0 I=({iload}+{iburst}*v(lb))*tanh(max(v(vout),0)/50m)
 
-.save v(vout) i(vvin)
+.save v(vout) i(vvin) v(xldo.xldo.vg)
 
 .control
 tran 1n 23.11u 0 5n
@@ -57,6 +62,8 @@ let ipa = vecmax(ivin * (t ge 1.005u) * (t le 11u)) * 1000
 let t20 = vecmin(t + (vo lt 0.2 * vfa) + (t lt 1.005u))
 let t80 = vecmin(t + (vo lt 0.8 * vfa) + (t lt 1.005u))
 let ramp = 0.6 * vfa / (t80 - t20) / 1e6
+let dvg = deriv(v(xldo.xldo.vg))
+let vgslew = vecmax(dvg * (t ge 1.005u) * (t le 11u)) / 1e6
 * wake-up B: EN again at 13.11 us (mid-edge 13.105 us), window to 23.11 us
 meas tran vfb avg v(vout) from=22.11u to=23.11u
 let outb = (abs(vo - vfb) gt 0.01 * vfb) * (t ge 13.105u)
@@ -76,6 +83,7 @@ echo "overshoot_b_mv = $&osb"
 echo "peak_ivin_a_ma = $&ipa"
 echo "peak_ivin_b_ma = $&ipb"
 echo "ramp_v_per_us = $&ramp"
+echo "vg_slew_v_per_us = $&vgslew"
 echo "t_settle_us = $&ts"
 .endc
 

@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=VSS}
 T {NMOS-pair tail 5 uA} 40 1040 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNTB l=5u w=13.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNTB l=2.5u w=26.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=TN}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=VBN_BOOST}
 C {lab_pin.sym} 20 1230 0 1 {name=l27 lab=VSS}

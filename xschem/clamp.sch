@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {clamp: OFF = not(ENA and BIAS_OK and VIN_OK); while OFF, VG, AMPOUT and VBN_BOOST to VSS; weak pull-downs on VG and AMPOUT always} -60 -420 0 0 0.45 0.45 {}
+T {clamp: OFF = not(ENA and BIAS_OK and VIN_OK); while OFF, VG, AMPOUT and VBN_BOOST to VSS; weak pull-downs always, VG to VSS and AMPOUT to VG} -60 -420 0 0 0.45 0.45 {}
 T {VIN_OK: VIN drives the gates of a ratioed hv inverter on AUX (no current from VIN); its NMOS leg is powered only while ENA is high, so the} -60 -370 0 0 0.3 0.3 {}
 T {sensor draws nothing in power-down. Trip near VIN 1.15 V at tt (about 1.1 to 1.2 V over the corners, falling with AUX); VIN below it holds OFF high.} -60 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -40 -240 0 0 {name=p1 lab=AUX}
@@ -267,5 +267,5 @@ b=24
 m=1
 }
 C {lab_pin.sym} 2000 570 0 1 {name=l85 sig_type=std_logic lab=AMPOUT}
-C {lab_pin.sym} 2000 630 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {AMPOUT weak pull-down, as RVG} 2130 580 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2000 630 0 1 {name=l86 sig_type=std_logic lab=VG}
+T {AMPOUT weak pull-down, as RVG but to VG, which RVG holds low: in regulation AMPOUT sits within the buffer offset of VG, so the amplifier output carries nA, not the 0.23 uA that RAO to VSS drew (a load-dependent offset of 4 mV at VOUT, 0.1 to 20 mA)} 2130 580 0 0 0.25 0.25 {}

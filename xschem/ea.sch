@@ -48,12 +48,12 @@ C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VCN}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=AUX}
 T {2.5 uA into the NMOS cascode-bias diode} 40 640 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MCN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MCN l=9u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=VCN}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=VCN}
 C {lab_pin.sym} 20 830 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
-T {W/L 1/4: VCN about 1.07 V, leaves 0.2-0.3 V across the sinks} 40 840 0 0 0.2 0.2 {}
+T {W/L 0.5/9: VCN about 1.5 V, so XA and XB sit near 0.5 V and M9/M10 stay saturated at 20 mA (at 1/4 they sat at 0.17 V, in triode)} 40 840 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MBN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l21 lab=VCP}
@@ -62,12 +62,12 @@ C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=VSS}
 T {2.5 uA out of the PMOS cascode-bias diode} 40 1040 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MCP l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MCP l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=AUX}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 20 1230 0 1 {name=l27 lab=VCP}
 C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=AUX}
-T {W/L 1/6: VCP about AUX - 1.7 V, keeps M1/M2 saturated} 40 1240 0 0 0.2 0.2 {}
+T {W/L 1/2.5: VCP about AUX - 1.35 V, so YA and YB sit about 0.4 V below AUX: M1/M2 saturated, AMPOUT up to about AUX - 0.65 V} 40 1240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M16 l=2u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l29 lab=AUX}
@@ -143,14 +143,14 @@ C {lab_pin.sym} 1180 800 0 0 {name=l70 lab=VBN}
 C {lab_pin.sym} 1220 830 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l72 lab=VSS}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M9 l=5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M9 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l73 lab=XA}
 C {lab_pin.sym} 1180 1000 0 0 {name=l74 lab=VBN_BOOST}
 C {lab_pin.sym} 1220 1030 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l76 lab=VSS}
-T {NMOS load boost, 100 um2 (R8): 1.5x MNB = 4.5x the replica current, above the whole boosted tail} 1240 1040 0 0 0.2 0.2 {}
+T {NMOS load boost, 160 um2 (R8: at least 100): W/L 10 on MNB's gate, about 3.7x the replica current, so the folded branches carry about 25 uA at 20 mA; Vdsat about 0.35 V} 1240 1040 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M10 l=5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M10 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=XB}
 C {lab_pin.sym} 1180 1200 0 0 {name=l78 lab=VBN_BOOST}
 C {lab_pin.sym} 1220 1230 0 1 {name=l79 lab=VSS}
@@ -194,27 +194,27 @@ C {lab_pin.sym} 2380 800 0 0 {name=l102 lab=VCN}
 C {lab_pin.sym} 2420 830 0 1 {name=l103 lab=XB}
 C {lab_pin.sym} 2420 800 0 1 {name=l104 lab=VSS}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=M3 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l105 lab=YA}
 C {lab_pin.sym} 2380 200 0 0 {name=l106 lab=VCP}
 C {lab_pin.sym} 2420 230 0 1 {name=l107 lab=AMPOUT}
 C {lab_pin.sym} 2420 200 0 1 {name=l108 lab=AUX}
-T {PMOS cascodes of the low-voltage cascode mirror: AMPOUT reaches AUX - 0.5 V} 2440 240 0 0 0.2 0.2 {}
+T {PMOS cascodes of the low-voltage cascode mirror, W/L 32 for a low Vsg at 25 uA: AMPOUT reaches about AUX - 0.65 V} 2440 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=M4 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l109 lab=YB}
 C {lab_pin.sym} 2380 400 0 0 {name=l110 lab=VCP}
 C {lab_pin.sym} 2420 430 0 1 {name=l111 lab=XD}
 C {lab_pin.sym} 2420 400 0 1 {name=l112 lab=AUX}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=M1 l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l113 lab=AUX}
 C {lab_pin.sym} 2380 -200 0 0 {name=l114 lab=XD}
 C {lab_pin.sym} 2420 -170 0 1 {name=l115 lab=YA}
 C {lab_pin.sym} 2420 -200 0 1 {name=l116 lab=AUX}
-T {mirror load, gates on the diode side's cascode drain XD} 2440 -160 0 0 0.2 0.2 {}
+T {mirror load, gates on the diode side's cascode drain XD; W/L 16 keeps Vdsat near 0.3 V at the 25 uA of 20 mA load} 2440 -160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M2 l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l117 lab=AUX}
 C {lab_pin.sym} 2380 0 0 0 {name=l118 lab=XD}
 C {lab_pin.sym} 2420 30 0 1 {name=l119 lab=YB}

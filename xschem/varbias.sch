@@ -53,9 +53,9 @@ C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VBN_BOOST}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=AUX}
 T {K2: 3 Ir into MNB} 1240 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MNB l=5u w=13.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MNB l=2.5u w=26.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l21 lab=VBN_BOOST}
 C {lab_pin.sym} 1180 200 0 0 {name=l22 lab=VBN_BOOST}
 C {lab_pin.sym} 1220 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l24 lab=VSS}
-T {NMOS boost diode, L 5 um like M9/M10 and the buf boosts; the TBC drives this gate} 1240 240 0 0 0.2 0.2 {}
+T {NMOS boost diode, L 2.5 um like M9/M10 and the buf boost (same W/L ratios); the TBC drives this gate} 1240 240 0 0 0.2 0.2 {}

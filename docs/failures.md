@@ -57,6 +57,50 @@ around it; they are not benches of the project and are not kept.
   against a tail boost of 4x. Wake-up 1.2 us from enable at tt (scratch), and
   PSR at 1 MHz, 20 mA rose from 36.6 to 40.5 dB at tt.
 
+### F6. The trimmed output moved 1.5% with load and AUX
+- Seen: the trim bench through `signoff sim signoff/scirail.toml trim --corner tt`
+  (the whole regulator, 40 mismatch samples at tt): error after trim up to
+  1.75% (sample 14), above the 1.5% limit; in the nominal part VOUT at 20 mA
+  moved from -0.97% at AUX 3.0 V to -0.33% at AUX 3.6 V, while at 0.1 mA it
+  moved 0.06%. The loop bench at tt gave a loop gain of 35 dB at 20 mA.
+- Cause: with VCN at 1.07 V the folded nodes XA and XB sat at 0.17 V, so the
+  load boost M9/M10 (Vgs 1.37 V at 20 mA) ran in triode and M1/M2 (4u/2u) had
+  0.4 V across them: the amplifier's gain fell to about 40 dB at 20 mA, and
+  its balance point, tied to AUX through the mirror gate XD, became an
+  offset; in triode the boost devices' mismatch also reached the output
+  (design review R8).
+- Fix: VCN raised to about 1.6 V (MCN 0.5u/9u), M9/M10 made W/L 10 (40u/4u,
+  160 um2) for a Vdsat of 0.35 V and a branch current of about 25 uA at
+  20 mA, M1-M4 made 32 um wide and VCP set about AUX - 1.35 V (MCP 1u/2.5u),
+  MNB and buf's MNTB made 26.6u/2.5u. Loop gain at tt: 72 dB at 0.1 mA and
+  71 dB at 20 mA (loop bench, `signoff sim ... loop --corner tt`).
+- Tried first: M9/M10 at W/L 16 (40u/2.5u): the branches then carried 65 uA
+  at 20 mA and M1/M2 went into triode (XD at 0.49 V, VOUT 1.162 V).
+
+### F7. The weak pull-down on AMPOUT was an offset
+- Seen: operating point at tt after F6: 0.23 uA more in M3 than in M5 at
+  0.1 mA, and VOUT 5.7 mV higher at 20 mA than at 0.1 mA.
+- Cause: the clamp's always-on pull-down RAO (8 MOhm, AMPOUT to VSS, design
+  review R4) drew 0.23 uA from the amplifier output: at 0.1 mA, where the
+  pair's gm is lowest, that is about 2 mV at the input.
+- Fix: RAO returns to VG instead of VSS. In regulation AMPOUT lies within the
+  buffer offset of VG (nA through RAO); with AUX absent, VG's own pull-down
+  holds both low. VOUT 1.2003 V at 0.1 mA and 1.2001 V at 20 mA (loop bench
+  operating points, tt).
+
+### F8. Operating points at full supplies did not converge
+- Seen: the loop deck at 0.1 mA, tt: 'timestep too small' in ngspice's
+  transient fallback, or an operating point in the off state (VOUT 0 V).
+  After F6, the load_step and wakeup decks failed the same way at their
+  operating point with EN low.
+- Cause: not found to the device; the enable logic, the level-shifter latch
+  and the soft start give the circuit more than one DC state, and gmin and
+  source stepping did not reach the regulating one.
+- Fix: the transient decks start from 0 V on every source and ramp the
+  supplies in 0.5 us (their operating point is then trivial); the
+  small-signal decks (loop, loop_inductor, psr) carry nodesets of the
+  regulating state, released once the solution is near.
+
 ## Benches
 
 ### F5. A PWL of `time` inside the load's B source blew up
