@@ -4,6 +4,8 @@
 #   make test                     the Python tests (pytest tests/)
 #   make signoff                  netlists, then the whole sign-off run
 #   make sim BENCH=psr CORNER=tt  one bench while designing (AT=iload=2e-2 optional)
+#   make op-hints                 regenerate benches/op_hints*.inc (the small-
+#                                 signal decks' nodesets) after a circuit change
 #   make check                    the README's test command, run by CI: the
 #                                 tests, then the sign-off; fails on SIGNOFF
 #                                 FAIL or ERROR, and prints signoff/pending
@@ -35,7 +37,7 @@ BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists test signoff sim validate check clean
+.PHONY: all netlists test signoff sim validate check op-hints clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -73,6 +75,12 @@ check: test netlists
 	  echo "verdict: $${verdict:-none}"; \
 	  test $$status -eq 0 || { echo "signoff exited with status $$status"; exit 1; }; \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "the sign-off did not end PASS or OPEN"; exit 1;; esac
+
+# The nodesets of loop, loop_inductor and psr (generated, committed): the
+# regulating state at tt, ss_cold and ff_hot, 20 mA (docs/failures.md, F12).
+op-hints: netlists
+	signoff sim $(CONFIG) op_state --corner tt,ss_cold,ff_hot
+	python3 benches/op_hints.py build/signoff/scirail.sim.op_state/spec/op_state
 
 sim: netlists
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [AT=name=values]"; exit 2; }

@@ -40,17 +40,16 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 * load with compliance (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-* Operating-point hints (nodesets, released once the solution is near, so the
-* figures are the circuit's own). Without them the operating point at 0.1 mA
-* failed at tt (gmin and source stepping, then the transient fallback: timestep
-* too small) or landed in the off state with VOUT at 0 V. Values from a 0.1 mA
-* transient at tt, read at 20 us: the enable logic on at AUX, the soft start
-* finished (VRAMP at AUX, BOOST low), VREF passed, bias lines, gate, set point.
-.nodeset v(fbe)=0.5963 v(x)=0.5963 v(fbt)=0.5963 v(vout)=1.193 v(xldo.vout_p)=1.193 v(ibias)=0.81
-+ v(xldo.ena)={vaux} v(xldo.enab)=0 v(xldo.bias_ok)={vaux} v(xldo.xclamp.vin_ok)={vaux}
-+ v(xldo.off)=0 v(xldo.offb)={vaux} v(xldo.vramp)={vaux} v(xldo.boost)=0 v(xldo.vref_i)=0.6
-+ v(xldo.ib_ea)={vaux-1.07} v(xldo.ib_buf)={vaux-1.07} v(xldo.ib_vb)={vaux-1.07}
-+ v(xldo.ampout)=1.86 v(xldo.vg)=1.92 v(xldo.vg_p)=1.92 v(xldo.vbn_boost)=0.62
+* Operating-point hints (nodesets: they start the iteration and are released
+* before the solution is taken, so the figures are the circuit's own).
+* Without them the operating point at full supplies failed at some corners
+* and loads (gmin and source stepping, then the transient fallback: timestep
+* too small) or landed in the off state (docs/failures.md, F8 and F12).
+* The nets of the leaf cells come from a generated file (make op-hints);
+* the deck's own nets are set here: the set point of the feedback node and
+* of VOUT, and the IBIAS diode.
+.nodeset v(fbe)=0.5963 v(x)=0.5963 v(fbt)=0.5963 v(vout)=1.193 v(ibias)=0.81
+.include $ROOT/benches/op_hints_open.inc
 
 .save v(x) v(fbe) v(vout) i(vms) i(vinj) v(xldo.boost)
 

@@ -7,7 +7,7 @@ E {}
 T {buf: unity-gain OTA from AMPOUT to VG (the pass gate), complementary input (NMOS pair MN1/MN2 for high common mode,
 PMOS pair MP1/MP2 for VG down to 0.4 V after a re-enable, design review R3), mirrored output branches MPO/MNO into VG.
 Fixed tails from IB_BUF plus load-scaled tails (MPTB from the replica mirror, MNTB from VBN_BOOST: design review R1);
-start-up tail boost while BOOST is high. Transient pull-up MPT2: VOUT falling couples GT down through CFT and MPT2 sources
+start-up tail boost while BOOST is high, when MPTS also holds MPT2 off. Transient pull-up MPT2: VOUT falling couples GT down through CFT and MPT2 sources
 the gate charge the pass device needs in a 10 ns load step; RT and CGB make the path a high-pass above about 4 MHz, so the loop does not see it.} -40 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=AUX}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1820 230 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1820 200 0 1 {name=l84 lab=VSS}
 T {mirrored output branch, sinks from VG (also takes MPT2's idle current)} 1840 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 500 0 0 {name=MDT l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 500 0 0 {name=MDT l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=AUX}
 C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=GB}
 C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=GB}
@@ -179,19 +179,40 @@ C {lab_pin.sym} 1800 870 0 0 {name=l93 lab=GB}
 C {lab_pin.sym} 1800 930 0 0 {name=l94 lab=AUX}
 T {1 pF: holds GB, so GT moves alone at high frequency} 1840 940 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 2200 900 0 0 {name=RT w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 900 0 0 {name=RT w=0.5e-6 l=12.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 870 0 0 {name=l95 lab=GB}
 C {lab_pin.sym} 2200 930 0 0 {name=l96 lab=GT}
-T {20 kOhm: with CFT and MPT2's gate, about 100 ns} 2240 940 0 0 0.2 0.2 {}
+T {6.7 kOhm: with CFT, a high-pass corner near 4 MHz (RT CFT kept from the 20 kOhm, 2 pF first cut)} 2240 940 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1070 0 0 {name=l97 lab=GT}
 C {lab_pin.sym} 2200 1130 0 0 {name=l98 lab=VOUT}
-T {2 pF from VOUT: couples a fast VOUT drop onto MPT2's gate} 2240 1140 0 0 0.2 0.2 {}
+T {6 pF from VOUT: couples a fast VOUT drop onto MPT2's gate, about 0.75 of it against MPT2's gate capacitance (F11)} 2240 1140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=MPT2 l=0.45u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=MPT2 l=0.45u w=800u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 1 {name=l99 lab=AUX}
 C {lab_pin.sym} 2180 500 0 0 {name=l100 lab=GT}
 C {lab_pin.sym} 2220 530 0 1 {name=l101 lab=VG}
 C {lab_pin.sym} 2220 500 0 1 {name=l102 lab=AUX}
-T {transient pull-up, weak inversion at about 17 uA idle: a 100 mV drop at GT gives some hundred uA} 2240 540 0 0 0.2 0.2 {}
+T {transient pull-up, 800 um (F11): deep weak inversion at about 17 uA idle, still below strong inversion at the mA that a 130 mV drop at GT gives} 2240 540 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 500 0 0 {name=MPTS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l103 lab=AUX}
+C {lab_pin.sym} 2580 500 0 0 {name=l104 lab=BOOSTN}
+C {lab_pin.sym} 2620 530 0 1 {name=l105 lab=GT}
+C {lab_pin.sym} 2620 500 0 1 {name=l106 lab=AUX}
+T {holds MPT2 off (GT at AUX) while BOOST is high: through a soft start, and while AUX itself is still rising (AUX last),
+when GT lags AUX by RT times CFT times the AUX slew and MPT2 would pull VG up (docs/failures.md, F10)} 2640 540 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 700 0 0 {name=MIBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 670 0 1 {name=l107 lab=AUX}
+C {lab_pin.sym} 2580 700 0 0 {name=l108 lab=BOOST}
+C {lab_pin.sym} 2620 730 0 1 {name=l109 lab=BOOSTN}
+C {lab_pin.sym} 2620 700 0 1 {name=l110 lab=AUX}
+T {BOOSTN = not BOOST, minimum inverter} 2640 740 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 900 0 0 {name=MIBN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 870 0 1 {name=l111 lab=BOOSTN}
+C {lab_pin.sym} 2580 900 0 0 {name=l112 lab=BOOST}
+C {lab_pin.sym} 2620 930 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2620 900 0 1 {name=l114 lab=VSS}

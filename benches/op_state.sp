@@ -1,0 +1,40 @@
+scirail op_state: the regulating state, for the operating-point hints
+* Not a sign-off row. Run at tt, ss_cold and ff_hot, 20 mA (make op-hints); it
+* writes the node voltages of the last 10 ns of a transient (EN at 1 us, read near 20 us) to
+* op_state.raw in its run folder, from which benches/op_hints.py writes the
+* nodesets that the small-signal decks (loop, loop_inductor, psr) include.
+* The figure printed is only a check that the part regulates.
+
+.include $ROOT/spice/scirail_ldo.spice
+.option method=gear reltol=1e-4
+
+.param iload=2e-2
+
+* Every source starts at 0 V and rises in 0.5 us (EN later), as in iq.
+VVIN  vin   0 PWL(0 0 0.5u {vdd})
+VAUX  aux   0 PWL(0 0 0.5u {vaux})
+VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
+VREF  vref  0 PWL(0 0 0.5u 0.6)
+IBIAS 0 ibias PWL(0 0 0.5u 10u)
+VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd})
+VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
+XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
+* load with compliance (design review R5)
+Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
+
+.control
+* points are stored only from 19.99 us on
+tran 5n 20u 19.99u 10n
+set filetype=ascii
+write op_state.raw
+meas tran vout_state_v avg v(vout) from=19.99u to=20u
+.endc
+
+.end
