@@ -10,7 +10,10 @@ DVDD 1.2 V and 2 mA, then holds the code over VIN 1.4 and 1.6 V, AUX 3.0 and
     pretrim_error_pct = VOUT at mid-code against 1.20 V, in percent
     trim_code = the code kept
 
-and, for the review: vout_trim_error_pct (the error at the trim condition),
+and, for the review: vout_error_light_pct and vout_error_heavy_pct (the
+largest error at 0.1 mA and at 20 mA), load_move_pct (the largest change of
+VOUT from 0.1 to 20 mA at one temperature and supply, in percent of 1.20 V;
+design review R8), vout_trim_error_pct (the error at the trim condition),
 trim_reads and readings (readings taken), unsettled_max_pct (the largest
 change of VOUT between 9-10 us and 11-12 us of any reading, in percent of
 1.20 V), retried_readings (transients run again with a smaller step).
@@ -289,8 +292,20 @@ def main() -> int:
         print(f"trim bench failed: {failure}", file=sys.stderr)
         return 1
 
+    conditions = list(itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX, HOLD_ILOAD))
     worst = max(abs(v / TARGET - 1) * 100 for v in held)
+    # the error at each load (design review R8: the load boost's offset is
+    # not trimmed out), and the largest move of VOUT from 0.1 to 20 mA at
+    # one temperature and supply
+    by_load = {load: max(abs(v / TARGET - 1) * 100 for v, c in zip(held, conditions) if c[3] == load)
+               for load in HOLD_ILOAD}
+    at = {c: v for v, c in zip(held, conditions)}
+    load_move = max(abs(at[(t, vi, a, max(HOLD_ILOAD))] - at[(t, vi, a, min(HOLD_ILOAD))]) / TARGET * 100
+                    for t, vi, a in itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX))
     for name, value in (("vout_error_pct", worst), ("pretrim_error_pct", trimmed.pretrim_error_pct),
+                        ("vout_error_light_pct", by_load[min(HOLD_ILOAD)]),
+                        ("vout_error_heavy_pct", by_load[max(HOLD_ILOAD)]),
+                        ("load_move_pct", load_move),
                         ("trim_code", trimmed.code), ("vout_trim_error_pct", trimmed.final_error_pct),
                         ("trim_reads", len(trimmed.readings)), ("readings", bench.count),
                         ("unsettled_max_pct", bench.unsettled_max_pct), ("retried_readings", bench.retries)):

@@ -42,7 +42,42 @@ bench.
 
 ## Results
 
-RESULTS_TABLE
+From the whole sign-off run at commit d248482 on 2026-12-24
+(`signoff run signoff/scirail.toml -j 8`, its spec/table.md as written; the
+run is W1 in docs/review.md). All rows are on the schematic: the core is not
+drawn yet, so nothing is extracted. The stretch rows are printed and gate
+nothing; the model row has no bench yet (see signoff/pending). That run
+ended SIGNOFF FAIL on the model row alone: signoff/pending did not exist
+when it started.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.057431 | % | ff_hot | 0.035817 | 0.057431 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.848 | % | tt sample 7 | 0.14002 | 0.848 | met on the schematic |
+| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.348 | % | ff_hot | 6.348 | 6.3485 | met on the schematic |
+| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.305 | % | ff_hot | 6.305 | 6.3055 | met on the schematic |
+| largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94911 | % | ss_cold | 0.94895 | 0.94911 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 169.01 | mV | ss_hot | 116.03 | 169.01 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 169.01 | mV | ss_hot | 116.03 | 169.01 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 32.641 | dB | ss_hot | 32.641 | 42.181 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 32.641 | dB | ss_hot | 32.641 | 42.181 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 57.779 | deg | ss_hot iload=0.02 | 57.779 | 65.843 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.1712 | us | ss_cold | 1.0697 | 1.1712 | met on the schematic |
+| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.39 | uA | tt | 107.39 | 107.39 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 1.0433 | uA | ff_hot temp=105 | 0.69213 | 1.0433 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 |  | % |  |  |  | not measured |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.41848 | V | ff_hot | 0.21217 | 0.41848 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.53588 | V | ff_hot | 0.098522 | 0.53588 | met on the schematic |
+| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2053 | V | ff_hot | 1.2047 | 1.2053 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2053 | V | ff_hot | 1.2047 | 1.2053 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2267 | V | ff_hot | 1.2152 | 1.2267 | met on the schematic |
+| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2052 | V | ss_hot | 1.2047 | 1.2052 | met on the schematic |
+
+Pre-trim spread (the same run, the trim bench's pretrim_error_pct, VOUT at
+mid-code against 1.20 V at 27 C, VIN 1.5 V, AUX 3.3 V, 2 mA): over the 40
+mismatch samples at tt from -0.652 % to +0.533 %, mean -0.041 %, standard
+deviation 0.274 %; the procedure kept code 8 in 34 samples, 9 in 5 and 7 in
+one. Without mismatch the part reads +0.012 % at tt.
 
 ## Commands
 
@@ -70,7 +105,15 @@ that failed stands in `signoff/pending`, the list of rows not yet met and parts
 not yet built, with the reason for each.
 
 The SPICE netlists of the leaf cells (`build/xschem/*.spice`) are generated
-from the schematics by `make netlists`, and are not committed.
+from the schematics by `make netlists`, and are not committed. The
+operating-point hints of the small-signal decks (`benches/op_hints*.inc`) are
+generated too, by `make op-hints` (benches/op_hints.py), and committed with
+their generator; run it after a circuit change.
+
+`signoff/pending` holds a row for each item of the sign-off not yet met or
+not yet built (`scirail:spec:ROW`), and, under keys with no colon, each part and
+planted fault case not built yet and each stretch row not met, with the
+figure and the run that made it.
 
 ## Files
 
@@ -78,7 +121,7 @@ from the schematics by `make netlists`, and are not committed.
 |---|---|
 | `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass, fbtrim, clamp, lshift |
 | `spice/scirail_ldo.spice` | the top level, hand-written, with the pass device's estimated wire loads |
-| `benches/` | ngspice decks, one per row, and the trim bench (`trim_bench.py`); `benches/blocks/` holds block-level decks used while designing |
+| `benches/` | ngspice decks, one per row, and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
 | `trim/` | the trim procedure; `tests/` its pytest tests |
 | `signoff/` | the sign-off configuration, the locked limits (an equal copy) and the pending list |
 | `docs/review.md` | the review table: each design-review finding with the bench that shows it handled |
