@@ -48,7 +48,9 @@ run is W1 in docs/review.md). All rows are on the schematic: the core is not
 drawn yet, so nothing is extracted. The stretch rows are printed and gate
 nothing; the model row has no bench yet (see signoff/pending). That run
 ended SIGNOFF FAIL on the model row alone: signoff/pending did not exist
-when it started.
+when it started. CI (`.ci/run`, empty HOME) on a clean clone at commit
+79479fa wrote the same table to the digit and ended SIGNOFF OPEN, the model
+row standing in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -13,7 +13,7 @@ Runs named here:
 - **S-tc40**: `signoff sim signoff/scirail.toml trimcurve --corner tt
   --samples 40`, same commit, 2026-12-24.
 - **S-trim**: `signoff sim signoff/scirail.toml trim --corner tt`, after the
-  trim bench learnt to print the error at each load (the next commit), 2026-12-24.
+  trim bench learnt to print the error at each load (commit 79479fa), 2026-12-24.
 
 All figures are on the schematic; nothing is drawn or extracted yet.
 
