@@ -47,7 +47,6 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 .nodeset v(fbe)=0.5963 v(fbt)=0.5963 v(vout)=1.193 v(ibias)=0.81
 .include $ROOT/benches/op_hints_open.inc
 
-
 .save v(fbt) v(fbe) v(vout) v(xldo.boost)
 
 .control

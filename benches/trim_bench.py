@@ -66,6 +66,8 @@ HOLD_AUX = (3.0, 3.6)
 HOLD_TEMP = (-40.0, 27.0, 105.0)
 HOLD_ILOAD = (0.1e-3, 20e-3)
 HOLD_DVDD = 1.2
+# the 24 held readings, (temperature, VIN, AUX, load) each, in reading order
+HELD_CONDITIONS = tuple(itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX, HOLD_ILOAD))
 
 T_RAMP = 1e-6   # supplies, VREF, IBIAS, EN and TRIM rise from 0 in this time
 T_STOP = 12e-6  # wake-up takes at most 2 us; the rest settles the 0.1 mA case
@@ -287,19 +289,18 @@ def main() -> int:
         ng.command(f"source {deck}")
         trimmed = trim(lambda code: bench.read(code, **TRIM_CONDITION))
         held = [bench.read(trimmed.code, vin, aux, HOLD_DVDD, temp, iload)
-                for temp, vin, aux, iload in itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX, HOLD_ILOAD)]
+                for temp, vin, aux, iload in HELD_CONDITIONS]
     except (SimulationFailed, TrimError) as failure:
         print(f"trim bench failed: {failure}", file=sys.stderr)
         return 1
 
-    conditions = list(itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX, HOLD_ILOAD))
     worst = max(abs(v / TARGET - 1) * 100 for v in held)
     # the error at each load (design review R8: the load boost's offset is
     # not trimmed out), and the largest move of VOUT from 0.1 to 20 mA at
     # one temperature and supply
-    by_load = {load: max(abs(v / TARGET - 1) * 100 for v, c in zip(held, conditions) if c[3] == load)
+    by_load = {load: max(abs(v / TARGET - 1) * 100 for v, c in zip(held, HELD_CONDITIONS) if c[3] == load)
                for load in HOLD_ILOAD}
-    at = {c: v for v, c in zip(held, conditions)}
+    at = dict(zip(HELD_CONDITIONS, held))
     load_move = max(abs(at[(t, vi, a, max(HOLD_ILOAD))] - at[(t, vi, a, min(HOLD_ILOAD))]) / TARGET * 100
                     for t, vi, a in itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX))
     for name, value in (("vout_error_pct", worst), ("pretrim_error_pct", trimmed.pretrim_error_pct),
