@@ -60,41 +60,7 @@ let bstdc = v(xldo.boost)
 echo "vout_dc_v = $&vdc"
 * the start-up boost must be off at the operating point
 echo "boost_dc_v = $&bstdc"
-* voltage injection
-ac dec 40 10 1G
-let tv = -v(x) / v(fbe)
-set vplot = $curplot
-* current injection
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10 1G
-let ti = -i(vms) / i(vinj)
-let tl = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
-let tdb = db(tl)
-* phase relative to the low-frequency phase (0 deg for negative feedback)
-let tph = 180 / pi * cph(tl)
-let tph = tph - 360 * floor((tph[0] + 180) / 360)
-meas ac t_dc_db find tdb at=10
-meas ac ugf_hz when tdb=0 fall=last
-meas ac phugf find tph at=ugf_hz
-let pm = 180 + phugf
-echo "pm_deg = $&pm"
-* gain margin, where the phase reaches -180 deg above the crossing
-let fr = real(frequency)
-let past = (tph le -180) * (fr gt ugf_hz)
-if vecmax(past) > 0
-  * the first sample past -180 deg and the one before it, interpolated
-  let f180 = vecmin(fr + 1e12 * (1 - past))
-  let fpre = vecmax(fr * (fr lt f180))
-  meas ac g1 find tdb at=$&f180
-  meas ac p1 find tph at=$&f180
-  meas ac g0 find tdb at=$&fpre
-  meas ac p0 find tph at=$&fpre
-  let gmdb = -(g0 + (g1 - g0) * (-180 - p0) / (p1 - p0))
-  echo "gm_db = $&gmdb"
-else
-  echo "note: the phase of T stays above -180 deg up to 1 GHz; no gain margin printed"
-end
 .endc
+.include $ROOT/benches/middlebrook.inc
 
 .end

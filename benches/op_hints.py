@@ -72,6 +72,46 @@ def leaf_nets(state: dict[str, float]) -> dict[str, float]:
     return keep
 
 
+def netlist_nets(folder: Path) -> set[str]:
+    """Every net below xldo in the netlist that the run simulated (run.sp and
+    cells.spice of its run folder), as xldo.xldo.NET or xldo.xldo.xcore.NET."""
+    text = "\n".join((folder / name).read_text() for name in ("cells.spice", "run.sp"))
+    lines = re.sub(r"\n\+", " ", text).lower().splitlines()
+    subckts: dict[str, tuple[list[str], list[list[str]]]] = {}
+    current = None
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0] == ".subckt":
+            current = tokens[1]
+            subckts[current] = ([t for t in tokens[2:] if "=" not in t], [])
+        elif tokens[0].startswith(".ends"):
+            current = None
+        elif current and not tokens[0].startswith("."):
+            subckts[current][1].append(tokens)
+
+    def walk(cell: str, path: str, nets: set[str]) -> None:
+        ports, elements = subckts[cell]
+        for tokens in elements:
+            name = tokens[0]
+            if name[0] == "x":
+                plain = [t for t in tokens[1:] if "=" not in t]
+                child, nodes = plain[-1], plain[:-1]
+            else:
+                child, nodes = None, tokens[1:3]
+            nets.update(f"{path}{n}" for n in nodes if n not in ports and n != "0")
+            if child in subckts:
+                walk(child, f"{path}{name}.", nets)
+
+    for top in ("scirail_ldo", "scirail_ldo_open"):
+        if top not in subckts:
+            raise SystemExit(f"{folder}: no subcircuit {top} in the simulated netlist")
+    nets: set[str] = set()
+    walk("scirail_ldo_open", "xldo.xldo.", nets)
+    return nets
+
+
 def hints(states: dict[str, dict[str, float]], prefix: str) -> str:
     nets = sorted(set.intersection(*(set(s) for s in states.values())))
     items = []
@@ -94,6 +134,11 @@ def main() -> None:
         if vout is None or abs(vout - 1.2) > 0.02:
             raise SystemExit(f"{corner}: the state does not regulate (VOUT {vout}): no hints written")
         states[corner] = leaf_nets(state)
+        # design review R12: a hint must name a net of the netlist simulated
+        known = netlist_nets(folder / corner)
+        missing = sorted(net for net in states[corner] if f"xldo.xldo.{net}".lower() not in known)
+        if missing:
+            raise SystemExit(f"{corner}: hinted nets missing from the simulated netlist: {', '.join(missing[:10])}")
     here = Path(__file__).resolve().parent
     (here / "op_hints_open.inc").write_text(hints(states, "xldo."))
     (here / "op_hints.inc").write_text(hints(states, "xldo.xldo."))

@@ -13,12 +13,17 @@ xlshift DVDD AUX VSS EN TRIM3 TRIM2 TRIM1 TRIM0 ENA ENAB T3 T3B T2 T2B T1 T1B T0
 xbias AUX VSS IBIAS VREF ENA OFF OFFB VREF_I VRAMP BIAS_OK BOOST IB_EA IB_BUF IB_VB bias
 * OFF = not(ENA and BIAS_OK and VIN_OK): grounds VG, AMPOUT and VBN_BOOST
 xclamp AUX VSS VIN ENA BIAS_OK VG AMPOUT VBN_BOOST OFF OFFB clamp
-* drawn core: error amplifier, variable bias with replica and TBC, VG buffer
-xcore AUX VSS VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB core
-* pass device, schematic, with estimated wire loads below
-xpass VIN_P VG_P VOUT_P VSS pass
+* drawn core: error amplifier, variable bias with replica and TBC, VG buffer;
+* its buffer's feedback input FB joined to VG here (design review R9)
+xcore AUX VSS VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB VG core
+* pass device, schematic, with its estimated wire loads
+xpw VIN VG VOUT VSS pass_wired
 * rppd string and 4-level trim tree
 xfb VOUT FBT VSS T3 T3B T2 T2B T1 T1B T0 T0B fbtrim
+.ends scirail_ldo_open
+
+.subckt pass_wired VIN VG VOUT VSS
+xpass VIN_P VG_P VOUT_P VSS pass
 * Estimated wire loads of the pass device (it stays schematic, 10 mm in 1000
 * fingers, about 70 um x 200 um once drawn). Estimated by hand from an assumed
 * floorplan and assumed round sheet values (thin metal about 0.1 Ohm/sq, the
@@ -37,7 +42,7 @@ rvout VOUT_P VOUT 0.2
 rvg VG VG_P 40
 cvg VG_P VSS 50f
 cvout VOUT_P VSS 0.3p
-.ends scirail_ldo_open
+.ends pass_wired
 
 .subckt scirail_ldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 xldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FB FB scirail_ldo_open

@@ -19,6 +19,7 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=RS}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=RD}
 C {ipin.sym} -400 -160 0 0 {name=p9 lab=VBN_BOOST}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=BOOST}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=FB}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=AUX}
@@ -90,7 +91,7 @@ T {NMOS pair, W/L 10: active for inputs above about 1.2 V} 640 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MN2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l41 lab=DP2}
-C {lab_pin.sym} 580 200 0 0 {name=l42 lab=VG}
+C {lab_pin.sym} 580 200 0 0 {name=l42 lab=FB}
 C {lab_pin.sym} 620 230 0 1 {name=l43 lab=TN}
 C {lab_pin.sym} 620 200 0 1 {name=l44 lab=VSS}
 
@@ -103,7 +104,7 @@ T {PMOS pair, W/L 10: active for inputs below about 1.8 V} 640 440 0 0 0.2 0.2 {
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l49 lab=TP}
-C {lab_pin.sym} 580 600 0 0 {name=l50 lab=VG}
+C {lab_pin.sym} 580 600 0 0 {name=l50 lab=FB}
 C {lab_pin.sym} 620 630 0 1 {name=l51 lab=DN2}
 C {lab_pin.sym} 620 600 0 1 {name=l52 lab=AUX}
 

@@ -20,6 +20,7 @@ C {iopin.sym} -500 -130 0 0 {name=p10 lab=VBN_BOOST}
 C {iopin.sym} -500 -100 0 0 {name=p11 lab=IB_EA}
 C {iopin.sym} -500 -70 0 0 {name=p12 lab=IB_BUF}
 C {iopin.sym} -500 -40 0 0 {name=p13 lab=IB_VB}
+C {ipin.sym} -500 -10 0 0 {name=p14 lab=FB}
 
 C {ea.sym} 0 0 0 0 {name=xea}
 C {lab_pin.sym} 0 -140 0 0 {name=l1 lab=AUX}
@@ -55,6 +56,7 @@ C {lab_pin.sym} 1300 -100 0 1 {name=l26 lab=RS}
 C {lab_pin.sym} 1300 -60 0 1 {name=l27 lab=RD}
 C {lab_pin.sym} 1300 80 0 1 {name=l28 lab=VBN_BOOST}
 C {lab_pin.sym} 1100 100 0 0 {name=l29 lab=BOOST}
+C {lab_pin.sym} 1300 20 0 1 {name=l34 lab=FB}
 
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CC model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l30 lab=AMPOUT}

@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* middlebrook.inc: double injection analysis at a loop cut
+* ---------------------------------------------------------------------------
+* cut:   Vms (x to the driven node, 0 V), Vinj (input + , x -), Iinj (into x)
+* Tv:    -v(x) / v(input), with v(input) = v(x) + 1 from Vinj's 1 V
+* Ti:    -i(Vms) / i(Vinj)
+* T:     (Tv Ti - 1) / (Tv + Ti + 2)
+* prints pm_deg, ugf_hz, t_dc_db; gm_db where the phase of T reaches -180 deg
+
+.control
+ac dec 40 10 1G
+let tv = -v(x) / (v(x) + 1)
+set vplot = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 10 1G
+let ti = -i(vms) / i(vinj)
+let tl = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+let tdb = db(tl)
+* phase relative to the low-frequency phase (0 deg for negative feedback)
+let tph = 180 / pi * cph(tl)
+let tph = tph - 360 * floor((tph[0] + 180) / 360)
+meas ac t_dc_db find tdb at=10
+meas ac ugf_hz when tdb=0 fall=last
+meas ac phugf find tph at=ugf_hz
+let pm = 180 + phugf
+echo "pm_deg = $&pm"
+* gain margin: first sample past -180 deg above the crossing and the one before
+let fr = real(frequency)
+let past = (tph le -180) * (fr gt ugf_hz)
+if vecmax(past) > 0
+  let f180 = vecmin(fr + 1e12 * (1 - past))
+  let fpre = vecmax(fr * (fr lt f180))
+  meas ac g1 find tdb at=$&f180
+  meas ac p1 find tph at=$&f180
+  meas ac g0 find tdb at=$&fpre
+  meas ac p0 find tph at=$&fpre
+  let gmdb = -(g0 + (g1 - g0) * (-180 - p0) / (p1 - p0))
+  echo "gm_db = $&gmdb"
+else
+  echo "note: the phase of T stays above -180 deg up to 1 GHz; no gain margin printed"
+end
+.endc
