@@ -77,7 +77,7 @@ check: test netlists
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "the sign-off did not end PASS or OPEN"; exit 1;; esac
 
 # The nodesets of loop, loop_inductor and psr (generated, committed): the
-# regulating state at tt, ss_cold and ff_hot, 20 mA (docs/failures.md, F12).
+# regulating state at tt, ss_cold and ff_hot, 20 mA (design failures, F12).
 op-hints: netlists
 	signoff sim $(CONFIG) op_state --corner tt,ss_cold,ff_hot
 	python3 benches/op_hints.py build/signoff/scirail.sim.op_state/spec/op_state

@@ -44,7 +44,7 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 * before the solution is taken, so the figures are the circuit's own).
 * Without them the operating point at full supplies failed at some corners
 * and loads (gmin and source stepping, then the transient fallback: timestep
-* too small) or landed in the off state (docs/failures.md, F8 and F12).
+* too small) or landed in the off state (design failures, F8 and F12).
 * The nets of the leaf cells come from a generated file (make op-hints);
 * the deck's own nets are set here: the set point of the feedback node and
 * of VOUT, and the IBIAS diode.

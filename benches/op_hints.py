@@ -3,7 +3,7 @@
 
 The loop, loop_inductor and psr decks need an operating point at full
 supplies, and ngspice's gmin and source stepping did not always find the
-regulating one (docs/failures.md, F8 and F12). This script reads the
+regulating one (design failures, F8 and F12). This script reads the
 regulating state that benches/op_state.sp wrote at three corners (ASCII raw
 files of the last 10 ns of a transient at 20 mA: tt, ss_cold and ff_hot) and
 writes it as .nodeset lines:

@@ -1,34 +1,265 @@
-Design review cases that held
-=============================
+===========================================
+design_review.rst: the review table
+===========================================
 
-Cases raised by reviews of the plan that proved real for it, each with the
-change that answers it and the bench that shows it. The findings of the first
-review (R1 to R8) are in the project's review table; this
-file holds the cases of the second review of the plan.
+1. Runs
+=======
 
-Second review, case 1: VIN arriving after EN
---------------------------------------------
+1. **W1**: the whole sign-off, ``signoff run signoff/scirail.toml -j 8``, at
+   commit d248482, 2026-12-24 (four corners; trim and 40 mismatch samples
+   at tt). Its spec/table.md is the README's results table.
+2. **S-li**: ``signoff sim signoff/scirail.toml loop_inductor --corner tt
+   --at iload=2e-2``, same commit, 2026-12-24.
+3. **S-tc40**: ``signoff sim signoff/scirail.toml trimcurve --corner tt
+   --samples 40``, same commit, 2026-12-24.
+4. **S-trim**: ``signoff sim signoff/scirail.toml trim --corner tt``, after
+   the trim bench learnt to print the error at each load (commit 79479fa),
+   2026-12-24.
 
-The case
-   The plan's OFF condition, not(EN and DVDD_ok and bias_ok), had no term for
-   VIN. With EN, AUX, DVDD and IBIAS present and VIN at 0 V, the soft start
-   would run to its end and the loop would drive VG to the top of its range,
-   about 3 V. When VIN then rose, VOUT would follow it through a fully
-   enhanced pass device until VG had slewed down by about 0.9 V: at the
-   amplifier's slew that is a few hundred ns, long enough for VOUT to pass
-   the project's 1.26 V bound. The sequencing deck of the plan gave no VIN
-   rise time, so a slow ramp could hide it.
+All figures are on the schematic; nothing is drawn or extracted yet. No run
+made after commit 79479fa is recorded here.
 
-The change
-   The clamp holds a VIN_OK detector: a ratioed high-voltage inverter on AUX
-   whose gates are driven by VIN (no current flows from VIN), powered only
-   while ENA is high so that it draws nothing in power-down. OFF became
-   not(ENA and BIAS_OK and VIN_OK). Below the trip (about 1.15 V at tt) VG,
-   AMPOUT and the boost gate stay grounded and the ramp stays reset, so VIN
-   arriving late starts the regulator like an enable, through the soft start.
+2. Findings
+===========
 
-The bench
-   seq_vin_last_1us ramps VIN from 0 V to {vdd} in 1 us after the other
-   supplies and EN; seq_vin_last_100us does it in 100 us. Both are rows of
-   the project's own sign-off configuration, peak VOUT at most 1.26 V at
-   every corner. Their figures are in the README's results table.
+1. Rows: the design review of the plan, findings R1 to R8 (first round) and
+   R9 to R13 (second round); the second review of the plan, case 1.
+2. Failing case: as the review gave it, by reading; its figures are the
+   review's estimates, not runs.
+3. Severity: high where the failing case breaks a locked row or the
+   project's 1.26 V bound (more than 1.26 V on the lane's circuits), or
+   lets such a row pass on a wrong measurement; medium where it uses up a
+   budget's margin or makes a bench or check fail without the circuit
+   failing; low otherwise.
+4. Figures at every corner are in the order tt / ss_cold / ss_hot / ff_hot.
+5. For R9 to R13 the fix is the plan's, being built; "open: run not yet
+   made" marks each figure and run still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 17 20 6
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - shown by
+     - figure
+     - run
+   * - R1 the pass gate is not held
+     - ss_hot, 2 to 20 mA in 10 ns: a class-A buffer lets VG follow VOUT
+       down; undershoot 0.2 to 0.45 V, phase margin under 45 deg at 20 mA,
+       PSR 24 to 29 dB
+     - high
+     - buf takes a load-scaled bias from the replica (mirror K5) beside its
+       fixed bias; C_VG budgeted per corner; pass sized for an inversion
+       coefficient of about 2 at ss_hot; then a transient pull-up MPT2 fed
+       through CFT and RT (design failures, F1, F2 and F11)
+     - a. load_step, every corner, VG dip and undershoot
+
+       b. loop at 20 mA and 0.1 mA, every corner
+
+       c. psr at 20 mA, every corner
+     - a. VG dip 43.3 / 37.7 / 58.7 / 53.6 mV, undershoot 133.6 / 116.0 /
+          169.0 / 161.0 mV (limit 180)
+
+       b. phase margin at 20 mA 59.1 / 59.7 / 57.8 / 58.7 deg, crossover
+          4.17 / 3.74 / 3.48 / 4.31 MHz; at 0.1 mA 64.7 / 62.3 / 65.8 / 65.1
+          deg (limit 45)
+
+       c. 41.4 / 38.5 / 32.6 / 42.2 dB at 1 MHz (limit 30)
+     - W1
+   * - R2 wake-up slewing not budgeted
+     - a 0.2 us RC soft start asks the ea to slew faster than it can:
+       overshoot, and settling up to 2.2 us against 2 us
+     - high
+     - a linear ramp (a mirrored current into a cap_cmim) on a second +
+       input of the ea, the lower winning, its slope at half the guaranteed
+       slew; ea tail and buf boosted until the ramp reaches VREF
+     - wakeup, every corner: ramp slope, VG slew, start-up overshoot,
+       settling
+     - ramp 1.41 / 1.35 / 1.52 / 1.62 V/us; VG slew 194 / 177 / 101 / 168
+       V/us; overshoot 1.16 / 0.29 / 1.43 / 1.16 mV; t_settle 1.106 /
+       1.171 / 1.070 / 1.107 us (limit 2)
+     - W1
+   * - R3 AMPOUT floats while off; buf cannot reach low VG
+     - after a 20 mA burst AMPOUT keeps about 2.4 V while VG is clamped; at
+       re-enable VOUT jumps to 1.3 V or to VIN
+     - high
+     - the off state grounds AMPOUT as well as VG and resets the TBC node;
+       buf has a complementary input, 0.4 V to AUX - 0.35 V; AMPOUT's weak
+       pull-down returns to VG (design failures, F7)
+     - wakeup from a re-enable 0.1 us after a 20 mA burst (case b), every
+       corner
+     - overshoot 1.16 / 0.30 / 1.43 / 1.16 mV; peak I(VIN) 48.6 / 53.3 /
+       31.7 / 34.7 mA, the burst's own 20 mA and the charge of 200 pF
+       included (no limit set)
+     - W1
+   * - R4 DVDD absent or IBIAS open
+     - EN high with DVDD absent or IBIAS open: VG floats up and VOUT follows
+       toward VIN (1.6 V); a late IBIAS finds no soft start
+     - high
+     - OFF (now not(ENA and BIAS_OK and VIN_OK)) drives the VG and AMPOUT
+       clamps and the ramp reset; DVDD absent forces ENAB high; weak
+       pull-downs on VG and AMPOUT
+     - seq_dvdd_absent, seq_ibias_open, seq_ibias_late, every corner (own
+       bound 1.26 V)
+     - peak VOUT, worst corner: DVDD absent 0.418 V, IBIAS open 0.536 V
+       (ff_hot, during the 2 us supply ramp; VOUT ends below 0.2 mV), IBIAS
+       late 1.205 V
+     - W1
+   * - R5 an ideal load drives the off state below ground
+     - with EN low an ideal current sink pulls VOUT below ground: ipd reads
+       mA and wakeup never starts from a discharged output
+     - medium
+     - every deck has one load with compliance beside the cap_cmim,
+       ``I={iload}*tanh(max(v(vout),0)/50m)``: {iload} near 1.2 V, zero at
+       0 V
+     - the decks as read; wakeup case a and ipd start from VOUT at 0 V; ipd
+       at 105 C
+     - ipd 0.85 / 0.81 / 0.69 / 1.04 uA (limit 2)
+     - W1
+   * - R6 the replica becomes a pass device from AUX
+     - EN high, VIN absent, late or below dropout: the replica feeds VOUT
+       from AUX with mA, lifting it, and the pass conducts back into VIN
+     - high
+     - the replica branch is current-limited to about twice its 20 mA value
+     - seq_vin_last_1us and seq_vin_last_100us, every corner
+     - peak VOUT 1.205 V (1 us ramp) and 1.227 V (100 us ramp, ff_hot);
+       peak I(AUX) at most 0.89 and 1.49 mA; reverse I(VIN) at most 0.27 mA
+     - W1
+   * - R7 the trim step sat 2 % from its limit
+     - the step from code 14 to 15 was 0.977 % of VOUT at mid-code: a 2.3
+       sigma unit mismatch or the rppd heads' temperature coefficient breaks
+       1 %
+     - high
+     - unit segment 0.424 % of the string (Rbot/unit = 111); every segment
+       one rppd unit tile; steps in percent of VOUT at mid-code
+     - a. trimcurve, every corner
+
+       b. trimcurve, 40 mismatch samples at tt
+     - a. down 6.348, up 6.305, largest step 0.949 % at every corner
+          (limits 6, 6, 1)
+
+       b. down 6.318 to 6.373 %, up 6.282 to 6.332 %, largest step 0.938
+          to 0.959 % (mean 0.949, standard deviation 0.005 %; limit 1)
+     - a. W1
+
+       b. S-tc40
+   * - R8 the load boost adds an untrimmed offset
+     - trimmed at 2 mA, the M9/M10 boost's mismatch adds 0.4 to 0.5 % of
+       VOUT at 20 mA in the worst of 40 samples, against 0.1 % budgeted
+     - medium
+     - M9/M10 at least 100 um2 each (160 um2 as built, design failures,
+       F6), common-centroid with the input pair in core's layout (not drawn
+       yet); load term 0.15 % in the accuracy budget
+     - a. trim, 40 mismatch samples at tt
+
+       b. trim, the error at each load, nominal part at tt
+     - a. error after trim at most 0.848 % (sample 7; limit 1.5) over 0.1
+          and 20 mA, both supplies and three temperatures
+
+       b. 0.046 % at 0.1 mA, 0.014 % at 20 mA; VOUT moves at most 0.038 %
+          of 1.20 V from 0.1 to 20 mA
+     - a. W1
+
+       b. S-trim
+   * - second review, case 1: VIN arriving after EN
+     - EN, AUX, DVDD and IBIAS present, VIN at 0 V: the loop drives VG to
+       about 3 V, and when VIN rises VOUT follows it past 1.26 V
+     - high
+     - clamp's VIN_OK detector (a ratioed hv inverter on AUX, gates driven
+       by VIN, powered only while ENA is high); OFF = not(ENA and BIAS_OK
+       and VIN_OK), so a late VIN starts like an enable
+     - seq_vin_last_1us and seq_vin_last_100us (VIN from 0 V to {vdd} in 1
+       and in 100 us after the other supplies and EN), every corner (own
+       bound 1.26 V)
+     - peak VOUT, worst corner: 1.2053 V (1 us ramp) and 1.2267 V (100 us
+       ramp), both ff_hot
+     - W1
+   * - R9 the buffer's loop cannot be broken in the extracted core
+     - buf's feedback input joined to VG inside core leaves one VG net
+       after extraction: injecting at VG measures the whole VG-pass-VOUT
+       path, not the buffer's loop
+     - high
+     - FB a port of core, labelled on metal, joined to VG in
+       scirail_ldo_open beside FBT/FBE; bufloop injects between core's VG
+       and FB
+     - bufloop on the extracted core, every corner, 0.1 and 20 mA
+     - open: run not yet made
+     - open: run not yet made
+   * - R10 the model leaves out the gate-charge path
+     - tt, 2 to 20 mA in 10 ns: a model whose VG moves only through the
+       loop reads about 26 % below the transistors' undershoot (limit 20 %)
+     - high
+     - the model carries Cgs between VG and VOUT and Cgd + Cgb at VG (from
+       AC runs of the pass device at 2 and 20 mA), and buf's large-signal
+       source and sink with the transient pull-up driven through CFT and RT
+     - the model bench, its VG dip printed beside load_step's vg_dip_mv
+     - open: run not yet made
+     - open: run not yet made
+   * - R11 a circuit slip cannot fail the model's agreement row
+     - the model is fitted from the copy whose undershoot it is compared
+       with, so a slip moves both, model_undershoot passes and the fault
+       entry fails
+     - medium
+     - the model runs the record too long for CI on transistors: worst
+       undershoot over steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10
+       ns edges, held to 180 mV at tt by a project row; the planted fault
+       (the transient pull-up's gate left on its bias) fails that row
+     - the planted fault entry and that row
+     - open: run not yet made
+     - open: run not yet made
+   * - R12 the operating-point hints miss the extracted core
+     - the hints name 24 of core's inner nets by schematic path, which the
+       extracted netlist names otherwise: ngspice stops, or psr and loop
+       are taken off the regulating state
+     - high
+     - the hints regenerated from the netlist that is simulated (make
+       op-hints after every change of the layout script); the generator
+       stops on a hinted node that the netlist lacks
+     - psr and loop on the extracted core, every corner, vout_dc_v and
+       boost_dc_v printed
+     - open: run not yet made
+     - open: run not yet made
+   * - R13 RT has no place in the layout plan
+     - RT (rppd, 6.7 kOhm) sets buf's high-pass: left out, LVS fails; drawn
+       by Magic, DRC fails; a wrong length passes LVS unseen
+     - high
+     - RT in the layout table, straight, bar 0, with EXTBlock added to the
+       GDS by the layout step; its extracted w and l compared with the
+       schematic's in the layout's own test
+     - core's drc and lvs, and the layout's own test of RT
+     - open: run not yet made
+     - open: run not yet made
+
+3. The loop by injection and by a broken loop
+=============================================
+
+The specification says why both are run: an inductor in the feedback path
+misrepresents the loading at the break point, and with a follower pass
+device, whose output both drives and loads the loop, that can overstate
+margin. Both at tt and 20 mA, between FBT and FBE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - phase margin
+     - crossover
+     - loop gain at 10 Hz
+     - run
+   * - Middlebrook voltage and current injection (loop)
+     - 59.1 deg
+     - 4.17 MHz
+     - 71.2 dB
+     - W1
+   * - loop broken with a 1 kH inductor, 1 F to the AC source
+       (loop_inductor)
+     - 65.0 deg
+     - 4.29 MHz
+     - 69.4 dB
+     - S-li
+
+The broken loop reads 5.9 deg more margin than the injection; the sign-off
+row uses the injection.

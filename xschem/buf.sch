@@ -203,7 +203,7 @@ C {lab_pin.sym} 2580 500 0 0 {name=l104 lab=BOOSTN}
 C {lab_pin.sym} 2620 530 0 1 {name=l105 lab=GT}
 C {lab_pin.sym} 2620 500 0 1 {name=l106 lab=AUX}
 T {holds MPT2 off (GT at AUX) while BOOST is high: through a soft start, and while AUX itself is still rising (AUX last),
-when GT lags AUX by RT times CFT times the AUX slew and MPT2 would pull VG up (docs/failures.md, F10)} 2640 540 0 0 0.2 0.2 {}
+when GT lags AUX by RT times CFT times the AUX slew and MPT2 would pull VG up (design failures, F10)} 2640 540 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 700 0 0 {name=MIBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 670 0 1 {name=l107 lab=AUX}

@@ -268,4 +268,4 @@ m=1
 }
 C {lab_pin.sym} 2000 570 0 1 {name=l85 sig_type=std_logic lab=AMPOUT}
 C {lab_pin.sym} 2000 630 0 1 {name=l86 sig_type=std_logic lab=VG}
-T {AMPOUT weak pull-down, as RVG but to VG, which RVG holds low: in regulation AMPOUT sits within the buffer offset of VG, so the amplifier output carries nA, not the 0.23 uA that RAO to VSS drew (VOUT then moved 5.7 mV from 0.1 to 20 mA; docs/failures.md, F7)} 2130 580 0 0 0.25 0.25 {}
+T {AMPOUT weak pull-down, as RVG but to VG, which RVG holds low: in regulation AMPOUT sits within the buffer offset of VG, so the amplifier output carries nA, not the 0.23 uA that RAO to VSS drew (VOUT then moved 5.7 mV from 0.1 to 20 mA; design failures, F7)} 2130 580 0 0 0.25 0.25 {}

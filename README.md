@@ -44,9 +44,9 @@ bench.
 
 From the whole sign-off run at commit d248482 on 2026-12-24
 (`signoff run signoff/scirail.toml -j 8`, its spec/table.md as written; the
-run is W1 in docs/review.md). All rows are on the schematic: the core is not
-drawn yet, so nothing is extracted. The stretch rows are printed and gate
-nothing; the model row has no bench yet (see signoff/pending). That run
+run is W1 of the review table, section 1). All rows are on the schematic: the
+core is not drawn yet, so nothing is extracted. The stretch rows are printed
+and gate nothing; the model row has no bench yet (see signoff/pending). That run
 ended SIGNOFF FAIL on the model row alone: signoff/pending did not exist
 when it started. CI (`.ci/run`, empty HOME) on a clean clone at commit
 79479fa wrote the same table to the digit and ended SIGNOFF OPEN, the model
@@ -126,12 +126,12 @@ figure and the run that made it.
 | `benches/` | ngspice decks, one per row, and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
 | `trim/` | the trim procedure; `tests/` its pytest tests |
 | `signoff/` | the sign-off configuration, the locked limits (an equal copy) and the pending list |
-| `docs/review.md` | the review table: each design-review finding with the bench that shows it handled |
-| `docs/failures.md` | design failures met on the way, with cause and fix |
-| `doc/design_review.rst` | cases of later reviews that held, and the change that answers each |
+| `doc/design_review.rst` | the review table: each design-review finding (R1 to R13) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
+| `doc/failures.md` | design failures met on the way, with cause and fix |
 
 ## Not built yet
 
-The drawn and extracted core, the Verilog-A model, the SystemVerilog
-controller, the datasheet and the load-current monitor (IMON). Each stands in
+The drawn and extracted core, the Verilog-A model, the planted faults, the
+datasheet and the load-current monitor (IMON). The macro holds no logic: EN
+and TRIM[3:0] come from the lane's own registers on DVDD. Each stands in
 `signoff/pending` with its reason.
