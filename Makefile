@@ -37,7 +37,7 @@ BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists test signoff sim validate check op-hints clean
+.PHONY: all netlists layout test signoff sim validate check op-hints clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -53,6 +53,18 @@ $(NETLISTS): build/xschem/%.spice: xschem/%.sch $(SCH) $(SYM)
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "a symbol of $* was not found"; rm -f $@; exit 1; }
+
+# the drawn core: Magic runs layout/core.tcl in build/layout (its device
+# cells land there), then EXTBlock goes over RT (design review R13)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^core: ' build/layout/magic.log || { echo "layout/core.tcl did not finish: build/layout/magic.log"; tail -20 build/layout/magic.log; exit 1; }
+	python3 layout/extblock.py $@
 
 test:
 	python3 -m pytest tests/
@@ -87,4 +99,4 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 clean:
-	rm -rf build/xschem build/signoff
+	rm -rf build/xschem build/layout build/signoff
