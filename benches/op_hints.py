@@ -66,6 +66,9 @@ def leaf_nets(state: dict[str, float]) -> dict[str, float]:
         # device-internal nodes, the string and tree, cap and resistor ends
         if "#" in net or net.startswith("xfb.") or re.search(r"\.(dt|1)$", net):
             continue
+        # unnamed nets of an extraction are named by their place (net_X_Y)
+        if re.search(r"(^|\.)net_[\d_]+$", net):
+            continue
         keep[net] = value
     if len(keep) < 50:
         raise SystemExit(f"only {len(keep)} nets of the leaf cells found: wrong raw file?")
