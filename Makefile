@@ -1,14 +1,18 @@
 # scirail: netlists, tests and sign-off.
 #
 #   make netlists                 xschem netlists of every xschem/*.sch
+#   make layout                   the drawn core, build/layout/core.gds
+#   make extract                  core extracted, build/extracted/core.spice
 #   make test                     the Python tests (pytest tests/)
-#   make signoff                  netlists, then the whole sign-off run
+#   make signoff                  netlists and layout, then the whole sign-off run
 #   make sim BENCH=psr CORNER=tt  one bench while designing (AT=iload=2e-2 optional)
 #   make op-hints                 regenerate benches/op_hints*.inc (the small-
 #                                 signal decks' nodesets) after a circuit change
 #   make check                    the README's test command, run by CI: the
-#                                 tests, then the sign-off; fails on SIGNOFF
-#                                 FAIL or ERROR, and prints signoff/pending
+#                                 tests, the layout's measured rules, the
+#                                 core's sign-off, then the whole sign-off;
+#                                 fails on SIGNOFF FAIL or ERROR, and prints
+#                                 signoff/pending
 #
 # The netlists in build/xschem/ are generated from the schematics and never
 # committed; the sign-off configuration reads them from there.
@@ -31,13 +35,14 @@ SYM := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
 CONFIG := signoff/scirail.toml
+CORE_CONFIG := signoff/core.toml
 # simulations at once: every core of the machine (one ngspice thread each)
 SIGNOFF_FLAGS ?= -j $(shell nproc)
 BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists layout test signoff sim validate check op-hints clean
+.PHONY: all netlists layout extract rules test signoff sim validate check op-hints clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -66,37 +71,55 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@grep -q '^core: ' build/layout/magic.log || { echo "layout/core.tcl did not finish: build/layout/magic.log"; tail -20 build/layout/magic.log; exit 1; }
 	python3 layout/extblock.py $@
 
-test:
+# the flat netlist that the sign-off simulates (LVS match first)
+extract: build/extracted/core.spice
+
+build/extracted/core.spice: build/layout/core.gds build/xschem/core.spice
+	signoff extract $(CORE_CONFIG) core
+
+# LU.b and the wide-line spacing rules measured on the drawn core; any
+# violation, or a run that cannot finish, fails
+rules: build/layout/core.gds
+	@set -o pipefail; python3 layout/measure_rules.py $< core | tee build/layout/rules.txt
+	@! grep -E '_violations = [1-9]' build/layout/rules.txt
+
+test: netlists extract
 	python3 -m pytest tests/
 
 validate:
 	signoff validate $(CONFIG)
+	signoff validate $(CORE_CONFIG)
 
-signoff: netlists
+signoff: netlists layout
+	signoff run $(CORE_CONFIG) $(SIGNOFF_FLAGS)
 	signoff run $(CONFIG) $(SIGNOFF_FLAGS)
 
 # The sign-off's last line is its verdict: only SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means that all that failed stands in signoff/pending. FAIL,
 # ERROR, a missing verdict or a failing exit status fail the check.
-check: test netlists
-	@mkdir -p build
-	@set -o pipefail; signoff run $(CONFIG) $(SIGNOFF_FLAGS) 2>&1 | tee build/signoff.log; \
+define verdict
+	@set -o pipefail; signoff run $(1) $(SIGNOFF_FLAGS) 2>&1 | tee $(2); \
 	  status=$$?; \
-	  echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending || exit 1; echo; \
-	  verdict=$$(tail -n 1 build/signoff.log); \
-	  echo "verdict: $${verdict:-none}"; \
+	  verdict=$$(tail -n 1 $(2)); \
+	  echo "verdict of $(1): $${verdict:-none}"; \
 	  test $$status -eq 0 || { echo "signoff exited with status $$status"; exit 1; }; \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "the sign-off did not end PASS or OPEN"; exit 1;; esac
+endef
+
+check: test rules netlists layout
+	@echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; echo
+	$(call verdict,$(CORE_CONFIG),build/signoff-core.log)
+	$(call verdict,$(CONFIG),build/signoff.log)
 
 # The nodesets of loop, loop_inductor and psr (generated, committed): the
 # regulating state at tt, ss_cold and ff_hot, 20 mA (design failures, F12).
-op-hints: netlists
+op-hints: netlists layout
 	signoff sim $(CONFIG) op_state --corner tt,ss_cold,ff_hot
 	python3 benches/op_hints.py build/signoff/scirail.sim.op_state/spec/op_state
 
-sim: netlists
+sim: netlists layout
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [AT=name=values]"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 clean:
-	rm -rf build/xschem build/layout build/signoff
+	rm -rf build/xschem build/layout build/extracted build/signoff

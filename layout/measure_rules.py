@@ -226,6 +226,8 @@ def lu_b(layout, cell, ld, rules):
 # line, so the deck flags no two wide lines facing each other; a pair
 # through a third line needs more than the required space, save on
 # M1.f, where the nearer line breaks it anyway
+# least space: looked for up to four times the required value (a search
+# over the whole layout cost minutes on the core); printed only where found
 
 def facing(metal, wide, dist, run):
     return metal.separation_check(wide, dist, False, kdb.Metrics.Euclidian,
@@ -249,16 +251,9 @@ def wide_spacing(layout, cell, ld, rules):
                 (f"{prefix}_required_um", fmt(space)), (f"{prefix}_wide_lines", str(wide_lines))]
         if wide_lines:
             least = None
-            reach = max(2 * um(layout, space), 2)
-            extent = max(metal.bbox().width(), metal.bbox().height()) + 1
-            while True:
-                pairs = facing(metal, wide, reach, run_dbu)
-                if not pairs.is_empty():
-                    least = min(p.distance() for p in pairs.each())
-                    break
-                if reach > extent:
-                    break
-                reach *= 2
+            pairs = facing(metal, wide, 4 * um(layout, space), run_dbu)
+            if not pairs.is_empty():
+                least = min(p.distance() for p in pairs.each())
             if least is not None:
                 out.append((f"{prefix}_space_min_um", f"{least * layout.dbu:.3f}"))
         violations = facing(metal, wide, um(layout, space), run_dbu).count() if wide_lines else 0
