@@ -216,8 +216,9 @@ foreach row $ROWS {
 }
 
 # terminals of a placed device, relative to its row's baseline:
-#   down: {net x}   stripes, into the channel below
-#   up:   {net x y} gate or resistor top, into the channel above
+#   down: {net x y ?yvia?}  stripes, into the channel below; yvia for a
+#                           narrow finger's via below its diffusion
+#   up:   {net x y}         gate or resistor top, into the channel above
 #   ring: y of the guard ring
 proc terminals {p} {
     lassign $p name model nf sd gate cell ox oy labels w

@@ -166,6 +166,42 @@ around it; they are not benches of the project and are not kept.
   The nodesets are released before the solution is taken, so the figures
   are the circuit's own.
 
+## Layout of core
+
+### F13. Guard rings too close to the gate ends
+- Seen: a test cell of one kit-generated sg13_hv_nmos (gate contacts at the
+  top only, guard ring on): the kit's DRC gave pSD.j and pSD.j1 (the ring's
+  pSD 0.3 and 0.4 um from the gate's end at the bottom) and TGO.f (a
+  ThickGateOx sliver under the ring), `signoff run` of a scratch
+  configuration, --only drc.
+- Cause: the generator spaces the ring for a gate contact at both ends; with
+  none at the bottom the poly end sits at the ring. The thick-oxide marker
+  grows from each device's diffusion, ring included, and leaves slivers.
+- Fix: set_y_to_guard 1.2 um in every MOS of layout/core.tcl; one
+  thick-oxide region (MASKHINTS_THKOX) over all device rows.
+
+### F14. The generator's metal2 crowded its own gate pads
+- Seen: first whole core, `signoff run signoff/core.toml --only drc,lvs`:
+  LVS matched, DRC gave 14 of M2.b (0.165 um between a source/drain contact's
+  metal2 and the gate pad's metal2) on the narrow devices, and 24 of TV1.d
+  (TopVia1 0.37 um inside TopMetal1) at the MIM top-plate vias.
+- Cause: with vias on every contact, a finger of 0.5 to 2 um puts its one
+  contact's metal2 pad within 0.17 um of the gate pad; the TopMetal1 strap
+  was only as wide as the via array.
+- Fix: fingers under 4 um take no metal2 on the contacts; a metal1 stub and
+  a via below the diffusion start their risers instead. TopMetal1 and metal5
+  3 um square around each top-plate via. The same run then passed DRC and
+  LVS (68 devices and 14 ports).
+
+### F15. Measuring the wide-line rules took six minutes
+- Seen: layout/measure_rules.py on the drawn core: 6 min of CPU, 350 s of
+  it in the wide-line search.
+- Cause: where no edge faced a wide line within the rule, the search for the
+  least spacing doubled its reach up to the size of the layout; the core's
+  0.4 um via pads count as wide lines on metal2 and metal3.
+- Fix: the least spacing is looked for up to four times the required value
+  and printed only where found. 13 s on the core, figures otherwise the same.
+
 ## Benches
 
 ### F5. A PWL of `time` inside the load's B source blew up
