@@ -1,47 +1,7 @@
 #!/usr/bin/env python3
-"""The trim bench of scirail (architecture plan, section Verification: trim).
-
-One run trims one part (the sign-off's process corner and mismatch sample, from
-$SIGNOFF_HEADER) with the Python trim procedure at 27 C, VIN 1.5 V, AUX 3.3 V,
-DVDD 1.2 V and 2 mA, then holds the code over VIN 1.4 and 1.6 V, AUX 3.0 and
-3.6 V, -40, 27 and 105 C and 0.1 and 20 mA (24 readings), and prints
-
-    vout_error_pct = largest |VOUT / 1.20 V - 1| over the 24, in percent
-    pretrim_error_pct = VOUT at mid-code against 1.20 V, in percent
-    trim_code = the code kept
-
-and, for the review: vout_error_light_pct and vout_error_heavy_pct (the
-largest error at 0.1 mA and at 20 mA), load_move_pct (the largest change of
-VOUT from 0.1 to 20 mA at one temperature and supply, in percent of 1.20 V;
-design review R8), vout_trim_error_pct (the error at the trim condition),
-trim_reads and readings (readings taken), unsettled_max_pct (the largest
-change of VOUT between 9-10 us and 11-12 us of any reading, in percent of
-1.20 V), retried_readings (transients run again with a smaller step).
-
-Each reading is one transient of the whole regulator from a cold start: every
-supply, VREF, IBIAS, EN (tied to DVDD) and the TRIM inputs ramp from 0 V in
-1 us, and VOUT is averaged over 11-12 us. The operating point at t = 0 has
-every source at zero, so it always converges; an operating point at full
-supplies may fail over into ngspice's transient fallback, which leaves the
-level shifters' latches unsettled (known facts of this kit and ngspice). The
-start-up is also the part's own way into regulation.
-
-The circuit is loaded once into libngspice (ctypes): the kit's models are read
-once, and the mismatch drawn at load holds for every reading. Between readings
-only the set-point sources (VIN, AUX, DVDD, load, TRIM bits) and the
-temperature change. A reading that fails (an ngspice error, a short run, no
-VOUT) ends the run with a non-zero exit; only a transient that stalls is run
-again, with a smaller largest step, and counted.
-
-Readings per run: 1 at mid-code, 1 to verify (none where the code is 8),
-0 to 4 toward the target (mostly 1), and 24 held: 26 to 30, mostly 26 or 27.
-The sign-off's 40 samples at tt and 4 corners take about 44 x 27 = 1200
-transients of 12 us.
-
-Environment (set by the sign-off): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_CORNER, SIGNOFF_SEED; the bench starts in the repository root. Run by
-hand with the same variables set (and PDK_ROOT) for one corner or sample.
-"""
+# ---------------------------------------------------------------------
+# trim_bench.py: trim one part, hold its code over 24 conditions
+# ---------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -52,35 +12,63 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from trim import TARGET, TrimError, trim  # noqa: E402
+from trim import MID_CODE, TARGET, TrimError, trim  # noqa: E402
 
 TOP_LEVEL = Path("spice/scirail_ldo.spice")  # relative to the repository root
 
+# trim condition
 TRIM_CONDITION = {"vin": 1.5, "aux": 3.3, "dvdd": 1.2, "temp": 27.0, "iload": 2e-3}
+# held conditions: 3 x 2 x 2 x 2 = 24 readings
 HOLD_VIN = (1.4, 1.6)
 HOLD_AUX = (3.0, 3.6)
 HOLD_TEMP = (-40.0, 27.0, 105.0)
 HOLD_ILOAD = (0.1e-3, 20e-3)
 HOLD_DVDD = 1.2
-# the 24 held readings, (temperature, VIN, AUX, load) each, in reading order
 HELD_CONDITIONS = tuple(itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX, HOLD_ILOAD))
+# (VIN, AUX, load) in reading order, one transient a temperature. The load
+# only steps up: the NMOS follower cannot sink, so after a step down VOUT
+# falls only through the load and the divider into 200 pF (about 0.5 mV/us
+# at 0.1 mA). AUX steps up only at 20 mA: 3.0 to 3.6 V in 1 us at 0.1 mA
+# threw VOUT 150 mV up, then 100 mV down (-40 C, tt).
+READING_ORDER = ((1.4, 3.6, 0.1e-3), (1.6, 3.6, 0.1e-3), (1.6, 3.0, 0.1e-3), (1.4, 3.0, 0.1e-3),
+                 (1.4, 3.0, 20e-3), (1.6, 3.0, 20e-3), (1.6, 3.6, 20e-3), (1.4, 3.6, 20e-3))
 
-T_RAMP = 1e-6   # supplies, VREF, IBIAS, EN and TRIM rise from 0 in this time
-T_STOP = 12e-6  # wake-up takes at most 2 us; the rest settles the 0.1 mA case
-T_STEP = 100e-9  # also ngspice's largest step
-# A transient that stalls ('timestep too small') is run again with a smaller
-# largest step; the stand-in stalled at about 0.1 us in some readings with
-# 100 ns and ran with 10 ns.
-RETRY_T_MAX = (None, 10e-9, 2e-9)
-WINDOW = (11e-6, 12e-6)   # VOUT is averaged here
-EARLIER = (9e-6, 10e-6)   # and compared with this window (settling)
+# times (s)
+T_RAMP = 1e-6     # cold start: supplies, VREF, IBIAS, EN and TRIM rise from 0 V
+T_START = 20e-6   # cold start to the end of its reading
+T_EDGE = 1e-6     # step of VIN, AUX, DVDD or load
+T_BIT = 10e-9     # step of a TRIM bit
+HOLD = 7e-6       # start of a step to the end of its reading
+HOLD_AUX_STEP = 14e-6  # the same where AUX steps: VOUT moves again 4 to 10 us after AUX falls
+WINDOW = 1e-6     # VOUT averaged over the last WINDOW of a hold
+EARLIER = 2e-6    # settling: against the window this much earlier
+T_STEP = 100e-9   # ngspice's print step
+T_MAX = 250e-9    # ngspice's largest step; 100 ns: readings within 1 uV, 40 % more points (tt, -40 C)
+T_END = 1e-3      # never reached: every transient ends halted
+# A step takes two resumes. In the first Newton iteration after an alter, a
+# B source is linearised about the unaltered values, so an altered X_to
+# entered with the last edge's weight (1): the load or a supply jumped for
+# that iteration, and ngspice stalled at the halt ('timestep too small',
+# 1e-19 s; tt, -40 C, 0.1 to 20 mA). So the edge is first parked (X_from =
+# the present setting, the edge's start T_PARK away) for T_QUIET; X_to is
+# then altered at weight 0, and the edge starts T_QUIET later, with ngspice
+# breakpoints at its corners (a step across an unmarked corner stalled too).
+T_QUIET = 0.2e-6
+T_PARK = 1.0
+# largest step of each try; a stalled transient runs again from its cold start
+RETRY_T_MAX = (T_MAX, 10e-9, 2e-9)
 
 # 200 pF of cap_cmim at 1.5 fF/um2: 100 units of 36.515 um x 36.515 um (2.000 pF each)
 LOAD_CAP = "XCL vout 0 cap_cmim w=36.515e-6 l=36.515e-6 m=100"
+
+# 0 before v(t_step), 1 from v(t_step) + t on
+EDGE = "min(max((time-v(t_step))/{t},0),1)"
+SET_POINTS = ("vin", "aux", "dvdd", "iload", "t3", "t2", "t1", "t0")
 
 DECK = """\
 * scirail trim bench: one part, trimmed at 27 C and held over supply, temperature and load
@@ -89,35 +77,30 @@ DECK = """\
 .include "{top}"
 .option method=gear reltol=1e-4
 
-* every source rises from 0 V with this ramp (a cold start for each reading)
+* cold start
 VRAMP ramp 0 PWL(0 0 {t_ramp} 1)
-* set points, changed between readings by alter
-VVIN_SET vin_set 0 DC {vin}
-VAUX_SET aux_set 0 DC {aux}
-VDVDD_SET dvdd_set 0 DC {dvdd}
-VILOAD_SET iload_set 0 DC {iload}
-VT3_SET t3_set 0 DC 1
-VT2_SET t2_set 0 DC 0
-VT1_SET t1_set 0 DC 0
-VT0_SET t0_set 0 DC 0
-
-BVIN vin 0 V=v(ramp)*v(vin_set)
-BAUX aux 0 V=v(ramp)*v(aux_set)
-BDVDD dvdd 0 V=v(ramp)*v(dvdd_set)
+* set points, altered while halted: X_from to X_to from v(t_step) on; the
+* edge is written into each source, not a node of its own, so that no
+* iterate sees an altered set point through an unaltered edge
+VT_STEP t_step 0 DC 0
+{set_points}
+BVIN vin 0 V=v(ramp)*(v(vin_from)+(v(vin_to)-v(vin_from))*{edge})
+BAUX aux 0 V=v(ramp)*(v(aux_from)+(v(aux_to)-v(aux_from))*{edge})
+BDVDD dvdd 0 V=v(ramp)*(v(dvdd_from)+(v(dvdd_to)-v(dvdd_from))*{edge})
 VREF vref 0 PWL(0 0 {t_ramp} 0.6)
 * 10 uA into the IBIAS pin
 IBIAS 0 ibias PWL(0 0 {t_ramp} 10u)
-* TRIM3..0 at DVDD or 0 per code; EN tied to DVDD
-BTRIM3 trim3 0 V=v(dvdd)*v(t3_set)
-BTRIM2 trim2 0 V=v(dvdd)*v(t2_set)
-BTRIM1 trim1 0 V=v(dvdd)*v(t1_set)
-BTRIM0 trim0 0 V=v(dvdd)*v(t0_set)
+* TRIM3..0 at DVDD or 0; EN tied to DVDD
+BTRIM3 trim3 0 V=v(dvdd)*(v(t3_from)+(v(t3_to)-v(t3_from))*{bit})
+BTRIM2 trim2 0 V=v(dvdd)*(v(t2_from)+(v(t2_to)-v(t2_from))*{bit})
+BTRIM1 trim1 0 V=v(dvdd)*(v(t1_from)+(v(t1_to)-v(t1_from))*{bit})
+BTRIM0 trim0 0 V=v(dvdd)*(v(t0_from)+(v(t0_to)-v(t0_from))*{bit})
 
 xldo vin aux dvdd 0 vout vref ibias dvdd trim3 trim2 trim1 trim0 scirail_ldo
 
-* the 200 pF load as cap_cmim, and a load with compliance: {{iload}} near 1.2 V, zero at 0 V
+* 200 pF cap_cmim; a load with compliance: the set point near 1.2 V, zero at 0 V
 {load_cap}
-Bload vout 0 I=v(iload_set)*tanh(max(v(vout),0)/50m)
+Bload vout 0 I=(v(iload_from)+(v(iload_to)-v(iload_from))*{edge})*tanh(max(v(vout),0)/50m)
 
 .save v(vout)
 .end
@@ -133,6 +116,22 @@ class SimulationFailed(RuntimeError):
     pass
 
 
+class Stalled(SimulationFailed):
+    pass
+
+
+class Setting(NamedTuple):
+    code: int
+    vin: float
+    aux: float
+    dvdd: float
+    iload: float
+
+    def values(self) -> dict[str, float]:
+        bits = {f"t{bit}": float((self.code >> bit) & 1) for bit in range(4)}
+        return {"vin": self.vin, "aux": self.aux, "dvdd": self.dvdd, "iload": self.iload, **bits}
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
                 ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
@@ -146,7 +145,7 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 
 
 class Ngspice:
-    """libngspice, loaded once: commands in, text to a log, vectors out."""
+    """libngspice: commands in, text to a log, vectors out."""
 
     def __init__(self, log_path: Path):
         name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
@@ -162,6 +161,8 @@ class Ngspice:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self.lib.ngSpice_SetBkpt.restype = ctypes.c_bool
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
                               self._callbacks[3], None)
 
@@ -190,8 +191,14 @@ class Ngspice:
                 why = printed[start:end if end >= 0 else None].strip()[:200]
             else:
                 why = f"status {status}" if status else "ngspice exited"
-            raise SimulationFailed(f"'{line}' failed: {why}")
+            kind = Stalled if "timestep too small" in why.lower() else SimulationFailed
+            raise kind(f"'{line}' failed: {why}")
         return printed
+
+    def breakpoint(self, time: float) -> None:
+        self.log.write(f"> (breakpoint at {time:.12g} s)\n")
+        if not self.lib.ngSpice_SetBkpt(time):
+            raise SimulationFailed(f"ngspice refused a breakpoint at {time:g} s")
 
     def vector(self, name: str) -> np.ndarray:
         info = self.lib.ngGet_Vec_Info(name.encode())
@@ -224,6 +231,73 @@ def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float)
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
 
 
+class Transient:
+    """One transient at one temperature: a cold start, then a step to each
+    further setting; VOUT read at the end of each hold."""
+
+    def __init__(self, ng: Ngspice, temp: float, first: Setting, t_max: float):
+        self.ng = ng
+        self.temp = temp
+        self.setting = first
+        self.t_end = T_START
+        self.unsettled_max_pct = 0.0
+        ng.command("destroy all")
+        self._clear_stops()
+        ng.command(f"option temp={temp:g}")
+        self._set("from", first, 0.0)
+        self._set("to", first, 0.0)
+        # after a halted transient ngspice warns that this stop lies in the past, and keeps it
+        ng.command(f"stop when time > {self.t_end:.12g}")
+        ng.command(f"tran {T_STEP:g} {T_END:g} 0 {t_max:g}")
+        self.vout = self._read()
+
+    def _clear_stops(self) -> None:
+        status = self.ng.command("status")
+        for number in re.findall(r"(?m)^(?:stdout\s+)?(\d+)\s+stop\b", status):
+            self.ng.command(f"delete {number}")
+
+    def _set(self, end: str, setting: Setting, t_step: float) -> None:
+        for name, value in setting.values().items():
+            self.ng.command(f"alter v{name}_{end} dc={value:.12g}")
+        self.ng.command(f"alter vt_step dc={t_step:.12g}")
+
+    def _resume(self, until: float) -> None:
+        self._clear_stops()
+        self.ng.command(f"stop when time > {until:.12g}")
+        self.ng.command("resume")
+        self.halted = self._halted_after(until)
+
+    def _halted_after(self, until: float) -> float:
+        time = self.ng.vector("time")
+        if time[-1] < until or time[-1] > until + 1.01 * T_MAX:
+            raise SimulationFailed(f"the transient halted at {time[-1]:g} s, not just after {until:g} s")
+        return float(time[-1])
+
+    def _read(self) -> float:
+        self.halted = self._halted_after(self.t_end)
+        time, vout = self.ng.vector("time"), self.ng.vector("v(vout)")
+        if not np.all(np.isfinite(vout)) or np.max(np.abs(vout)) > 10:
+            raise SimulationFailed(f"VOUT is not a physical voltage (largest {np.max(np.abs(vout)):g} V)")
+        value = window_mean(time, vout, self.t_end - WINDOW, self.t_end)
+        earlier = window_mean(time, vout, self.t_end - EARLIER - WINDOW, self.t_end - EARLIER)
+        self.drift = abs(value - earlier) / TARGET * 100
+        return value
+
+    def step(self, setting: Setting) -> float:
+        """Park the edge, step the set points, hold, read."""
+        self._set("from", self.setting, T_PARK)
+        self._resume(self.halted + T_QUIET)
+        t_step = self.halted + T_QUIET
+        self._set("to", setting, t_step)
+        for time in (t_step, t_step + T_BIT, t_step + T_EDGE):
+            self.ng.breakpoint(time)
+        self.t_end = t_step + (HOLD_AUX_STEP if setting.aux != self.setting.aux else HOLD)
+        self.setting = setting
+        self._resume(self.t_end)
+        self.vout = self._read()
+        return self.vout
+
+
 class Bench:
     def __init__(self, ng: Ngspice):
         self.ng = ng
@@ -231,39 +305,83 @@ class Bench:
         self.unsettled_max_pct = 0.0
         self.retries = 0
 
-    def read(self, code: int, vin: float, aux: float, dvdd: float, temp: float, iload: float) -> float:
-        ng = self.ng
-        ng.command(f"option temp={temp:g}")
-        for source, value in (("vvin_set", vin), ("vaux_set", aux), ("vdvdd_set", dvdd), ("viload_set", iload)):
-            ng.command(f"alter {source} dc={value:g}")
-        for bit in range(4):
-            ng.command(f"alter vt{bit}_set dc={(code >> bit) & 1}")
+    def report(self, run: Transient, what: str = "reading") -> None:
+        s = run.setting
+        print(f"{what}: code {s.code:2d}, VIN {s.vin:.2f} V, AUX {s.aux:.2f} V, DVDD {s.dvdd:.2f} V, "
+              f"{run.temp:+5.0f} C, load {s.iload * 1e3:5.2f} mA: VOUT {run.vout:.6f} V "
+              f"({(run.vout / TARGET - 1) * 100:+.3f} %), settling {run.drift:.4f} %, "
+              f"t {run.t_end * 1e6:.1f} us", flush=True)
+        if what == "reading":
+            run.unsettled_max_pct = max(run.unsettled_max_pct, run.drift)
+
+    def tries(self, temp: float, body):
+        """body(t_max) with each largest step until one runs without a stall;
+        its readings count only then."""
         for attempt, t_max in enumerate(RETRY_T_MAX):
-            ng.command("destroy all")
             try:
-                ng.command(f"tran {T_STEP:g} {T_STOP:g}" + (f" 0 {t_max:g}" if t_max else ""))
-                break
-            except SimulationFailed as failure:
-                if "timestep too small" not in str(failure).lower() or attempt == len(RETRY_T_MAX) - 1:
+                result, run, count = body(t_max)
+            except Stalled:
+                if attempt == len(RETRY_T_MAX) - 1:
                     raise
                 self.retries += 1
-                print(f"reading: code {code}, {temp:g} C: the transient stalled; again with a largest step "
+                print(f"transient at {temp:g} C stalled; again from the cold start with a largest step "
                       f"of {RETRY_T_MAX[attempt + 1]:g} s", flush=True)
-        time, vout = ng.vector("time"), ng.vector("v(vout)")
-        if time[-1] < T_STOP * (1 - 1e-9):
-            raise SimulationFailed(f"the transient stopped at {time[-1]:g} s")
-        if not np.all(np.isfinite(vout)) or np.max(np.abs(vout)) > 10:
-            raise SimulationFailed(f"VOUT is not a physical voltage (largest {np.max(np.abs(vout)):g} V)")
-        value = window_mean(time, vout, *WINDOW)
-        drift = abs(value - window_mean(time, vout, *EARLIER)) / TARGET * 100
-        self.unsettled_max_pct = max(self.unsettled_max_pct, drift)
-        self.count += 1
-        print(f"reading: code {code:2d}, VIN {vin:.2f} V, AUX {aux:.2f} V, DVDD {dvdd:.2f} V, {temp:+5.0f} C, "
-              f"load {iload * 1e3:5.2f} mA: VOUT {value:.6f} V ({(value / TARGET - 1) * 100:+.3f} %), "
-              f"settling {drift:.4f} %", flush=True)
-        return value
+                continue
+            self.count += count
+            self.unsettled_max_pct = max(self.unsettled_max_pct, run.unsettled_max_pct)
+            return result
+        raise AssertionError("unreachable")
+
+    def held(self, run: Transient, code: int) -> dict[tuple, float]:
+        values = {}
+        for vin, aux, iload in READING_ORDER:
+            setting = Setting(code, vin, aux, HOLD_DVDD, iload)
+            if run.setting != setting:
+                run.step(setting)
+            self.report(run)
+            values[(run.temp, vin, aux, iload)] = run.vout
+        return values
+
+    def trimmed_at_27(self, t_max: float):
+        """The trim, then the held readings at 27 C, in one transient."""
+        c = TRIM_CONDITION
+        mid = Setting(MID_CODE, c["vin"], c["aux"], c["dvdd"], c["iload"])
+        run = None
+
+        def read(code: int) -> float:
+            nonlocal run
+            if run is None:
+                if code != MID_CODE:
+                    raise SimulationFailed(f"the trim's first reading is code {code}, not {MID_CODE}")
+                run = Transient(self.ng, c["temp"], mid, t_max)
+            else:
+                run.step(mid._replace(code=code))
+            self.report(run)
+            return run.vout
+
+        try:
+            result = trim(read)
+        except TrimError as failure:
+            # a stall comes back from trim() as a missing reading
+            if isinstance(failure.__cause__, Stalled):
+                raise failure.__cause__ from None
+            raise
+        if result.code < run.setting.code:
+            # VOUT falls a step here at 2 mA, not at 0.1 mA; not a reading
+            run.step(mid._replace(code=result.code))
+            self.report(run, "kept code")
+        values = self.held(run, result.code)
+        return (result, values), run, len(result.readings) + len(values)
+
+    def held_at(self, temp: float, code: int, t_max: float):
+        vin, aux, iload = READING_ORDER[0]
+        run = Transient(self.ng, temp, Setting(code, vin, aux, HOLD_DVDD, iload), t_max)
+        values = self.held(run, code)
+        return values, run, len(values)
 
 
+# environment, from the sign-off: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+# SIGNOFF_CORNER, SIGNOFF_SEED, SPICE_USERINIT_DIR; started in the repository root
 def main() -> int:
     env = os.environ
     folder = Path(env["SIGNOFF_DIR"]).resolve()
@@ -276,8 +394,13 @@ def main() -> int:
             print(f"trim bench: no file {path}", file=sys.stderr)
             return 2
     deck = folder / "trim.sp"
+    c = TRIM_CONDITION
+    first = Setting(MID_CODE, c["vin"], c["aux"], c["dvdd"], c["iload"]).values()
+    set_points = "\n".join(f"V{name.upper()}_{end.upper()} {name}_{end} 0 DC {first[name]:g}"
+                           for name in SET_POINTS for end in ("from", "to"))
     deck.write_text(DECK.format(header=header, netlist=netlist, top=top, t_ramp=f"{T_RAMP:g}",
-                                load_cap=LOAD_CAP, **{k: f"{v:g}" for k, v in TRIM_CONDITION.items()}))
+                                edge=EDGE.format(t=f"{T_EDGE:g}"), bit=EDGE.format(t=f"{T_BIT:g}"),
+                                set_points=set_points, load_cap=LOAD_CAP))
     print(f"trim bench: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED') or '-'}, "
           f"deck {deck.name}, ngspice log trim_ngspice.log", flush=True)
 
@@ -287,20 +410,31 @@ def main() -> int:
     try:
         start_up_file(ng)
         ng.command(f"source {deck}")
-        trimmed = trim(lambda code: bench.read(code, **TRIM_CONDITION))
-        held = [bench.read(trimmed.code, vin, aux, HOLD_DVDD, temp, iload)
-                for temp, vin, aux, iload in HELD_CONDITIONS]
+        trimmed, at = bench.tries(TRIM_CONDITION["temp"], bench.trimmed_at_27)
+        for temp in HOLD_TEMP:
+            if temp != TRIM_CONDITION["temp"]:
+                at.update(bench.tries(temp, lambda t_max: bench.held_at(temp, trimmed.code, t_max)))
     except (SimulationFailed, TrimError) as failure:
         print(f"trim bench failed: {failure}", file=sys.stderr)
         return 1
+    if set(at) != set(HELD_CONDITIONS):
+        print(f"trim bench failed: {len(at)} held readings, not {len(HELD_CONDITIONS)}", file=sys.stderr)
+        return 1
 
+    # figures
+    #   vout_error_pct        largest |VOUT / 1.20 V - 1| of the 24 held readings, %
+    #   pretrim_error_pct     VOUT at mid-code against 1.20 V, %
+    #   vout_error_light_pct, vout_error_heavy_pct  the same at 0.1 and at 20 mA (design review R8)
+    #   load_move_pct         largest VOUT change from 0.1 to 20 mA at one temperature and supply, % of 1.20 V
+    #   trim_code             the code kept
+    #   vout_trim_error_pct   VOUT at the kept code against 1.20 V, at the trim condition, %
+    #   trim_reads, readings  readings of the trim; of the trim and the held ones
+    #   unsettled_max_pct     largest change of a reading's VOUT from the window EARLIER before, % of 1.20 V
+    #   retried_readings      transients run again after a stall
+    held = [at[c] for c in HELD_CONDITIONS]
     worst = max(abs(v / TARGET - 1) * 100 for v in held)
-    # the error at each load (design review R8: the load boost's offset is
-    # not trimmed out), and the largest move of VOUT from 0.1 to 20 mA at
-    # one temperature and supply
     by_load = {load: max(abs(v / TARGET - 1) * 100 for v, c in zip(held, HELD_CONDITIONS) if c[3] == load)
                for load in HOLD_ILOAD}
-    at = dict(zip(HELD_CONDITIONS, held))
     load_move = max(abs(at[(t, vi, a, max(HOLD_ILOAD))] - at[(t, vi, a, min(HOLD_ILOAD))]) / TARGET * 100
                     for t, vi, a in itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX))
     for name, value in (("vout_error_pct", worst), ("pretrim_error_pct", trimmed.pretrim_error_pct),

@@ -175,3 +175,27 @@ around it; they are not benches of the project and are not kept.
   stepped over the edge.
 - Fix: the step comes from a PWL voltage source (with breakpoints), and the
   B source multiplies its voltage by the tanh compliance term.
+
+### F13. Set-point steps inside one trim transient stalled
+- Seen: the trim bench with one transient a temperature (halt with `stop
+  when time`, `alter` the DC sources behind the B-source set points,
+  `resume`): 'timestep too small ... trouble with node ibias', the step cut
+  to 1e-19 s, at some steps and not at others (tt 27 C code 8 to 7; tt
+  -40 C 0.1 to 20 mA; ss_cold 27 C AUX 3.0 to 3.6 V at 0.1 mA), and once
+  with no halt at all, where a TRIM bit's 10 ns edge began inside a 100 ns
+  step. The same steps from a fresh cold start mostly ran.
+- Cause, as far as the runs show: the edges are functions of `time` inside B
+  sources, which set no breakpoints (as F5), so a step could cross a corner;
+  and in the first Newton iteration after an `alter` the B sources are
+  linearised about the unaltered values, so an altered target entered with
+  the last edge's full weight and the load or a supply jumped for that
+  iteration. Some stalls came at the halt itself, before any set point had
+  moved, the others where a step crossed an edge's start; ngspice's retries
+  with smaller steps never got past. With maxord=1 the run passed, at five
+  times the points.
+- Fix: ngspice breakpoints (ngSpice_SetBkpt) at each edge's start and ends;
+  each step in two resumes, first parking the edge (from = the present
+  setting, its start 1 s away), then altering the target while its weight is
+  0; the edge written into each source instead of a node of its own. tt,
+  ss_cold, ss_hot, ff_hot and 4 mismatch samples at tt then ran with no
+  retry.
