@@ -36,7 +36,7 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 .save v(vout) i(vvin) i(vaux)
 
 .control
-tran 5n 40u 0 10n
+tran 5n 40u 0 100n
 meas tran peak_vout_v max v(vout)
 meas tran vout_end_v avg v(vout) from=35u to=40u
 let iaux = -i(vaux)

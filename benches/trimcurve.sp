@@ -41,7 +41,7 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 .save v(vout)
 
 .control
-tran 5n 90u 0 20n
+tran 5n 90u 0 100n
 * VOUT of each code (printed): mean over the last 1 us of its window
 meas tran vout_code0_v avg v(vout) from=14u to=15u
 meas tran vout_code1_v avg v(vout) from=19u to=20u

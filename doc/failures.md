@@ -212,7 +212,7 @@ around it; they are not benches of the project and are not kept.
 - Fix: the step comes from a PWL voltage source (with breakpoints), and the
   B source multiplies its voltage by the tanh compliance term.
 
-### F13. Set-point steps inside one trim transient stalled
+### F16. Set-point steps inside one trim transient stalled
 - Seen: the trim bench with one transient a temperature (halt with `stop
   when time`, `alter` the DC sources behind the B-source set points,
   `resume`): 'timestep too small ... trouble with node ibias', the step cut
