@@ -260,17 +260,18 @@ is meant to do. Runs B.DECK.K.
   seq_vin_last_100us judges: peak VOUT 1.2180 V at X2 and at most 1.2268 V
   (X4) over the six crossings (C.seq_vin_last_100us.Xn; bound 1.26 V); with
   VIN last in 1 us at most 1.2053 V (C.seq_vin_last_1us.Xn).
-- Proposed mend (not applied): none in the circuit. The trip that matters
-  is its highest, which must stay below VIN's minimum of 1.4 V; it is
-  1.285 V now. Raising the low end so that VIN 1.0 V reads absent at X2
-  costs that margin one for one: MNV 9 um gives 1.019 to 1.319 V, 9.5 um
-  1.031 to 1.333 V, 10 um 1.043 to 1.349 V (S.trip, the two ends of the
-  range). Instead, keep the case as a row of the project's own
-  configuration: a DC trip bench of the clamp, run at every locked corner
-  with `at = { vaux = [3.0, 3.6] }` (ff_hot at AUX 3.0 is X2's trip, ss_cold
-  at AUX 3.6 the highest), the trip at most 1.35 V; and move clamp_tran's
-  VIN-low case from 1.0 to 0.9 V. MPV and MNV are 0.3 um wide; the trip's
-  mismatch was not simulated and belongs in that row's samples.
+- Mend: none in the circuit. The trip that matters is its highest, which
+  must stay below VIN's minimum of 1.4 V; raising the low end so that VIN
+  1.0 V reads absent at X2 costs that margin one for one: MNV 9 um gives
+  1.019 to 1.319 V, 9.5 um 1.031 to 1.333 V, 10 um 1.043 to 1.349 V (S.trip,
+  the two ends of the range).
+- Kept as a row of the project's own configuration: vin_ok_trip (a DC sweep
+  of the clamp, benches/vin_ok_trip.sp), at most 1.35 V, at every locked
+  corner at AUX 3.0 and 3.6 V. First run (`signoff sim signoff/scirail.toml
+  vin_ok_trip`, 2026-12-24, the commit that added it): 0.9915 V (ff_hot, AUX
+  3.0) to 1.2855 V (ss_cold, AUX 3.6). The trip's mismatch (MPV and MNV are
+  0.3 um wide) is not simulated: 40 samples would cost about 2 core-minutes
+  of a whole run held to 80.
 
 ### 3.2 Figures nearest their limits
 
