@@ -12,9 +12,12 @@ unity-gain buffer; a replica of the pass device raises the amplifier and
 buffer bias with load, and a transient-boost capacitor couples the amplifier
 output onto the gate of the NMOS bias stage.
 
-This is a first cut: every block is a transistor schematic, the whole
-regulator regulates and is benched at all four corners of the specification,
-and nothing is drawn yet (see "Not built yet" below).
+Every block is a transistor schematic. The core (error amplifier, variable
+bias with its replica and boost capacitor, and the VG buffer) is also drawn
+in Magic by a Tcl script, clean in the kit's DRC and equal to its schematic
+in LVS, and every row of the whole regulator simulates it extracted. The
+pass device stays schematic with estimated wire loads (see "Not built yet"
+below).
 
 ## Block diagram
 
@@ -83,17 +86,27 @@ one. Without mismatch the part reads +0.012 % at tt.
 
 ## Commands
 
-The sign-off (the main job): the xschem netlists, then every bench at every
-corner and the mismatch samples, judged against the specification's locked
-limits and the project's own sequencing rows:
+The sign-off (the main job): the xschem netlists and the drawn core, then
+the core's own sign-off (DRC, LVS, extraction, its buffer-loop row and its
+planted layout fault) and the whole regulator's: every bench at every corner
+and the mismatch samples, judged against the specification's locked limits
+and the project's own rows:
 
     make signoff
 
-The test command, which CI (`.ci/run`) calls: the pytest tests of the trim
-procedure, then the sign-off; it prints `signoff/pending` and fails on
-SIGNOFF FAIL or ERROR:
+The test command, which CI (`.ci/run`) calls: the pytest tests (trim
+procedure, the layout's rule measure, RT drawn as in its schematic), the
+layout's measured rules (`make rules`), then both sign-offs; it prints
+`signoff/pending` and fails on SIGNOFF FAIL or ERROR:
 
     make check
+
+The drawn core alone: `make layout` (build/layout/core.gds, from
+layout/core.tcl, EXTBlock added over RT by layout/extblock.py), `make
+extract` (build/extracted/core.spice, the netlist the sign-off simulates)
+and `make rules` (LU.b and the wide-line spacing, measured by
+layout/measure_rules.py). GDS, .mag and extraction output are never
+committed.
 
 While designing, one bench at one corner:
 
@@ -122,16 +135,20 @@ figure and the run that made it.
 | path | what |
 |---|---|
 | `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass, fbtrim, clamp, lshift |
+| `layout/` | core.tcl (the drawn core), extblock.py (EXTBlock over RT), measure_rules.py (LU.b and wide-line spacing) |
+| `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `spice/scirail_ldo.spice` | the top level, hand-written, with the pass device's estimated wire loads |
 | `benches/` | ngspice decks, one per row, and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
 | `trim/` | the trim procedure; `tests/` its pytest tests |
-| `signoff/` | the sign-off configuration, the locked limits (an equal copy) and the pending list |
+| `signoff/` | scirail.toml (the whole regulator) and core.toml (the drawn core), the locked limits of each (equal copies), crossings.toml (corner crossings, run once outside CI) and the pending list |
 | `doc/design_review.rst` | the review table: each design-review finding (R1 to R13) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
 | `doc/failures.md` | design failures met on the way, with cause and fix |
+| `doc/corners.md` | the corner crossings, run once outside CI, with their figures |
 
 ## Not built yet
 
-The drawn and extracted core, the Verilog-A model, the planted faults, the
-datasheet and the load-current monitor (IMON). The macro holds no logic: EN
+The Verilog-A model, two of the three planted faults, the datasheet and the
+load-current monitor (IMON); the pass device, bias, fbtrim, clamp and lshift
+are not drawn. The macro holds no logic: EN
 and TRIM[3:0] come from the lane's own registers on DVDD. Each stands in
 `signoff/pending` with its reason.
