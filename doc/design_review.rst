@@ -15,9 +15,16 @@ design_review.rst: the review table
 4. **S-trim**: ``signoff sim signoff/scirail.toml trim --corner tt``, after
    the trim bench learnt to print the error at each load (commit 79479fa),
    2026-12-24.
+5. **W2**: CI (``.ci/run``, empty HOME) on a clean clone at commit b61c27d,
+   2026-12-24: ``make check``, with ``signoff run signoff/core.toml -j 8``
+   and ``signoff run signoff/scirail.toml -j 8``; the core drawn and
+   extracted in every row. Its tables are the README's results.
+6. **S-r12**: ``python3 benches/op_hints.py`` on a copy of the op_state runs
+   of commit 8f52caa in which the net GT of buf was renamed GTX in the
+   tt netlist, by hand, 2026-12-24.
 
-All figures are on the schematic; nothing is drawn or extracted yet. No run
-made after commit 79479fa is recorded here.
+W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
+core extracted and the other blocks from their schematics.
 
 2. Findings
 ===========
@@ -32,8 +39,8 @@ made after commit 79479fa is recorded here.
    budget's margin or makes a bench or check fail without the circuit
    failing; low otherwise.
 4. Figures at every corner are in the order tt / ss_cold / ss_hot / ff_hot.
-5. For R9 to R13 the fix is the plan's, being built; "open: run not yet
-   made" marks each figure and run still to come.
+5. R10 and R11 belong to the model (third issue); "open: run not yet
+   made" marks their figures and runs.
 
 .. list-table::
    :header-rows: 1
@@ -60,15 +67,16 @@ made after commit 79479fa is recorded here.
        b. loop at 20 mA and 0.1 mA, every corner
 
        c. psr at 20 mA, every corner
-     - a. VG dip 43.3 / 37.7 / 58.7 / 53.6 mV, undershoot 133.6 / 116.0 /
-          169.0 / 161.0 mV (limit 180)
+     - a. VG dip 43.2 / 36.8 / 58.4 / 54.3 mV, undershoot 133.8 / 115.2 /
+          169.4 / 162.1 mV (limit 180)
 
-       b. phase margin at 20 mA 59.1 / 59.7 / 57.8 / 58.7 deg, crossover
-          4.17 / 3.74 / 3.48 / 4.31 MHz; at 0.1 mA 64.7 / 62.3 / 65.8 / 65.1
+       b. phase margin at 20 mA 58.2 / 58.5 / 56.9 / 57.7 deg, crossover
+          4.00 / 3.60 / 3.34 / 4.13 MHz; at 0.1 mA 63.5 / 60.9 / 64.5 / 64.0
           deg (limit 45)
 
-       c. 41.4 / 38.5 / 32.6 / 42.2 dB at 1 MHz (limit 30)
-     - W1
+       c. 41.7 / 38.7 / 32.8 / 42.3 dB at 1 MHz (limit 30)
+     - W2 (extracted core; W1 on the schematic: undershoot 169.0 mV and
+       PSR 32.6 dB at ss_hot)
    * - R2 wake-up slewing not budgeted
      - a 0.2 us RC soft start asks the ea to slew faster than it can:
        overshoot, and settling up to 2.2 us against 2 us
@@ -80,8 +88,9 @@ made after commit 79479fa is recorded here.
        settling
      - ramp 1.41 / 1.35 / 1.52 / 1.62 V/us; VG slew 194 / 177 / 101 / 168
        V/us; overshoot 1.16 / 0.29 / 1.43 / 1.16 mV; t_settle 1.106 /
-       1.171 / 1.070 / 1.107 us (limit 2)
-     - W1
+       1.171 / 1.070 / 1.107 us (limit 2); with the core extracted t_settle
+       1.200 / 1.234 / 1.144 / 1.101 us
+     - W1; t_settle extracted W2
    * - R3 AMPOUT floats while off; buf cannot reach low VG
      - after a 20 mA burst AMPOUT keeps about 2.4 V while VG is clamped; at
        re-enable VOUT jumps to 1.3 V or to VIN
@@ -151,8 +160,9 @@ made after commit 79479fa is recorded here.
        VOUT at 20 mA in the worst of 40 samples, against 0.1 % budgeted
      - medium
      - M9/M10 at least 100 um2 each (160 um2 as built, design failures,
-       F6), common-centroid with the input pair in core's layout (not drawn
-       yet); load term 0.15 % in the accuracy budget
+       F6); drawn as one gate with drains XA XB XA XB XA, fingers ABBAABBA,
+       a dummy each end, like the input pair's cross-quad (layout/core.tcl);
+       load term 0.15 % in the accuracy budget
      - a. trim, 40 mismatch samples at tt
 
        b. trim, the error at each load, nominal part at tt
@@ -186,8 +196,11 @@ made after commit 79479fa is recorded here.
        scirail_ldo_open beside FBT/FBE; bufloop injects between core's VG
        and FB
      - bufloop on the extracted core, every corner, 0.1 and 20 mA
-     - open: run not yet made
-     - open: run not yet made
+       (signoff/core.toml, locked row at least 45 deg); the main loop held
+       at DC only, so that AMPOUT is still at AC
+     - at 0.1 mA 81.5 / 85.6 / 80.0 / 80.5 deg, at 20 mA 73.9 / 91.1 /
+       87.7 / 71.8 deg (limit 45)
+     - W2
    * - R10 the model leaves out the gate-charge path
      - tt, 2 to 20 mA in 10 ns: a model whose VG moves only through the
        loop reads about 26 % below the transistors' undershoot (limit 20 %)
@@ -218,10 +231,19 @@ made after commit 79479fa is recorded here.
      - the hints regenerated from the netlist that is simulated (make
        op-hints after every change of the layout script); the generator
        stops on a hinted node that the netlist lacks
-     - psr and loop on the extracted core, every corner, vout_dc_v and
-       boost_dc_v printed
-     - open: run not yet made
-     - open: run not yet made
+     - a. psr and loop on the extracted core, every corner, vout_dc_v and
+          boost_dc_v printed
+
+       b. the generator on a netlist that lacks a hinted net
+     - a. vout_dc_v 1.2001 / 1.2000 / 1.2000 / 1.2002 V (psr), 1.2003 /
+          1.2002 / 1.2004 / 1.2007 V (loop, 0.1 mA); boost_dc_v at most
+          0.2 uV: every deck in its regulating state
+
+       b. stopped: "hinted nets missing from the simulated netlist:
+          xcore.xbuf.gt", no hints written
+     - a. W2
+
+       b. S-r12
    * - R13 RT has no place in the layout plan
      - RT (rppd, 6.7 kOhm) sets buf's high-pass: left out, LVS fails; drawn
        by Magic, DRC fails; a wrong length passes LVS unseen
@@ -230,8 +252,11 @@ made after commit 79479fa is recorded here.
        GDS by the layout step; its extracted w and l compared with the
        schematic's in the layout's own test
      - core's drc and lvs, and the layout's own test of RT
-     - open: run not yet made
-     - open: run not yet made
+       (tests/test_layout.py)
+     - DRC no violation; LVS 68 devices and 14 ports match; RT extracted
+       w 0.5 um, l 12.7 um, as its schematic; the test fails on a copy of
+       the netlist with l 13.2 um (by hand, commit ef4b3de)
+     - W2
 
 3. The loop by injection and by a broken loop
 =============================================

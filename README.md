@@ -45,44 +45,83 @@ bench.
 
 ## Results
 
-From the whole sign-off run at commit d248482 on 2026-12-24
-(`signoff run signoff/scirail.toml -j 8`, its spec/table.md as written; the
-run is W1 of the review table, section 1). All rows are on the schematic: the
-core is not drawn yet, so nothing is extracted. The stretch rows are printed
-and gate nothing; the model row has no bench yet (see signoff/pending). That run
-ended SIGNOFF FAIL on the model row alone: signoff/pending did not exist
-when it started. CI (`.ci/run`, empty HOME) on a clean clone at commit
-79479fa wrote the same table to the digit and ended SIGNOFF OPEN, the model
-row standing in signoff/pending.
+From run W2: CI (`.ci/run`, empty HOME) on a clean clone at commit b61c27d,
+2026-12-24, 8 cores: `make check`, whose sign-offs are `signoff run
+signoff/core.toml -j 8` and `signoff run signoff/scirail.toml -j 8`, each
+table its spec/table.md as written. The core sign-off ended SIGNOFF PASS
+(DRC, LVS, extraction, the buffer-loop row and the planted layout fault
+caught by LVS); the whole regulator's ended SIGNOFF OPEN, the model row
+alone failing, as it stands in signoff/pending.
+
+In every row the core is simulated drawn and extracted (capacitance only,
+the netlist of `make extract`; each run's cells.spice reads "core,
+extracted by Magic") and the other blocks from their schematics, the pass
+device with its estimated wire loads, as the specification sets. The
+sign-off writes "met on the schematic" where any block of a deck is a
+schematic. The stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.057431 | % | ff_hot | 0.035817 | 0.057431 | met on the schematic |
-| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.848 | % | tt sample 7 | 0.14002 | 0.848 | met on the schematic |
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.057076 | % | ff_hot | 0.038494 | 0.057076 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.74563 | % | tt sample 29 | 0.058895 | 0.74563 | met on the schematic |
 | VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.348 | % | ff_hot | 6.348 | 6.3485 | met on the schematic |
-| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.305 | % | ff_hot | 6.305 | 6.3055 | met on the schematic |
+| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.305 | % | ff_hot | 6.305 | 6.3056 | met on the schematic |
 | largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94911 | % | ss_cold | 0.94895 | 0.94911 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 169.01 | mV | ss_hot | 116.03 | 169.01 | met on the schematic |
-| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 169.01 | mV | ss_hot | 116.03 | 169.01 | missed on the schematic (stretch) |
-| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 32.641 | dB | ss_hot | 32.641 | 42.181 | met on the schematic |
-| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 32.641 | dB | ss_hot | 32.641 | 42.181 | missed on the schematic (stretch) |
-| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 57.779 | deg | ss_hot iload=0.02 | 57.779 | 65.843 | met on the schematic |
-| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.1712 | us | ss_cold | 1.0697 | 1.1712 | met on the schematic |
-| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.39 | uA | tt | 107.39 | 107.39 | met on the schematic |
-| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 1.0433 | uA | ff_hot temp=105 | 0.69213 | 1.0433 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 169.43 | mV | ss_hot | 115.24 | 169.43 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 169.43 | mV | ss_hot | 115.24 | 169.43 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 32.805 | dB | ss_hot | 32.805 | 42.33 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 32.805 | dB | ss_hot | 32.805 | 42.33 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 56.905 | deg | ss_hot iload=0.02 | 56.905 | 64.542 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2344 | us | ss_cold | 1.1013 | 1.2344 | met on the schematic |
+| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.33 | uA | tt | 107.33 | 107.33 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 1.0204 | uA | ff_hot temp=105 | 0.70711 | 1.0204 | met on the schematic |
 | Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 |  | % |  |  |  | not measured |
-| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.41848 | V | ff_hot | 0.21217 | 0.41848 | met on the schematic |
-| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.53588 | V | ff_hot | 0.098522 | 0.53588 | met on the schematic |
-| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2053 | V | ff_hot | 1.2047 | 1.2053 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2053 | V | ff_hot | 1.2047 | 1.2053 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2267 | V | ff_hot | 1.2152 | 1.2267 | met on the schematic |
-| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2052 | V | ss_hot | 1.2047 | 1.2052 | met on the schematic |
+| VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.46368 | V | ss_hot | 0.22932 | 0.46368 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.56274 | V | ff_hot | 0.13295 | 0.56274 | met on the schematic |
+| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.227 | V | ff_hot | 1.2153 | 1.227 | met on the schematic |
+| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
 
-Pre-trim spread (the same run, the trim bench's pretrim_error_pct, VOUT at
-mid-code against 1.20 V at 27 C, VIN 1.5 V, AUX 3.3 V, 2 mA): over the 40
-mismatch samples at tt from -0.652 % to +0.533 %, mean -0.041 %, standard
-deviation 0.274 %; the procedure kept code 8 in 34 samples, 9 in 5 and 7 in
-one. Without mismatch the part reads +0.012 % at tt.
+The drawn core alone (signoff/core.toml, the same run):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 71.828 | deg | ff_hot iload=0.02 | 71.828 | 91.053 | met |
+
+Extracted against schematic, the rows with the thinnest margins, at ss_hot
+(W2 against S-sch, `signoff sim signoff/scirail.toml load_step --corner
+ss_hot --schematic` at the same commit, and W1 of the review table for the
+rest, whose circuit is the same):
+
+| figure | schematic | extracted core |
+|---|---|---|
+| undershoot, 2 to 20 mA in 10 ns (limit 180 mV) | 169.01 mV (S-sch) | 169.43 mV |
+| VG dip in that step | 58.69 mV (S-sch) | 58.42 mV |
+| PSR at 1 MHz, 20 mA (limit 30 dB) | 32.64 dB (W1) | 32.81 dB |
+| phase margin at 20 mA (limit 45 deg) | 57.78 deg (W1) | 56.91 deg |
+| wake-up, worst corner ss_cold (limit 2 us) | 1.171 us (W1) | 1.234 us |
+
+The drawn core (W2: layout/core.tcl's own line and `make rules`): 218.9 um
+x 198.4 um, 43,319 um2 by the sign-off; devices in six rows, each in its own
+guard ring; the input pair a cross-quad with a dummy at each end of each
+row, M9/M10 and M1/M2 as single gates with alternating drains (fingers
+ABBAABBA), M3/M4 ABBA; four MIM capacitors in a column on the right. LU.b:
+every N+ area at most 6.325 um from a substrate tie (kit 20 um); no
+wide-line spacing violation on Metal1 to Metal5 and TopMetal2 (TopMetal2 is
+not used).
+
+Pre-trim spread (W2, the trim bench's pretrim_error_pct, VOUT at mid-code
+against 1.20 V at 27 C, VIN 1.5 V, AUX 3.3 V, 2 mA): over the 40 mismatch
+samples at tt from -0.656 % to +0.488 %, mean -0.002 %, standard deviation
+0.279 %; the procedure kept code 8 in 35 samples, 9 in 4 and 7 in one.
+Without mismatch the part reads +0.012 % at tt.
+
+Cost of W2, measured with `/usr/bin/time -v bash .ci/run`: 4076 s user and
+19 s system, 68.3 core-minutes of CPU, 9 min 20 s of wall time on 8 cores.
+The trim bench takes each part's 24 held readings in three transients, one
+a temperature (design failures, F16).
 
 ## Commands
 
@@ -123,7 +162,10 @@ The SPICE netlists of the leaf cells (`build/xschem/*.spice`) are generated
 from the schematics by `make netlists`, and are not committed. The
 operating-point hints of the small-signal decks (`benches/op_hints*.inc`) are
 generated too, by `make op-hints` (benches/op_hints.py), and committed with
-their generator; run it after a circuit change.
+their generator; run it after a circuit or layout change. They name the nets
+of the netlist that the sign-off simulates, the extracted core; the
+generator stops on a hinted net that the netlist lacks, and psr or loop run
+with `--schematic` need hints made from the schematic.
 
 `signoff/pending` holds a row for each item of the sign-off not yet met or
 not yet built (`scirail:spec:ROW`), and, under keys with no colon, each part and
