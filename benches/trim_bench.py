@@ -50,10 +50,11 @@ EARLIER = 2e-6    # settling: against the window this much earlier
 T_STEP = 100e-9   # ngspice's print step
 T_MAX = 250e-9    # ngspice's largest step; 100 ns: readings within 1 uV, 40 % more points (tt, -40 C)
 T_END = 1e-3      # never reached: every transient ends halted
-# A step takes two resumes. In the first Newton iteration after an alter, a
-# B source is linearised about the unaltered values, so an altered X_to
-# entered with the last edge's weight (1): the load or a supply jumped for
-# that iteration, and ngspice stalled at the halt ('timestep too small',
+# A step takes two resumes. As read from the failed runs, not proven: in the
+# first Newton iteration after an alter, a B source is linearised about the
+# unaltered values, so an altered X_to entered with the last edge's weight
+# (1): the load or a supply jumped for that iteration, and ngspice stalled
+# at the halt ('timestep too small',
 # 1e-19 s; tt, -40 C, 0.1 to 20 mA). So the edge is first parked (X_from =
 # the present setting, the edge's start T_PARK away) for T_QUIET; X_to is
 # then altered at weight 0, and the edge starts T_QUIET later, with ngspice
