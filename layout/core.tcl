@@ -25,6 +25,8 @@ set NARROW   4.0   ;# fingers narrower than this get their via below the diffusi
 set RAIL     1.0   ;# rail height
 set VSSX     {0.3 2.0}
 set AUXX     {2.6 4.4}
+set VSSC     [expr {([lindex $VSSX 0] + [lindex $VSSX 1]) / 2}]
+set AUXC     [expr {([lindex $AUXX 0] + [lindex $AUXX 1]) / 2}]
 set LANE0    5.6   ;# first lane
 set LANEP    1.0   ;# lane pitch
 
@@ -361,7 +363,7 @@ for {set k 0} {$k < $nrows} {incr k} {
         rect metal1 [lindex $VSSX 0] $r1 $xend $r2
     } else {
         rect metal1 [expr {[lindex $AUXX 0] + 0.1}] $r1 $xend $r2
-        via via1 [expr {([lindex $AUXX 0] + [lindex $AUXX 1]) / 2}] [expr {($r1 + $r2) / 2}] 0.3
+        via via1 $AUXC [expr {($r1 + $r2) / 2}] 0.3
         # one well over the row
         rect nwell [expr {$X0 - 0.2}] $rowy($k) [expr {$xend + 0.2}] [expr {$rowy($k) + $height}]
     }
@@ -370,16 +372,11 @@ for {set k 0} {$k < $nrows} {incr k} {
         lassign [terminals $p] down up ring
         if {$ring eq ""} { continue }
         lassign $p name model nf sd gate cell ox oy
-        set xm [expr {$ox}]
-        rect metal1 [expr {$xm - 0.4}] $r2 [expr {$xm + 0.4}] [expr {$rowy($k) + $ring}]
+        rect metal1 [expr {$ox - 0.4}] $r2 [expr {$ox + 0.4}] [expr {$rowy($k) + $ring}]
     }
 }
-rect metal1 [lindex $VSSX 0] 0 [lindex $VSSX 1] $YTOP
-rect metal2 [lindex $AUXX 0] 0 [lindex $AUXX 1] $YTOP
 
 # tracks, from the lane (or bar) to the farthest terminal
-set VSSC [expr {([lindex $VSSX 0] + [lindex $VSSX 1]) / 2}]
-set AUXC [expr {([lindex $AUXX 0] + [lindex $AUXX 1]) / 2}]
 for {set k 0} {$k <= $nrows} {incr k} {
     foreach net $chan($k) {
         set yt $track($k,$net)

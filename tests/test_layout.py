@@ -33,8 +33,7 @@ def rppd_sizes(path, nets):
 
 
 def test_rt_size_matches_schematic():
-    drawn = rppd_sizes(EXTRACTED, {"xbuf_gb", "xbuf_gt"})
-    drawn_w, drawn_l = drawn
+    drawn_w, drawn_l = rppd_sizes(EXTRACTED, {"xbuf_gb", "xbuf_gt"})
     sch_w, sch_l = rppd_sizes(SCHEMATIC, {"gb", "gt"})
     assert abs(drawn_w / sch_w - 1) < 1e-3, f"RT w {drawn_w:g} drawn, {sch_w:g} in the schematic"
     assert abs(drawn_l / sch_l - 1) < 1e-3, f"RT l {drawn_l:g} drawn, {sch_l:g} in the schematic"
