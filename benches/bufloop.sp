@@ -2,10 +2,6 @@ scirail bufloop: the VG buffer's own loop, core alone driving the pass device
 * ---------------------------------------------------------------------------
 * bufloop.sp: VG buffer loop by Middlebrook injection, load {iload}
 * ---------------------------------------------------------------------------
-* cut:       between core's VG (driven) and FB (buffer input), design review R9
-* main loop: closed at DC only (LDC, CDC), so that AMPOUT holds still at AC
-*            and the loop measured is the buffer's alone
-* prints:    vout_dc_v, vg_dc_v, then pm_deg, ugf_hz, t_dc_db, gm_db
 
 .include $ROOT/spice/scirail_ldo.spice
 .include $ROOT/build/xschem/pass.spice
@@ -35,11 +31,12 @@ VT0B t0b 0 {vaux}
 xcore aux 0 vout fbe vref_i vramp boost vg ampout vbn_boost ib_ea ib_buf ib_vb fb core
 xpw vin vg vout 0 pass_wired
 xfb vout fbt 0 t3 t3b t2 t2b t1 t1b t0 t0b fbtrim
-* main loop held at DC: corner of LDC and CDC at 0.16 mHz
+* main loop closed at DC only (corner 0.16 mHz), so that AMPOUT holds still
+* at AC and the loop measured is the buffer's alone
 LDC fbt fbe 1e6
 CDC fbe 0 1
 
-* cut
+* cut between core's VG (driven) and FB (buffer input), design review R9
 Vms  x  vg DC 0
 Vinj fb x  DC 0 AC 1
 Iinj 0  x  DC 0 AC 0

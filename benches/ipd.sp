@@ -1,25 +1,22 @@
 scirail ipd: power-down current from VIN and AUX, EN low
-* Row: power_down (the locked limits), at 105 C: the row's condition
-* replaces the corner's temperature in the run's header.
-* Figure: ipd_ua = I(VIN) + I(AUX), means over 15 to 20 us of a transient
-* with EN held low from the start (VOUT near 0 V through the load with
-* compliance, review R5). The bench bias IBIAS enters its own pin from its
-* own source and is not counted; DVDD is printed apart.
+* ---------------------------------------------------------------------------
+* ipd.sp: power-down current from VIN and AUX, EN low
+* ---------------------------------------------------------------------------
 
+* temperature 105 C: the row's, set in the run's header
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
 
 .param iload=2m
 
-* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
-* point at t = 0 is that of a circuit with no supply, which always converges;
-* an operating point at full supplies with EN low failed at tt ('timestep too
-* small' in ngspice's transient fallback) once the error amplifier was resized.
+* every source rises from 0 V in 0.5 us: an operating point at full
+* supplies with EN low failed at tt (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
 VREF  vref  0 PWL(0 0 0.5u 0.6)
 IBIAS 0 ibias PWL(0 0 0.5u 10u)
+* EN low throughout
 VEN   en    0 0
 VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
 VT2 trim2 0 0
@@ -41,6 +38,7 @@ meas tran ivin avg i(vvin) from=15u to=20u
 meas tran iaux avg i(vaux) from=15u to=20u
 meas tran idvdd avg i(vdvdd) from=15u to=20u
 meas tran vout_v avg v(vout) from=15u to=20u
+* IBIAS, from its own source, is not counted; DVDD is printed apart
 let ipd = (-ivin - iaux) * 1e6
 let ipdvin = -ivin * 1e6
 let ipdaux = -iaux * 1e6

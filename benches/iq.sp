@@ -1,19 +1,15 @@
 scirail iq: quiescent current from VIN and AUX at 0.1 mA load
-* Row: quiescent (the locked limits, typical corner).
-* Figure: iq_ua = I(VIN) + I(AUX) - I(load), means over 25 to 30 us of a
-* transient (EN rises at 1 us), where I(load) is the current measured
-* through the load's own ammeter, not the value set. IBIAS enters its own
-* pin from its own source and is not counted; DVDD is printed apart.
+* ---------------------------------------------------------------------------
+* iq.sp: quiescent current from VIN and AUX, 0.1 mA load
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
 
 .param iload=1e-4
 
-* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
-* point at t = 0 is that of a circuit with no supply, which always converges;
-* an operating point at full supplies with EN low failed at tt ('timestep too
-* small' in ngspice's transient fallback) once the error amplifier was resized.
+* every source rises from 0 V in 0.5 us (EN later): an operating point at
+* full supplies with EN low failed at tt (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
@@ -42,6 +38,8 @@ meas tran iaux avg i(vaux) from=25u to=30u
 meas tran idvdd avg i(vdvdd) from=25u to=30u
 meas tran iload_meas avg i(vml) from=25u to=30u
 meas tran vout_v avg v(vout) from=25u to=30u
+* load current as measured, not as set; IBIAS, from its own source, is not
+* counted; DVDD is printed apart
 let iq = (-ivin - iaux - iload_meas) * 1e6
 let iqvin = (-ivin - iload_meas) * 1e6
 let iqaux = -iaux * 1e6

@@ -1,15 +1,7 @@
 scirail load_step: 2 mA to 20 mA and back, 10 ns edges
-* Rows: undershoot, undershoot_stretch (the locked limits).
-* Figures: undershoot_mv  VOUT before the step less its minimum under 20 mA
-*          overshoot_mv   VOUT's maximum after the 20 to 2 mA release less
-*                         VOUT before the release
-*          vg_dip_mv      VG before the step less its minimum under 20 mA
-*                         (negative: VG only rose; the design review, R1)
-*          vg_rise_mv     VG settled at 20 mA less VG at 2 mA
-*          settle_up_us   from the step to the last entry into +-0.5 % of
-*                         VOUT settled at 20 mA
-*          settle_down_us the same after the release, against VOUT settled at 2 mA
-* EN rises at 1 us; the step comes at 20 us, the release at 35 us.
+* ---------------------------------------------------------------------------
+* load_step.sp: load step 2 to 20 mA and back
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -17,10 +9,8 @@ scirail load_step: 2 mA to 20 mA and back, 10 ns edges
 .param iload=2m
 .param istep=18m
 
-* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
-* point at t = 0 is that of a circuit with no supply, which always converges;
-* an operating point at full supplies with EN low failed at tt ('timestep too
-* small' in ngspice's transient fallback) once the error amplifier was resized.
+* every source rises from 0 V in 0.5 us (EN later): an operating point at
+* full supplies with EN low failed at tt (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
@@ -57,10 +47,11 @@ meas tran vmax max v(vout) from=35u to=50u
 meas tran vend avg v(vout) from=49u to=50u
 let undershoot = (vpre - vmin) * 1000
 let overshoot = (vmax - vhigh) * 1000
+* negative where VG only rose (the design review, R1)
 let vgdip = (vgpre - vgmin) * 1000
 let vgrise = (vghigh - vgpre) * 1000
 let vreg = (vpre - vhigh) * 1000
-* settling: the first sample after the last one outside the band
+* settling: the first sample after the last one outside +-0.5 %
 let t = time
 let vo = v(vout)
 let outu = (abs(vo - vhigh) gt 0.005 * vhigh) * (t ge 20u) * (t le 35u)

@@ -1,12 +1,7 @@
 scirail loop_inductor: the loop broken with a large inductor, for comparison only
-* Not a sign-off row: the specification measures stability by Middlebrook
-* injection (benches/loop.sp). This deck breaks the loop the old way, run once
-* at tt and 20 mA, so the two phase margins can be set side by side: the
-* inductor (1 kH) closes the loop at DC and opens it at AC; a large capacitor
-* (1 F) brings the AC source to FBE. FBE is then driven by an ideal source
-* and FBT sees no load, which misrepresents the loading at the cut.
-*   T = -v(fbt) / v(fbe)
-* Figures: pm_deg_inductor, ugf_hz_inductor, t_dc_db_inductor
+* ---------------------------------------------------------------------------
+* loop_inductor.sp: loop gain with the loop broken by an inductor
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -26,7 +21,9 @@ VT0 trim0 0 0
 
 xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 fbt fbe scirail_ldo_open
 
-* the break
+* not a sign-off row: run once at tt and 20 mA, for comparison with the
+* Middlebrook loop bench; FBE is driven by an ideal source and FBT sees no
+* load, which misrepresents the loading at the cut
 Lbrk fbt fbe 1k
 Cbrk fbe acs 1
 Vac  acs 0 DC 0 AC 1
@@ -36,14 +33,10 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 * load with compliance (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-* Operating-point hints (nodesets: they start the iteration and are released
-* before the solution is taken, so the figures are the circuit's own).
-* Without them the operating point at full supplies failed at some corners
-* and loads (gmin and source stepping, then the transient fallback: timestep
-* too small) or landed in the off state (design failures, F8 and F12).
-* The nets of the leaf cells come from a generated file (make op-hints);
-* the deck's own nets are set here: the set point of the feedback node and
-* of VOUT, and the IBIAS diode.
+* nodesets, released before the solution is taken: without them the operating
+* point failed at some corners and loads, or landed in the off state (design
+* failures, F8 and F12); the leaf cells' nets from a generated file (make
+* op-hints), here the feedback node's and VOUT's set points, the IBIAS diode
 .nodeset v(fbe)=0.5963 v(fbt)=0.5963 v(vout)=1.193 v(ibias)=0.81
 .include $ROOT/benches/op_hints_open.inc
 

@@ -1,20 +1,19 @@
 * ---------------------------------------------------------------------------
 * middlebrook.inc: double injection analysis at a loop cut
 * ---------------------------------------------------------------------------
-* cut:   Vms (x to the driven node, 0 V), Vinj (input + , x -), Iinj (into x)
-* Tv:    -v(x) / v(input), with v(input) = v(x) + 1 from Vinj's 1 V
-* Ti:    -i(Vms) / i(Vinj)
-* T:     (Tv Ti - 1) / (Tv + Ti + 2)
-* prints pm_deg, ugf_hz, t_dc_db; gm_db where the phase of T reaches -180 deg
 
 .control
+* the including deck's cut: Vms (x to the driven node, 0 V), Vinj (input +,
+* x -), Iinj (into x)
 ac dec 40 10 1G
+* Tv = -v(x) / v(input); v(input) = v(x) + 1 from Vinj's 1 V
 let tv = -v(x) / (v(x) + 1)
 set vplot = $curplot
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 40 10 1G
 let ti = -i(vms) / i(vinj)
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
 let tl = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
 let tdb = db(tl)
 * phase relative to the low-frequency phase (0 deg for negative feedback)

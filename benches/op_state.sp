@@ -1,16 +1,14 @@
 scirail op_state: the regulating state, for the operating-point hints
-* Not a sign-off row. Run at tt, ss_cold and ff_hot, 20 mA (make op-hints); it
-* writes the node voltages of the last 10 ns of a transient (EN at 1 us, read near 20 us) to
-* op_state.raw in its run folder, from which benches/op_hints.py writes the
-* nodesets that the small-signal decks (loop, loop_inductor, psr) include.
-* The figure printed is only a check that the part regulates.
+* ---------------------------------------------------------------------------
+* op_state.sp: regulating state for the operating-point hints
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
 
 .param iload=2e-2
 
-* Every source starts at 0 V and rises in 0.5 us (EN later), as in iq.
+* every source rises from 0 V in 0.5 us (EN later), as in iq
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
@@ -32,8 +30,12 @@ Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 .control
 * points are stored only from 19.99 us on
 tran 5n 20u 19.99u 10n
+* not a sign-off row: make op-hints runs it at tt, ss_cold and ff_hot, and
+* benches/op_hints.py writes the nodesets of loop, loop_inductor and psr
+* from this file
 set filetype=ascii
 write op_state.raw
+* only a check that the part regulates
 meas tran vout_state_v avg v(vout) from=19.99u to=20u
 .endc
 

@@ -1,13 +1,12 @@
 scirail psr: rejection of VIN ripple, 20 mA load
-* Rows: psr_1mhz, psr_1mhz_stretch (the locked limits).
-* Figure: psr_1mhz_db = -20 log10 |vout / vin| at 1 MHz, VIN = {vdd} with AC 1 V.
-* The row sets no load current: the deck holds 20 mA itself. The small-signal
-* analysis runs at the operating point with EN high; vout_dc_v shows that the
-* point regulates, boost_dc_v that the start-up boost is off there.
+* ---------------------------------------------------------------------------
+* psr.sp: rejection of VIN ripple, 20 mA load
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
 
+* the row sets no load current
 .param iload=20m
 
 VVIN  vin   0 DC {vdd} AC 1
@@ -28,14 +27,10 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 * load with compliance (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-* Operating-point hints (nodesets: they start the iteration and are released
-* before the solution is taken, so the figures are the circuit's own).
-* Without them the operating point at full supplies failed at some corners
-* and loads (gmin and source stepping, then the transient fallback: timestep
-* too small) or landed in the off state (design failures, F8 and F12).
-* The nets of the leaf cells come from a generated file (make op-hints);
-* the deck's own nets are set here: the set point of the feedback node and
-* of VOUT, and the IBIAS diode.
+* nodesets, released before the solution is taken: without them the operating
+* point failed at some corners and loads, or landed in the off state (design
+* failures, F8 and F12); the leaf cells' nets from a generated file (make
+* op-hints), here the feedback node's and VOUT's set points, the IBIAS diode
 .nodeset v(xldo.fb)=0.5963 v(vout)=1.193 v(ibias)=0.81
 .include $ROOT/benches/op_hints.inc
 

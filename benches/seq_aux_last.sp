@@ -1,20 +1,16 @@
 scirail seq_aux_last: EN high, AUX arriving last in 1 us, 0.1 mA load
-* Row: seq_aux_last (the project's own; the architecture plan, Verification:
-* sequencing). VIN, DVDD, EN and IBIAS ramp up in 2 us; AUX stays at 0 V
-* until 10 us and ramps to {vaux} in 1 us. With AUX absent nothing drives VG
-* but its weak pull-down; VOUT must not rise above 1.26 V, then or at start-up.
-* Figures: peak_vout_v  the highest VOUT over the run (row: at most 1.26 V)
-*          peak_iaux_ma the largest current drawn from AUX
-*          rev_ivin_ma  the largest current flowing back into the VIN source
-*                       (0 when VIN only sources)
-*          vout_end_v   VOUT over the last 5 us
+* ---------------------------------------------------------------------------
+* seq_aux_last.sp: AUX arriving last in 1 us, EN high
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
 
 .param iload=1e-4
 
-* AUX last: 0 V until 10 us, {vaux} at 11 us
+* AUX last: 0 V until 10 us, {vaux} at 11 us; while AUX is absent only
+* VG's weak pull-down holds VG (the architecture plan, Verification:
+* sequencing)
 VVIN  vin   0 PWL(0 0 2u {vdd})
 VAUX  aux   0 PWL(0 0 10u 0 11u {vaux})
 VDVDD dvdd  0 PWL(0 0 2u {vdvdd})
@@ -40,6 +36,7 @@ tran 5n 50u 0 100n
 meas tran peak_vout_v max v(vout)
 meas tran vout_end_v avg v(vout) from=45u to=50u
 let iaux = -i(vaux)
+* current back into VIN; 0 where VIN only sources
 let ivinrev = i(vvin)
 let piaux = vecmax(iaux) * 1000
 let rev = vecmax(ivinrev) * 1000

@@ -1,13 +1,7 @@
 scirail seq_dvdd_absent: EN high while DVDD is absent, 0.1 mA load
-* Row: seq_dvdd_absent (the project's own; design review R4).
-* DVDD stays at 0 V while EN and TRIM3 are held high by a source of their
-* own at the logic level {vdvdd}; VIN, AUX and IBIAS ramp up in 2 us. DVDD_ok
-* must hold the regulator off: VOUT stays near 0 V.
-* Figures: peak_vout_v  the highest VOUT over the run (row: at most 1.26 V)
-*          peak_iaux_ma the largest current drawn from AUX
-*          rev_ivin_ma  the largest current flowing back into the VIN source
-*                       (0 when VIN only sources)
-*          vout_end_v   VOUT over the last 5 us
+* ---------------------------------------------------------------------------
+* seq_dvdd_absent.sp: EN high while DVDD is absent
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -16,7 +10,7 @@ scirail seq_dvdd_absent: EN high while DVDD is absent, 0.1 mA load
 
 VVIN  vin   0 PWL(0 0 2u {vdd})
 VAUX  aux   0 PWL(0 0 2u {vaux})
-* DVDD absent
+* DVDD absent: DVDD_ok must hold the regulator off (design review R4)
 VDVDD dvdd  0 0
 VREF  vref  0 0.6
 IBIAS 0 ibias PWL(0 0 2u 10u)
@@ -41,6 +35,7 @@ tran 5n 50u 0 100n
 meas tran peak_vout_v max v(vout)
 meas tran vout_end_v avg v(vout) from=45u to=50u
 let iaux = -i(vaux)
+* current back into VIN; 0 where VIN only sources
 let ivinrev = i(vvin)
 let piaux = vecmax(iaux) * 1000
 let rev = vecmax(ivinrev) * 1000

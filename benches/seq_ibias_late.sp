@@ -1,13 +1,7 @@
 scirail seq_ibias_late: EN high, IBIAS arriving 5 us after the supplies, 0.1 mA load
-* Row: seq_ibias_late (the project's own; design review R4).
-* VIN, AUX, DVDD and EN ramp up in 2 us; the 10 uA bias starts at 7 us
-* (0.1 us edge). The late bias must start the regulator like an enable, with
-* its soft-start: no overshoot; VOUT regulates at the end.
-* Figures: peak_vout_v  the highest VOUT over the run (row: at most 1.26 V)
-*          peak_iaux_ma the largest current drawn from AUX
-*          rev_ivin_ma  the largest current flowing back into the VIN source
-*                       (0 when VIN only sources)
-*          vout_end_v   VOUT over the last 5 us
+* ---------------------------------------------------------------------------
+* seq_ibias_late.sp: IBIAS arriving 5 us after the supplies, EN high
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -18,7 +12,8 @@ VVIN  vin   0 PWL(0 0 2u {vdd})
 VAUX  aux   0 PWL(0 0 2u {vaux})
 VDVDD dvdd  0 PWL(0 0 2u {vdvdd})
 VREF  vref  0 0.6
-* 10 uA into the pin from 7 us
+* 10 uA into the pin from 7 us: it must start the regulator as an enable
+* does, with its soft-start (design review R4)
 IBIAS 0 ibias PWL(0 0 7u 0 7.1u 10u)
 VEN   en    0 PWL(0 0 2u {vdvdd})
 VT3 trim3 0 PWL(0 0 2u {vdvdd})
@@ -40,6 +35,7 @@ tran 5n 40u 0 100n
 meas tran peak_vout_v max v(vout)
 meas tran vout_end_v avg v(vout) from=35u to=40u
 let iaux = -i(vaux)
+* current back into VIN; 0 where VIN only sources
 let ivinrev = i(vvin)
 let piaux = vecmax(iaux) * 1000
 let rev = vecmax(ivinrev) * 1000

@@ -1,13 +1,7 @@
 scirail seq_ibias_open: EN high while IBIAS is open, 0.1 mA load
-* Row: seq_ibias_open (the project's own; design review R4).
-* No bench bias: the IBIAS pin is left open (1 GOhm keeps the node defined
-* for the simulator). VIN, AUX, DVDD and EN ramp up in 2 us. bias_ok must
-* stay low and hold the regulator off: VOUT stays near 0 V.
-* Figures: peak_vout_v  the highest VOUT over the run (row: at most 1.26 V)
-*          peak_iaux_ma the largest current drawn from AUX
-*          rev_ivin_ma  the largest current flowing back into the VIN source
-*                       (0 when VIN only sources)
-*          vout_end_v   VOUT over the last 5 us
+* ---------------------------------------------------------------------------
+* seq_ibias_open.sp: EN high while IBIAS is open
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -18,7 +12,8 @@ VVIN  vin   0 PWL(0 0 2u {vdd})
 VAUX  aux   0 PWL(0 0 2u {vaux})
 VDVDD dvdd  0 PWL(0 0 2u {vdvdd})
 VREF  vref  0 0.6
-* IBIAS open
+* IBIAS open (1 GOhm keeps the node defined): bias_ok must stay low and
+* hold the regulator off (design review R4)
 RIBIAS ibias 0 1G
 VEN   en    0 PWL(0 0 2u {vdvdd})
 VT3 trim3 0 PWL(0 0 2u {vdvdd})
@@ -40,6 +35,7 @@ tran 5n 50u 0 100n
 meas tran peak_vout_v max v(vout)
 meas tran vout_end_v avg v(vout) from=45u to=50u
 let iaux = -i(vaux)
+* current back into VIN; 0 where VIN only sources
 let ivinrev = i(vvin)
 let piaux = vecmax(iaux) * 1000
 let rev = vecmax(ivinrev) * 1000

@@ -1,20 +1,15 @@
 scirail seq_vin_last_1us: EN high, VIN arriving last in 1 us, 0.1 mA load
-* Row: seq_vin_last_1us (the project's own; design review R6 and the second
-* review, case 1). AUX, DVDD, EN and IBIAS ramp up in 2 us; VIN stays at 0 V
-* until 10 us and ramps to {vdd} in 1 us. VOUT must not follow VIN above
-* 1.26 V; the replica must not feed VOUT or VIN from AUX.
-* Figures: peak_vout_v  the highest VOUT over the run (row: at most 1.26 V)
-*          peak_iaux_ma the largest current drawn from AUX
-*          rev_ivin_ma  the largest current flowing back into the VIN source
-*                       (0 when VIN only sources)
-*          vout_end_v   VOUT over the last 5 us
+* ---------------------------------------------------------------------------
+* seq_vin_last_1us.sp: VIN arriving last in 1 us, EN high
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
 
 .param iload=1e-4
 
-* VIN last: 0 V until 10 us, {vdd} at 11 us
+* VIN last: 0 V until 10 us, {vdd} at 11 us; the replica must not feed
+* VOUT or VIN from AUX (design review R6; the second review, case 1)
 VVIN  vin   0 PWL(0 0 10u 0 11u {vdd})
 VAUX  aux   0 PWL(0 0 2u {vaux})
 VDVDD dvdd  0 PWL(0 0 2u {vdvdd})
@@ -40,6 +35,7 @@ tran 5n 50u 0 100n
 meas tran peak_vout_v max v(vout)
 meas tran vout_end_v avg v(vout) from=45u to=50u
 let iaux = -i(vaux)
+* current back into VIN; 0 where VIN only sources
 let ivinrev = i(vvin)
 let piaux = vecmax(iaux) * 1000
 let rev = vecmax(ivinrev) * 1000

@@ -1,11 +1,7 @@
 scirail trimcurve: VOUT at all 16 trim codes, 2 mA, the corner's supplies and temperature
-* Row: trim_range_down, trim_range_up, trim_step (the locked limits).
-* Figures: range_down_pct = (VOUT8 - VOUT0) / VOUT8 * 100
-*          range_up_pct   = (VOUT15 - VOUT8) / VOUT8 * 100
-*          step_max_pct   = max |VOUT(c+1) - VOUT(c)| / VOUT8 * 100
-* One stepped transient: EN rises at 1 us with code 8, then codes 0..15 are
-* applied in turn, 5 us each; VOUT of a code is its mean over the last 1 us
-* of its window. The TRIM bits are DVDD logic with 10 ns edges.
+* ---------------------------------------------------------------------------
+* trimcurve.sp: VOUT at all 16 trim codes, 2 mA
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -14,10 +10,8 @@ scirail trimcurve: VOUT at all 16 trim codes, 2 mA, the corner's supplies and te
 * window of code c (c = 0..15) runs from 10 us + 5 us c to 15 us + 5 us c
 .param tw=5u t0w=10u
 
-* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
-* point at t = 0 is that of a circuit with no supply, which always converges;
-* an operating point at full supplies with EN low failed at tt ('timestep too
-* small' in ngspice's transient fallback) once the error amplifier was resized.
+* every source rises from 0 V in 0.5 us (EN later): an operating point at
+* full supplies with EN low failed at tt (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
@@ -25,7 +19,7 @@ VREF  vref  0 PWL(0 0 0.5u 0.6)
 * 10 uA flowing into the IBIAS pin
 IBIAS 0 ibias PWL(0 0 0.5u 10u)
 VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd})
-* code 8 until t0w, then 0, 1, ..., 15
+* code 8 until t0w, then 0, 1, ..., 15; DVDD logic, 10 ns edges
 VT3 trim3 0 PWL(0 0 0.5u {vdvdd} {t0w} {vdvdd} {t0w+10n} 0 {t0w+8*tw} 0 {t0w+8*tw+10n} {vdvdd})
 VT2 trim2 0 PULSE(0 {vdvdd} {t0w+4*tw} 10n 10n {4*tw-10n} {8*tw})
 VT1 trim1 0 PULSE(0 {vdvdd} {t0w+2*tw} 10n 10n {2*tw-10n} {4*tw})

@@ -2,15 +2,14 @@ scirail vin_ok_trip: the clamp's VIN_OK trip, DC
 * ---------------------------------------------------------------------------
 * vin_ok_trip.sp: VIN at which the clamp lets the regulator start
 * ---------------------------------------------------------------------------
-* row:     vin_ok_trip (own), at AUX 3.0 and 3.6 V; Corner crossings, 3.1
-* clamp:   ENA and BIAS_OK high, VIN swept up; OFF falls at the trip
-* prints:  vin_ok_trip_v
 
 .option method=gear reltol=1e-4
 .csparam vh={vaux/2}
 
+* AUX 3.0 and 3.6 V, set by the row (Corner crossings, 3.1)
 VAUX aux  0 {vaux}
 VIN  vins 0 0
+* ENA and BIAS_OK high; OFF falls at the trip
 xs aux 0 vins aux aux vg ampout vbn off offb clamp
 * the clamped nodes' own loads: VG and AMPOUT pull-downs need a path
 RVG vg 0 1G

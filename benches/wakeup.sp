@@ -1,18 +1,7 @@
 scirail wakeup: EN to VOUT within 1 % of final, 2 mA load
-* Row: wakeup (the locked limits).
-* Two wake-ups in one transient:
-*   A  EN rises at 1 us from a discharged output (VOUT near 0 V);
-*   B  after a 20 mA burst (11 to 13 us), EN falls at 13 us as the load
-*      returns to 2 mA, and rises again 0.1 us later, with VOUT still charged
-*      (design review R3).
-* Figures, for each wake-up (suffix _a, _b):
-*   t_settle_?_us   EN rising to the last entry into +-1 % of the final VOUT
-*                   (the mean over the last 1 us of its 10 us window)
-*   overshoot_?_mv  VOUT's maximum above that final value
-*   peak_ivin_?_ma  largest current drawn from VIN
-* and t_settle_us, the worse of the two; ramp_v_per_us, VOUT's mean slope
-* from 20 % to 80 % of final in wake-up A (the soft-start, review R2), and
-* vg_slew_v_per_us, the fastest rise of the pass gate VG in wake-up A.
+* ---------------------------------------------------------------------------
+* wakeup.sp: EN to VOUT within 1 %, two wake-ups
+* ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -20,15 +9,15 @@ scirail wakeup: EN to VOUT within 1 % of final, 2 mA load
 .param iload=2m
 .param iburst=18m
 
-* Every source starts at 0 V and rises in 0.5 us (EN later), so the operating
-* point at t = 0 is that of a circuit with no supply, which always converges;
-* an operating point at full supplies with EN low failed at tt ('timestep too
-* small' in ngspice's transient fallback) once the error amplifier was resized.
+* every source rises from 0 V in 0.5 us (EN later): an operating point at
+* full supplies with EN low failed at tt (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
 VREF  vref  0 PWL(0 0 0.5u 0.6)
 IBIAS 0 ibias PWL(0 0 0.5u 10u)
+* A: EN at 1 us, VOUT near 0 V; B: EN low at 13 us, as the burst ends, and
+* high 0.1 us later, VOUT still charged (design review R3)
 VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd} 13u {vdvdd} 13.01u 0 13.1u 0 13.11u {vdvdd})
 VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
 VT2 trim2 0 0
@@ -39,7 +28,8 @@ xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
 
 * 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
-* load with compliance (design review R5); the burst term lb is 0 or 1
+* load with compliance (design review R5); the burst term lb is 0 or 1:
+* 20 mA from 11 to 13 us
 Vlb lb 0 PWL(0 0 11u 0 11.01u 1 13u 1 13.01u 0)
 Bload vout 0 I=({iload}+{iburst}*v(lb))*tanh(max(v(vout),0)/50m)
 
@@ -58,7 +48,7 @@ let tset = vecmin(t + (t le tbad) + (t lt 1.005u))
 let tsa = (tset - 1.005u) * 1e6
 let osa = (vecmax(vo * (t ge 1.005u) * (t le 11u)) - vfa) * 1000
 let ipa = vecmax(ivin * (t ge 1.005u) * (t le 11u)) * 1000
-* mean slope from 20 % to 80 % of final
+* soft-start: mean slope from 20 % to 80 % of final (design review R2)
 let t20 = vecmin(t + (vo lt 0.2 * vfa) + (t lt 1.005u))
 let t80 = vecmin(t + (vo lt 0.8 * vfa) + (t lt 1.005u))
 let ramp = 0.6 * vfa / (t80 - t20) / 1e6
