@@ -1,11 +1,9 @@
-* scirail_ldo: the whole regulator, hand-written above the xschem leaf cells.
-* The leaf cells (core, bias, pass, fbtrim, clamp, lshift) come from their
-* xschem netlists; this file only wires them. scirail_ldo_open keeps the
-* feedback node apart (FBT: tree output, FBE: amplifier input) for the loop
-* bench; scirail_ldo joins them. There is no second copy of this wiring.
-*
-* Pins, in the order of the architecture plan, section "Pins of scirail_ldo".
+* ---------------------------------------------------------------------------
+* scirail_ldo.spice: the whole regulator, wiring the xschem leaf cells
+* ---------------------------------------------------------------------------
 
+* pins in the order of the architecture plan, Pins of scirail_ldo; FBT (tree
+* output) and FBE (amplifier input) kept apart for the loop bench
 .subckt scirail_ldo_open VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FBT FBE
 * EN and TRIM from the DVDD domain to AUX-level true and complement
 xlshift DVDD AUX VSS EN TRIM3 TRIM2 TRIM1 TRIM0 ENA ENAB T3 T3B T2 T2B T1 T1B T0 T0B lshift
@@ -23,27 +21,26 @@ xfb VOUT FBT VSS T3 T3B T2 T2B T1 T1B T0 T0B fbtrim
 .ends scirail_ldo_open
 
 .subckt pass_wired VIN VG VOUT VSS
+* 10 mm in 1000 fingers, about 70 um x 200 um once drawn; its wire loads are
+* estimated from an assumed floorplan and assumed round sheet values (thin
+* metal about 0.1 Ohm/sq, thick top metal about 25 mOhm/sq, wires about
+* 0.1 fF/um), none extracted
 xpass VIN_P VG_P VOUT_P VSS pass
-* Estimated wire loads of the pass device (it stays schematic, 10 mm in 1000
-* fingers, about 70 um x 200 um once drawn). Estimated by hand from an assumed
-* floorplan and assumed round sheet values (thin metal about 0.1 Ohm/sq, the
-* thick top metal about 25 mOhm/sq, wire capacitance about 0.1 fF/um); none of
-* them was extracted:
-* - VIN and VOUT buses carry 20 mA on thick top-metal straps about 150 um
-*   long and 20 um wide: about 8 squares at some 25 mOhm/sq, 0.2 Ohm each.
-* - VG runs about 250 um from the core to the gate comb on Metal2, 1 um wide:
-*   250 squares, 25-30 Ohm, plus the poly gate feeds in
-*   parallel, 10 Ohm: 40 Ohm; its wire capacitance, about 0.1 fF/um, 25 fF,
-*   rounded up to 50 fF.
-* - The VOUT bus over the substrate: about 3000 um2 at 0.1 fF/um2 in all,
-*   0.3 pF (the 200 pF load dominates).
+* VIN, VOUT: 20 mA on thick top-metal straps about 150 um long and 20 um
+* wide, about 8 squares at some 25 mOhm/sq
 rvin VIN VIN_P 0.2
 rvout VOUT_P VOUT 0.2
+* VG: about 250 um of 1 um Metal2 from the core to the gate comb, 250 squares,
+* 25-30 Ohm, plus the poly gate feeds in parallel, 10 Ohm
 rvg VG VG_P 40
+* VG wire: about 0.1 fF/um, 25 fF, rounded up
 cvg VG_P VSS 50f
+* VOUT bus over the substrate: about 3000 um2 at 0.1 fF/um2 in all (the
+* 200 pF load dominates)
 cvout VOUT_P VSS 0.3p
 .ends pass_wired
 
+* scirail_ldo_open with FBT and FBE joined: no second copy of the wiring
 .subckt scirail_ldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
 xldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FB FB scirail_ldo_open
 .ends scirail_ldo

@@ -1,13 +1,11 @@
 * bias block: spread of the soft-start ramp slope over device mismatch, tt
-*
-* One bias copy, IBIAS 10 uA, ENA high, OFF falls at 0.2 us; 30 mismatch draws
-* (mos_tt_mismatch, seeds 1 to 30, fixed). Prints, per draw, the ramp slope from
-* 0.1 to 0.5 V and the time from ON to VRAMP = 0.6 V, then mean and standard
-* deviation. The cap_cmim corners (0.9 and 1.1 times) come on top, from the
-* corner runs of the bias transient deck.
-* Expand $PDK_ROOT and $REPO (the repository root) with envsubst into a scratch
-* copy; run there beside a copy of the kit's .spiceinit.
+* ---------------------------------------------------------------------------
+* bias_ramp_mc.sp: soft-start ramp slope over mismatch, tt
+* ---------------------------------------------------------------------------
 
+* run: $PDK_ROOT and $REPO (the repository root) expanded by envsubst into a
+* scratch copy, run there beside a copy of the kit's .spiceinit
+* cap_cmim's corners (0.9 and 1.1 times) come on top: bias_tran's corner runs
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -37,6 +35,7 @@ let n = 30
 let slopes = vector(n)
 let t06 = vector(n)
 let k = 0
+* seeds 1 to 30, fixed
 while k < n
   let seed = k + 1
   setseed $&seed

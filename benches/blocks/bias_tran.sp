@@ -1,19 +1,12 @@
 * bias block test: OFF to ON, soft-start ramp, BOOST, BIAS_OK, output currents
-*
-*   xa  IBIAS 10 uA; ENA rises at 0.5 us, OFF falls at 1 us (ON), OFF rises at
-*       6 us; IB_EA, IB_BUF, IB_VB held at 2.1 V (the core's PMOS diodes)
-*   xc  as xa, outputs held at 0.4 V (compliance)
-*   xo  IBIAS open, ENA high, OFF high: BIAS_OK must stay low
-* VRAMP and VREF_I carry 50 fF each for the error-amplifier inputs.
-* Prints: ramp slope (0 to 0.6 V, and 0.1 to 0.5 V), VRAMP at the end of ON,
-* BOOST high and its fall after ON, BIAS_OK delay, output currents at 2.1 V
-* and 0.4 V, VREF_I, current drawn from VREF, AUX current in each state.
-*
-* Corner lines below are tt. ss_cold: mos_ss, res_wcs, cap_wcs, temp -40, vdd 1.4,
-* vaux 3.0, vdvdd 1.08. ff_hot: mos_ff, res_bcs, cap_bcs, temp 105, vdd 1.6,
-* vaux 3.6, vdvdd 1.32. Expand $PDK_ROOT and $REPO (the repository root) with
-* envsubst into a scratch copy; run there beside a copy of the kit's .spiceinit.
+* ---------------------------------------------------------------------------
+* bias_tran.sp: bias block from OFF to ON and back
+* ---------------------------------------------------------------------------
 
+* corner lines: tt; ss_cold mos_ss, res_wcs, cap_wcs, -40 C, vdd 1.4, vaux 3.0,
+* vdvdd 1.08; ff_hot mos_ff, res_bcs, cap_bcs, 105 C, vdd 1.6, vaux 3.6, vdvdd 1.32
+* run: $PDK_ROOT and $REPO (the repository root) expanded by envsubst into a
+* scratch copy, run there beside a copy of the kit's .spiceinit
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -29,19 +22,20 @@ vena ena 0 pwl(0 0 0.5u 0 0.502u {vaux})
 voff off 0 pwl(0 {vaux} 1u {vaux} 1.002u 0 6u 0 6.002u {vaux})
 voffb offb 0 pwl(0 0 1u 0 1.002u {vaux} 6u {vaux} 6.002u 0)
 
-* xa: outputs into 2.1 V
+* xa: outputs into 2.1 V (the core's PMOS diodes)
 vauxa auxa 0 {vaux}
 iba 0 ibiasa 10u
 vea ea 0 2.1
 vba bf 0 2.1
 vva vb 0 2.1
 xa auxa 0 ibiasa vref ena off offb vrefi vramp bok boost ea bf vb bias
+* the error amplifier's inputs
 cl1 vrefi 0 50f
 cl2 vramp 0 50f
 cl3 boost 0 50f
 cl4 bok 0 20f
 
-* xc: outputs at 0.4 V
+* xc: outputs at 0.4 V (compliance)
 vauxc auxc 0 {vaux}
 ibc 0 ibiasc 10u
 vec eac 0 0.4
@@ -49,7 +43,7 @@ vbc bfc 0 0.4
 vvc vbc 0 0.4
 xc auxc 0 ibiasc vref ena off offb vrefic vrampc bokc boostc eac bfc vbc bias
 
-* xo: IBIAS open, ENA high, OFF high
+* xo: IBIAS open, ENA high, OFF high: BIAS_OK must stay low
 vauxo auxo 0 {vaux}
 * the open pin carries 1 GOhm so that the operating point converges
 rbo ibiaso 0 1g

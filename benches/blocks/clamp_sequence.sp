@@ -1,21 +1,12 @@
 * clamp with lshift and bias: the OFF chain from EN, DVDD, IBIAS and VIN
-*
-* Four copies of lshift + bias + clamp wired as in the top level (core and pass
-* left out: VG and AMPOUT on 20 pF and 1 pF, fed 50 uA and 20 uA from AUX with
-* compliance, as if the amplifier and buffer drove them high).
-*   xn  normal start: EN rises at 1 us, falls at 6 us
-*   xv  VIN arrives late: EN at 1 us, VIN ramps 0 -> {vdd} from 3 to 4 us
-*   xd  DVDD arrives late: EN tied to DVDD, DVDD ramps 0 -> {vdvdd} from 3 to 4 us
-*   xi  IBIAS arrives late: EN at 1 us, IBIAS steps to 10 uA at 3 us
-* Prints: time from EN (or the late supply) to OFF falling and to VRAMP = 0.6 V,
-* highest VG and AMPOUT before the start, VG after EN falls, AUX current with EN
-* low (power-down) and EN high.
-*
-* Corner lines below are tt. ss_cold: mos_ss, res_wcs, cap_wcs, temp -40, vdd 1.4,
-* vaux 3.0, vdvdd 1.08. ff_hot: mos_ff, res_bcs, cap_bcs, temp 105, vdd 1.6,
-* vaux 3.6, vdvdd 1.32. Expand $PDK_ROOT and $REPO (the repository root) with
-* envsubst into a scratch copy; run there beside a copy of the kit's .spiceinit.
+* ---------------------------------------------------------------------------
+* clamp_sequence.sp: OFF chain from EN, DVDD, IBIAS and VIN
+* ---------------------------------------------------------------------------
 
+* corner lines: tt; ss_cold mos_ss, res_wcs, cap_wcs, -40 C, vdd 1.4, vaux 3.0,
+* vdvdd 1.08; ff_hot mos_ff, res_bcs, cap_bcs, 105 C, vdd 1.6, vaux 3.6, vdvdd 1.32
+* run: $PDK_ROOT and $REPO (the repository root) expanded by envsubst into a
+* scratch copy, run there beside a copy of the kit's .spiceinit
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -34,7 +25,8 @@
 xlshift DVDD AUX 0 EN 0 0 0 0 ENA ENAB T3 T3B T2 T2B T1 T1B T0 T0B lshift
 xbias AUX 0 IBIAS VREF ENA OFF OFFB VREF_I VRAMP BIAS_OK BOOST IB_EA IB_BUF IB_VB bias
 xclamp AUX 0 VIN ENA BIAS_OK VG AMPOUT VBN_BOOST OFF OFFB clamp
-* core stand-ins: the three sinks into 2.1 V, amplifier and buffer outputs
+* core and pass left out: the three sinks into 2.1 V; VG and AMPOUT fed
+* from AUX with compliance, as if the amplifier and buffer drove them high
 vea IB_EA 0 2.1
 vbf IB_BUF 0 2.1
 vvb IB_VB 0 2.1
@@ -53,20 +45,24 @@ ven en 0 pwl(0 0 1u 0 1.002u {vdvdd} 6u {vdvdd} 6.002u 0)
 vdv dv 0 {vdvdd}
 vin vin 0 {vdd}
 
+* xn: normal start
 vauxn auxn 0 {vaux}
 ibn 0 ibn 10u
 xn auxn dv vin ibn en vref vgn aon rampn offn chain
 
+* xv: VIN late
 vauxv auxv 0 {vaux}
 vinv vinv 0 pwl(0 0 3u 0 4u {vdd})
 ibv 0 ibv 10u
 xv auxv dv vinv ibv en vref vgv aov rampv offv chain
 
+* xd: DVDD late, EN tied to DVDD
 vauxd auxd 0 {vaux}
 vdvd dvd 0 pwl(0 0 3u 0 4u {vdvdd})
 ibd 0 ibd 10u
 xd auxd dvd vin ibd dvd vref vgd aod rampd offd chain
 
+* xi: IBIAS late
 vauxi auxi 0 {vaux}
 ibi 0 ibi pwl(0 0 3u 0 3.01u 10u)
 * IBIAS open until 3 us: 1 GOhm for the operating point

@@ -1,22 +1,12 @@
 * clamp block test: truth table of OFF, VIN_OK threshold, VG discharge, currents
-*
-*   xt<ena><bok><vin>  twelve copies with static inputs: ENA and BIAS_OK low or
-*       high, VIN 0, 1.0 or 1.4 V; OFF and OFFB read at 1 us
-*   xd  ENA and BIAS_OK high, VIN {vdd}: VG on 20 pF charged to 2.4 V by a source
-*       that lets go at 0.9 us, AMPOUT fed 50 uA (the amplifier output, with
-*       compliance, on its own supply),
-*       VBN_BOOST on 1 pF at 1 V; ENA falls at 1 us (OFF), rises again at 3 us
-*   xw  ON, VG and AMPOUT held at 2.4 V: current of the weak pull-downs
-*   xs  ENA and BIAS_OK high: VIN swept (DC) for the VIN_OK trip
-* Prints: OFF for each input case, VG discharge time to 0.24 V and 50 mV after
-* OFF, AMPOUT while OFF, pull-down currents at 2.4 V, AUX current while OFF
-* (power-down: ENA low, VIN present) and while ON, current from VIN, VIN trip.
-*
-* Corner lines below are tt. ss_cold: mos_ss, res_wcs, cap_wcs, temp -40, vdd 1.4,
-* vaux 3.0, vdvdd 1.08. ff_hot: mos_ff, res_bcs, cap_bcs, temp 105, vdd 1.6,
-* vaux 3.6, vdvdd 1.32. Expand $PDK_ROOT and $REPO (the repository root) with
-* envsubst into a scratch copy; run there beside a copy of the kit's .spiceinit.
+* ---------------------------------------------------------------------------
+* clamp_tran.sp: clamp truth table, VIN_OK trip, VG discharge, currents
+* ---------------------------------------------------------------------------
 
+* corner lines: tt; ss_cold mos_ss, res_wcs, cap_wcs, -40 C, vdd 1.4, vaux 3.0,
+* vdvdd 1.08; ff_hot mos_ff, res_bcs, cap_bcs, 105 C, vdd 1.6, vaux 3.6, vdvdd 1.32
+* run: $PDK_ROOT and $REPO (the repository root) expanded by envsubst into a
+* scratch copy, run there beside a copy of the kit's .spiceinit
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -45,7 +35,8 @@ xt110 aux 0 v00 aux aux g10 a10 b10 off110 offb110 clamp
 xt111 aux 0 v10 aux aux g11 a11 b11 off111 offb111 clamp
 xt112 aux 0 v14 aux aux g12 a12 b12 off112 offb112 clamp
 
-* discharge of VG, AMPOUT held against 50 uA
+* xd: discharge of VG (20 pF, 2.4 V until 0.9 us), AMPOUT held against 50 uA
+* (the amplifier output, with compliance, on its own supply)
 vauxd auxd 0 {vaux}
 vind vind 0 {vdd}
 vend enad 0 pwl(0 {vaux} 1u {vaux} 1.002u 0 3u 0 3.002u {vaux})
@@ -59,14 +50,14 @@ vauxamp auxamp 0 {vaux}
 bamp auxamp ampout i=50u*tanh(max(v(auxamp,ampout),0)/0.2)
 cvbn vbn 0 1p ic=1
 
-* weak pull-downs while ON
+* xw: weak pull-downs while ON
 vauxw auxw 0 {vaux}
 vinw vinw 0 {vdd}
 vgw vgw 0 2.4
 vaw aow 0 2.4
 xw auxw 0 vinw auxw auxw vgw aow bw offw offbw clamp
 
-* VIN_OK trip (DC sweep of vins)
+* xs: VIN_OK trip (DC sweep of vins)
 vins vins 0 0
 xs aux 0 vins aux aux gs as bs offs offbs clamp
 
@@ -98,6 +89,7 @@ meas tran ampout_on find v(ampout) at=0.95u
 meas tran vbn_off max v(vbn) from=1.2u to=2.95u
 meas tran ipd_vg avg i(vgw) from=0.5u to=0.95u
 meas tran ipd_ampout avg i(vaw) from=0.5u to=0.95u
+* power-down: ENA low, VIN present
 meas tran iaux_off avg i(vauxd) from=2u to=2.95u
 meas tran iaux_on avg i(vauxw) from=0.5u to=0.95u
 meas tran ivin_on avg i(vinw) from=0.5u to=0.95u

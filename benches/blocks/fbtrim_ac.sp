@@ -1,20 +1,11 @@
 * fbtrim: Thevenin resistance, capacitance and pole at FBT, mid-code (8)
-*
-* FBT is the loop's feedback node: the tap's resistance plus four switch
-* on-resistances, against the tree's own capacitance and the error
-* amplifier's input capacitance, set a pole inside the loop (plan, section
-* Budgets: tree and divider pole at FBE >= 10 x UGF). This deck prints
-*   rth_kohm      Thevenin resistance at FBT (AC current into FBT, 10 Hz)
-*   rtap_kohm     the tap's share: 59 tiles of 236 times the string resistance
-*   rtree_kohm    rth - rtap: the four series switches
-*   cfbt_ff       capacitance seen at FBT (string and tree), from Im(Y) at 1 MHz
-*   f3db_N_mhz    -3 dB frequency of FBT/VOUT with N fF of gate load at FBT
-*                 (N = 0, 100, 300, 1000), the error amplifier's input standing in
-*   lag_5mhz_deg, lag_20mhz_deg  phase lag of FBT/VOUT with no gate load
-* Variables and corners as in the codes deck of this block (fbtrim_codes.sp):
+* ---------------------------------------------------------------------------
+* fbtrim_ac.sp: resistance, capacitance and pole at FBT, code 8
+* ---------------------------------------------------------------------------
+
+* variables and corners as in fbtrim_codes.sp:
 *   envsubst '$PDK_ROOT $FB_ROOT $FB_MOS $FB_RES $FB_TEMP $FB_VAUX $FB_SEED' \
 *     < benches/blocks/fbtrim_ac.sp > $SCRATCH/ac.sp
-
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib $FB_MOS
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib $FB_RES
 .include $FB_ROOT/build/xschem/fbtrim.spice
@@ -22,8 +13,11 @@
 .temp $FB_TEMP
 .option method=gear reltol=1e-4
 
+* FBT's pole lies inside the loop: tree and divider pole at FBE at least 10
+* times the UGF (the architecture plan, Budgets)
 VOUT vout 0 DC 1.2 AC 0
 IINJ 0 fbt DC 0 AC 1
+* the error amplifier's input, stepped to 100 fF, 300 fF and 1 pF below
 CIN fbt 0 1e-18
 * code 8: T3 high, T2..T0 low
 XDUT vout fbt 0 t3 t3b t2 t2b t1 t1b t0 t0b fbtrim
@@ -47,6 +41,7 @@ let zr = real(v(fbt))
 let yi = imag(1/v(fbt))
 let rth_kohm = zr[0]/1e3
 let cfbt_ff = yi[length(yi)-1]/(2*pi*1e6)*1e15
+* the tap: 59 tiles of 236; the rest is the four series switches
 let rtap_kohm = 59/236*1.2/$rstr/1e3
 let rtree_kohm = rth_kohm - rtap_kohm
 print rth_kohm rtap_kohm rtree_kohm cfbt_ff

@@ -1,26 +1,22 @@
 * fbtrim: VOUT/FBT at all 16 trim codes, VOUT forced to 1.20 V
-*
-* Checks the divider ratio of the feedback string at every code against the
-* design (design review R7): VOUT/FBT = 236/(126 - c), so a loop that holds FBT
-* at VREF gives VOUT(c) = VREF * 236/(126 - c). Prints the ratio and its error
-* per code, then the trim range and the largest step in percent of VOUT at
-* mid-code (8), the string current and the DC current into FBT (none).
-*
-* The deck is one corner or one mismatch sample; the shell expands its
-* variables into a scratch copy outside the repository:
+* ---------------------------------------------------------------------------
+* fbtrim_codes.sp: divider ratio of the feedback string, all 16 codes
+* ---------------------------------------------------------------------------
+
+* one corner or one mismatch sample a run, variables expanded into a scratch
+* copy outside the repository:
 *   FB_ROOT  the repository root (the netlist is build/xschem/fbtrim.spice)
 *   FB_MOS   mos_tt | mos_ss | mos_ff, or mos_tt_mismatch for a sample
 *   FB_RES   res_typ | res_wcs | res_bcs, or res_typ_mismatch for a sample
 *   FB_TEMP  27 | -40 | 105
 *   FB_VAUX  gate drive of T/TB: AUX 3.3 | 3.0 | 3.6
 *   FB_SEED  the mismatch seed (any value where no mismatch section is loaded)
-* Corners: tt = mos_tt res_typ 27 3.3; ss_cold = mos_ss res_wcs -40 3.0;
-* ff_hot = mos_ff res_bcs 105 3.6. Mismatch: mos_tt_mismatch res_typ_mismatch
-* 27 3.3 with FB_SEED = 1..40, one run each.
+* corners: tt = mos_tt res_typ 27 3.3; ss_cold = mos_ss res_wcs -40 3.0;
+* ff_hot = mos_ff res_bcs 105 3.6; mismatch: mos_tt_mismatch res_typ_mismatch
+* 27 3.3 with FB_SEED = 1..40, one run each
 *   envsubst '$PDK_ROOT $FB_ROOT $FB_MOS $FB_RES $FB_TEMP $FB_VAUX $FB_SEED' \
 *     < benches/blocks/fbtrim_codes.sp > $SCRATCH/codes.sp
 *   cd $SCRATCH && ngspice -b codes.sp     ($SCRATCH holds a copy of the kit's .spiceinit)
-
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib $FB_MOS
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib $FB_RES
 .include $FB_ROOT/build/xschem/fbtrim.spice
@@ -82,6 +78,8 @@ dowhile c < 16
   let istr[c] = -i(vout)
   let c = c + 1
 end
+* ideal: the design's ratio (design review R7); a loop holding FBT at VREF
+* gives VOUT(c) = VREF * 236/(126 - c)
 print ratio ideal err_ppm
 let range_down_pct = (ratio[8] - ratio[0])/ratio[8]*100
 let range_up_pct = (ratio[15] - ratio[8])/ratio[8]*100

@@ -1,21 +1,12 @@
 * lshift block test: EN and TRIM toggling, DVDD arriving late, AUX current
-*
-* Three copies of lshift, each on its own AUX source:
-*   xa  DVDD present; EN low, high (1-3 us), low, high; TRIM 1010 then 0101 at 6 us
-*   xb  AUX rises 0.1-0.3 us with DVDD absent; DVDD ramps 0 -> vdvdd from 2 to
-*       3 us, EN tied to DVDD
-*   xc  DVDD and EN high (ENA high), both lost at 1 us while AUX stays; DVDD
-*       returns from 4 to 5 us with EN held low, the EN latch still set
-*   xd  EN tied to DVDD, for a slow (DC) sweep of DVDD only
-* Prints: ENA/ENAB/T levels and delays, DVDD at which ENA rises (xb), highest ENA
-* before then (xb), DVDD at which ENA rises in a slow (DC) sweep (xb), ENA after DVDD is lost and highest ENA after that (xc), AUX
-* current with EN low and EN high (xa) and with DVDD absent (xb).
-*
-* Corner lines below are tt. ss_cold: mos_ss, res_wcs, cap_wcs, temp -40, vdd 1.4,
-* vaux 3.0, vdvdd 1.08. ff_hot: mos_ff, res_bcs, cap_bcs, temp 105, vdd 1.6,
-* vaux 3.6, vdvdd 1.32. Expand $PDK_ROOT and $REPO (the repository root) with
-* envsubst into a scratch copy; run there beside a copy of the kit's .spiceinit.
+* ---------------------------------------------------------------------------
+* lshift_tran.sp: EN and TRIM toggling, DVDD late or lost
+* ---------------------------------------------------------------------------
 
+* corner lines: tt; ss_cold mos_ss, res_wcs, cap_wcs, -40 C, vdd 1.4, vaux 3.0,
+* vdvdd 1.08; ff_hot mos_ff, res_bcs, cap_bcs, 105 C, vdd 1.6, vaux 3.6, vdvdd 1.32
+* run: $PDK_ROOT and $REPO (the repository root) expanded by envsubst into a
+* scratch copy, run there beside a copy of the kit's .spiceinit
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -49,7 +40,7 @@ vauxb auxb 0 pwl(0 0 0.1u 0 0.3u {vaux})
 vdvb dvddb 0 pwl(0 0 2u 0 3u {vdvdd})
 xb dvddb auxb 0 dvddb 0 0 0 0 enab enabb t3b t3bb t2b t2bb t1b t1bb t0b t0bb lshift
 
-* xc: DVDD lost with EN high, returns with EN low
+* xc: DVDD lost with EN high, returns with EN low, the EN latch still set
 vauxc auxc 0 {vaux}
 vdvc dvddc 0 pwl(0 {vdvdd} 1u {vdvdd} 1.1u 0 4u 0 5u {vdvdd})
 venc enc 0 pwl(0 {vdvdd} 1u {vdvdd} 1.1u 0)
