@@ -1,7 +1,6 @@
-#!/usr/bin/env python3
-# ---------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 # trim_bench.py: trim one part, hold its code over 24 conditions
-# ---------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -50,15 +49,15 @@ EARLIER = 2e-6    # settling: against the window this much earlier
 T_STEP = 100e-9   # ngspice's print step
 T_MAX = 250e-9    # ngspice's largest step; 100 ns: readings within 1 uV, 40 % more points (tt, -40 C)
 T_END = 1e-3      # never reached: every transient ends halted
-# A step takes two resumes. As read from the failed runs, not proven: in the
-# first Newton iteration after an alter, a B source is linearised about the
-# unaltered values, so an altered X_to entered with the last edge's weight
-# (1): the load or a supply jumped for that iteration, and ngspice stalled
-# at the halt ('timestep too small',
-# 1e-19 s; tt, -40 C, 0.1 to 20 mA). So the edge is first parked (X_from =
-# the present setting, the edge's start T_PARK away) for T_QUIET; X_to is
-# then altered at weight 0, and the edge starts T_QUIET later, with ngspice
-# breakpoints at its corners (a step across an unmarked corner stalled too).
+# a step takes two resumes (design failures, F16). As read from the failed
+# runs, not proven: in the first Newton iteration after an alter, a B source
+# is linearised about the unaltered values, so an altered X_to entered with
+# the last edge's weight (1): the load or a supply jumped for that iteration,
+# and ngspice stalled at the halt ('timestep too small', 1e-19 s; tt, -40 C,
+# 0.1 to 20 mA). So the edge is first parked (X_from = the present setting,
+# the edge's start T_PARK away) for T_QUIET; X_to is then altered at weight 0,
+# and the edge starts T_QUIET later, with ngspice breakpoints at its corners
+# (a step across an unmarked corner stalled too).
 T_QUIET = 0.2e-6
 T_PARK = 1.0
 # largest step of each try; a stalled transient runs again from its cold start
@@ -422,16 +421,8 @@ def main() -> int:
         print(f"trim bench failed: {len(at)} held readings, not {len(HELD_CONDITIONS)}", file=sys.stderr)
         return 1
 
-    # figures
-    #   vout_error_pct        largest |VOUT / 1.20 V - 1| of the 24 held readings, %
-    #   pretrim_error_pct     VOUT at mid-code against 1.20 V, %
-    #   vout_error_light_pct, vout_error_heavy_pct  the same at 0.1 and at 20 mA (design review R8)
-    #   load_move_pct         largest VOUT change from 0.1 to 20 mA at one temperature and supply, % of 1.20 V
-    #   trim_code             the code kept
-    #   vout_trim_error_pct   VOUT at the kept code against 1.20 V, at the trim condition, %
-    #   trim_reads, readings  readings of the trim; of the trim and the held ones
-    #   unsettled_max_pct     largest change of a reading's VOUT from the window EARLIER before, % of 1.20 V
-    #   retried_readings      transients run again after a stall
+    # figures: errors and moves in % of 1.20 V, the error at each load apart
+    # (design review R8)
     held = [at[c] for c in HELD_CONDITIONS]
     worst = max(abs(v / TARGET - 1) * 100 for v in held)
     by_load = {load: max(abs(v / TARGET - 1) * 100 for v, c in zip(held, HELD_CONDITIONS) if c[3] == load)

@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # extblock.py: EXTBlock over each rppd of a Magic-written GDS
 # ---------------------------------------------------------------------------
-# usage: python3 layout/extblock.py GDS
-# Magic writes rppd without EXTBlock (111/0), design review R13; the block
-# covers the resistor's pSD (14/0), as the kit's own rppd cell draws it.
 
 import sys
 
 import klayout.db as kdb
 
+# Magic writes rppd without EXTBlock (design review R13); the block covers the
+# resistor's pSD, as the kit's own rppd cell draws it
 PSD = (14, 0)
 EXTBLOCK = (111, 0)
 

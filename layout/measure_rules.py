@@ -1,17 +1,6 @@
-# ---------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 # measure_rules.py: latch-up and wide-line spacing measured on a GDS
-# ---------------------------------------------------------------------
-#
-# usage: python3 layout/measure_rules.py GDS TOPCELL
-# prints `name = number` lines on stdout only when every figure was measured;
-# any failure: a message on stderr, nothing on stdout, exit status 1 (2 for
-# a usage error)
-#
-# kit (SG13G2 Layout Rules, the kit's KLayout DRC deck):
-#   layer numbers  the KLayout layer properties, by layer name
-#   rule values    the DRC deck's default rule table; the deck lets it win
-#                  over the pycell table on a clash, so these are the values
-#                  the deck checks
+# ---------------------------------------------------------------------------
 
 import argparse
 import json
@@ -23,6 +12,10 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as kdb
 
+# rules as SG13G2 Layout Rules and the kit's KLayout DRC deck; layer numbers
+# from the KLayout layer properties, by name; rule values from the deck's
+# default rule table, which wins over the pycell table on a clash, so these
+# are the values the deck checks
 KIT_TECH = "ihp-sg13g2/libs.tech/klayout/tech"
 LAYER_PROPS = KIT_TECH + "/sg13g2.lyp"
 RULE_TABLE = KIT_TECH + "/drc/rule_decks/sg13g2_tech_default.json"
@@ -269,6 +262,9 @@ def measure(gds, top):
     return lu_b(layout, cell, ld, rules) + wide_spacing(layout, cell, ld, rules)
 
 
+# stdout holds `name = number` lines only when every figure was measured; any
+# failure: a message on stderr, nothing on stdout, exit status 1 (2 for a
+# usage error)
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a GDS")
     parser.add_argument("gds")

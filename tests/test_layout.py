@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_layout.py: RT drawn as in the schematic
 # ---------------------------------------------------------------------------
-# LVS does not compare resistor bodies (design review R13): RT's extracted
-# w and l against the schematic's. Needs make extract (make test does it).
 
 import re
 from pathlib import Path
@@ -32,6 +30,7 @@ def rppd_sizes(path, nets):
     return found[0]
 
 
+# LVS does not compare resistor bodies (design review R13); needs make extract
 def test_rt_size_matches_schematic():
     drawn_w, drawn_l = rppd_sizes(EXTRACTED, {"xbuf_gb", "xbuf_gt"})
     sch_w, sch_l = rppd_sizes(SCHEMATIC, {"gb", "gt"})

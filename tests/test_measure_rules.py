@@ -1,12 +1,6 @@
-# ---------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 # test_measure_rules.py: layout/measure_rules.py on typed-out cases
-# ---------------------------------------------------------------------
-#
-# case file (tests/cases/*.txt), one item a line, lengths in um:
-#   LAYER x1 y1 x2 y2    a rectangle on a kit layer (its name in the kit's
-#                        layer properties, e.g. Activ.drawing)
-#   expect NAME VALUE    NAME = VALUE must be printed
-#   absent NAME          NAME must not be printed
+# ---------------------------------------------------------------------------
 
 import importlib.util
 import math
@@ -28,6 +22,11 @@ measure_rules = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(measure_rules)
 
 
+# a case, one item a line, lengths in um:
+#   LAYER x1 y1 x2 y2    a rectangle on a kit layer, by its name in the kit's
+#                        layer properties (e.g. Activ.drawing)
+#   expect NAME VALUE    NAME = VALUE must be printed
+#   absent NAME          NAME must not be printed
 def read_case(path):
     boxes, expect, absent = [], {}, []
     for number, line in enumerate(path.read_text().splitlines(), 1):

@@ -1,8 +1,6 @@
-"""Tests of the trim procedure (specification, the Python trim procedure).
-
-Each curve is a known VOUT(code); the best code is found here by reading all
-16 codes, and the procedure, which reads only a few, must land on it.
-"""
+# ---------------------------------------------------------------------------
+# test_trim.py: the trim procedure on known curves
+# ---------------------------------------------------------------------------
 
 import math
 
@@ -70,6 +68,7 @@ def nominal(offset_pct):
     return lambda code: v8 * nominal_curve(code)
 
 
+# all 16 codes read: the procedure, reading only a few, must land on this
 def best_code(curve):
     return min(range(CODES), key=lambda code: abs(curve(code) - TARGET))
 

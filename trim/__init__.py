@@ -1,4 +1,6 @@
-"""scirail trim: the production trim procedure of the regulator's output."""
+# ---------------------------------------------------------------------------
+# __init__.py: the trim package's names, from procedure.py
+# ---------------------------------------------------------------------------
 
 from .procedure import (
     CODES,

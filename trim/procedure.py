@@ -1,31 +1,6 @@
-"""The trim procedure of scirail (specification, the Python trim procedure).
-
-Each part is trimmed once, at 27 C and nominal supplies:
-
-1. read VOUT at mid-code;
-2. compute the code whose nominal VOUT, scaled by the measured mid-code
-   reading, is nearest the target;
-3. apply it and verify (read it);
-4. read the neighbouring codes toward the target, one at a time (at most
-   MAX_EXTRA_READS more readings), until the target is passed, and keep the
-   best code read.
-
-Step 4 reads on even where the verified VOUT is within half a nominal step of
-the target: on a curve whose steps are not the nominal ones (a bowed curve, or
-steps growing or shrinking with code) the neighbour can still be nearer, and
-only its reading tells. For a monotonic curve the best code is then always one
-of the last two read, at the cost of one reading more than a stop at half a
-nominal step would take where the curve is nominal.
-
-The nominal curve is the feedback string's (design review R7): the tap of code
-c has R_below = R_BOT + (SEGMENTS - c) unit tiles of R_TOTAL, and the loop holds
-the tap at VREF, so VOUT(c) = VREF * R_TOTAL / (R_BOT + SEGMENTS - c) and,
-normalised at mid-code, VOUT(c) / VOUT(8) = 118 / (126 - c).
-
-A reading that is missing (None, NaN, an exception from read) raises
-MissingReading; VOUT of a higher code not above that of a lower one, among the
-codes read, raises NonMonotonic. Both name the codes.
-"""
+# ---------------------------------------------------------------------------
+# procedure.py: the production trim of VOUT, once a part
+# ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -33,7 +8,8 @@ import math
 from dataclasses import dataclass, field
 from typing import Callable, Optional
 
-# The feedback string, in unit tiles (design review R7).
+# the feedback string, in unit tiles (design review R7): the loop holds the
+# tap of code c, R_BOT + SEGMENTS - c tiles above VSS, at VREF
 R_TOP = 110
 SEGMENTS = 15
 R_BOT = 111
@@ -133,6 +109,7 @@ class _Reader:
                 raise NonMonotonic(low, v_low, high, v_high)
 
 
+# the specification, the Python trim procedure: at 27 C and nominal supplies
 def trim(
     read: Callable[[int], Optional[float]],
     target: float = TARGET,
@@ -149,17 +126,22 @@ def trim(
     limit came first: the kept code is then only the best of those read.
     """
     reader = _Reader(read, codes)
+    # mid-code
     v_mid = reader(mid)
 
     def predicted(code: int) -> float:
         return v_mid * nominal(code)
 
+    # the nominal curve scaled by the mid-code reading
     estimate = min(range(codes), key=lambda code: (abs(predicted(code) - target), abs(code - mid)))
     code = estimate
     vout = reader(code)
 
     # Verify, and read on toward the target until it is passed: a monotonic
     # curve then has its best code among the last two read, whatever its steps.
+    # Also within half a nominal step of the target: on a bowed curve, or one
+    # with steps growing or shrinking with code, the neighbour can still be
+    # nearer, at one reading more where the curve is nominal.
     extra = 0
     bracketed = True
     while vout != target:
