@@ -1,21 +1,6 @@
-# scirail: netlists, tests and sign-off.
-#
-#   make netlists                 xschem netlists of every xschem/*.sch
-#   make layout                   the drawn core, build/layout/core.gds
-#   make extract                  core extracted, build/extracted/core.spice
-#   make test                     the Python tests (pytest tests/)
-#   make signoff                  netlists and layout, then the whole sign-off run
-#   make sim BENCH=psr CORNER=tt  one bench while designing (AT=iload=2e-2 optional)
-#   make op-hints                 regenerate benches/op_hints*.inc (the small-
-#                                 signal decks' nodesets) after a circuit change
-#   make check                    the README's test command, run by CI: the
-#                                 tests, the layout's measured rules, the
-#                                 core's sign-off, then the whole sign-off;
-#                                 fails on SIGNOFF FAIL or ERROR, and prints
-#                                 signoff/pending
-#
-# The netlists in build/xschem/ are generated from the schematics and never
-# committed; the sign-off configuration reads them from there.
+# ---------------------------------------------------------------------------
+# Makefile: netlists, layout, tests and sign-off of scirail
+# ---------------------------------------------------------------------------
 
 SHELL := /bin/bash
 
@@ -32,6 +17,7 @@ XSCHEM := env PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
 
 SCH := $(wildcard xschem/*.sch)
 SYM := $(wildcard xschem/*.sym)
+# generated, never committed; the sign-off configurations read them here
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
 CONFIG := signoff/scirail.toml
@@ -94,9 +80,8 @@ signoff: netlists layout
 	signoff run $(CORE_CONFIG) $(SIGNOFF_FLAGS)
 	signoff run $(CONFIG) $(SIGNOFF_FLAGS)
 
-# The sign-off's last line is its verdict: only SIGNOFF PASS is signed off;
-# SIGNOFF OPEN means that all that failed stands in signoff/pending. FAIL,
-# ERROR, a missing verdict or a failing exit status fail the check.
+# the verdict, the sign-off's last line: PASS, or OPEN (all that failed
+# stands in signoff/pending); FAIL, ERROR, none or a failing status fail
 define verdict
 	@set -o pipefail; signoff run $(1) $(SIGNOFF_FLAGS) 2>&1 | tee $(2); \
 	  status=$$?; \
@@ -106,17 +91,19 @@ define verdict
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "the sign-off did not end PASS or OPEN"; exit 1;; esac
 endef
 
+# the README's test command, run by CI
 check: test rules netlists layout
 	@echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; echo
 	$(call verdict,$(CORE_CONFIG),build/signoff-core.log)
 	$(call verdict,$(CONFIG),build/signoff.log)
 
-# The nodesets of loop, loop_inductor and psr (generated, committed): the
-# regulating state at tt, ss_cold and ff_hot, 20 mA (design failures, F12).
+# nodesets of loop, loop_inductor and psr, generated and committed: rerun
+# after a circuit change (design failures, F12)
 op-hints: netlists layout
 	signoff sim $(CONFIG) op_state --corner tt,ss_cold,ff_hot
 	python3 benches/op_hints.py build/signoff/scirail.sim.op_state/spec/op_state
 
+# one bench while designing, e.g. make sim BENCH=psr CORNER=tt AT=iload=2e-2
 sim: netlists layout
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [AT=name=values]"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
