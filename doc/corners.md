@@ -1,14 +1,15 @@
-# Corner crossings
+***
+# corners.md: corner crossings, their runs and figures
+***
 
 ## 1. Crossings
 
-The specification's ranges: VIN 1.4 to 1.6 V, AUX 3.0 to 3.6 V, DVDD 1.08 to
-1.32 V, -40 to 105 C, load 0.1 to 20 mA. The four locked corners (tt,
-ss_cold, ss_hot, ff_hot) are those of the locked limits; X1 to X6 are defined
-in signoff/crossings.toml, which includes nothing locked and holds no row.
-Each crossing differs from one locked corner (its twin) in as few conditions
-as the issue's wording allows, so that each difference reads against the
-twin's column, run at the same commit.
+Ranges (the specification): VIN 1.4 to 1.6 V, AUX 3.0 to 3.6 V, DVDD 1.08 to
+1.32 V, -40 to 105 C, load 0.1 to 20 mA. Locked corners (the locked limits):
+tt, ss_cold, ss_hot, ff_hot. X1 to X6: signoff/crossings.toml, which includes
+nothing locked and holds no row. Each crossing differs from one locked corner,
+its twin, in as few conditions as the issue's wording allows, and reads
+against the twin's column, run at the same commit.
 
 | name | MOS | res | cap | hbt | temp, C | VIN, V | AUX, V | DVDD, V | twin | what differs, and why |
 |---|---|---|---|---|---:|---:|---:|---:|---|---|
@@ -19,18 +20,18 @@ twin's column, run at the same commit.
 | X5 | tt | wcs | wcs | wcs | 27 | 1.5 | 3.3 | 1.2 | tt | res and cap wcs at the typical point: the passives alone |
 | X6 | tt | bcs | bcs | bcs | 27 | 1.5 | 3.3 | 1.2 | tt | res and cap bcs at the typical point: the passives alone |
 
-The design holds no bipolar device, so hbt changes nothing; it is set as
-in the twin, and at X5 and X6 with the passives. cap wcs is 1.1 and bcs 0.9 times the
-typical cap_cmim; res wcs is the high sheet resistance (rppd 286, rhigh 1700
-Ohm/sq), bcs the low (234, 1020).
+hbt changes nothing (no bipolar device): set as in the twin, at X5 and X6
+with the passives. cap wcs is 1.1 and bcs 0.9 times the typical cap_cmim; res
+wcs is the high sheet resistance (rppd 286, rhigh 1700 Ohm/sq), bcs the low
+(234, 1020).
 
 ## 2. Runs and figures
 
 ### 2.1 Runs
 
-All on 2026-12-24, on the schematics (`make netlists`; nothing is drawn or
-extracted). The circuit is the same at both commits named here: they differ
-in signoff/crossings.toml alone.
+All on 2026-12-24, on the schematics (`make netlists`; nothing drawn or
+extracted). The two commits named here differ in signoff/crossings.toml
+alone; the circuit is the same.
 
 - **C.BENCH.Xn**: `signoff sim signoff/crossings.toml BENCH --corner Xn -j 1
   --out build/signoff/cross/BENCH_Xn`, and for loop and bufloop
@@ -48,8 +49,8 @@ in signoff/crossings.toml alone.
   its printed digits: undershoot, VG dip, phase margins and crossovers, PSR,
   wake-up time, ramp slope, VG slew, start-up overshoot, peak I(VIN), and
   the seq_vin_last peaks, peak I(AUX) and reverse I(VIN).
-- **B.DECK.K**: a block deck of benches/blocks/ run by hand, as its header
-  says, at corner or crossing K, at commit ffedfa8 (clamp_sequence at
+- **B.DECK.K**: a block deck of benches/blocks/ run with ngspice directly, as
+  its comments say, at corner or crossing K, at commit ffedfa8 (clamp_sequence at
   1db2310), one ngspice each, in an empty scratch folder $SCRATCH, from the
   repository root:
 
@@ -79,8 +80,8 @@ in signoff/crossings.toml alone.
 
 All 143 runs C, L and B finished: the 54 runs C and 36 runs L with signoff's
 status 0, the 53 runs B with ngspice's status 0, each printing every figure
-of its deck. The logs of load_step (every corner) and of one
-bufloop run hold OSDI warnings 'V(i1,c) voltage is greater than specified by
+of its deck. The logs of load_step (every corner) and of one bufloop run hold
+OSDI warnings 'V(i1,c) voltage is greater than specified by
 vmax' on two rppd tiles of fbtrim, during the supply ramp or gmin stepping,
 at the locked corners as at the crossings; they were not pursued.
 

@@ -1,13 +1,16 @@
-# Design failures
+***
+# failures.md: design failures, each with cause and fix
+***
 
-Each failure met while designing scirail, with its cause and its fix. Runs
-named "scratch" were ngspice runs of the block in a scratch folder, with ideal
+## 1. Runs
+
+"Scratch": an ngspice run of the block in a scratch folder, with ideal
 stand-ins (current sources, a 75k/75k divider, a fixed VREF) for the blocks
-around it; they are not benches of the project and are not kept.
+around it; not a bench of the project, not kept.
 
-## Core (ea, varbias, buf) and pass device
+## 2. Core (ea, varbias, buf) and pass device
 
-### F1. The buffer let VG follow VOUT down in a load step
+### 2.1 F1. The buffer let VG follow VOUT down in a load step
 - Seen: scratch load step at tt, 2 to 20 mA in 10 ns, first cut of buf (a
   class-A complementary OTA, 5 uA tails, output mirrors 4:1): undershoot
   205 mV, and VG fell 120 mV during the edge instead of rising. With an ideal
@@ -20,7 +23,7 @@ around it; they are not benches of the project and are not kept.
   idle) sources into VG when VOUT falls, its gate GT coupled to VOUT through
   CFT (2 pF). Undershoot at tt 144 mV in the scratch run.
 
-### F2. The transient pull-up took the light-load phase margin
+### 2.2 F2. The transient pull-up took the light-load phase margin
 - Seen: scratch loop runs with MPT2's gate tied straight to its bias diode:
   0.1 mA phase margin 52 deg at tt and 5 deg at ss_cold (it had been 84 deg).
 - Cause: CFT and MPT2 form a second feedback path from VOUT to VG; biased
@@ -33,7 +36,7 @@ around it; they are not benches of the project and are not kept.
   0.1 mA but cut the 20 mA margin to 25 deg at ss_cold and PSR to 20 dB at
   ss_hot.
 
-### F3. A flipped voltage follower cannot drive VG this low
+### 2.3 F3. A flipped voltage follower cannot drive VG this low
 - Seen: scratch, buf with a PMOS flipped-voltage-follower output stage: VOUT
   1.47 V, VG stuck at 2.57 V.
 - Cause: in a PMOS FVF the pull-up's gate sits at AUX - Vsg(pull-up), and
@@ -43,7 +46,7 @@ around it; they are not benches of the project and are not kept.
   device, the cascode and the 20 pF gate).
 - Fix: dropped; see F1.
 
-### F4. The boosted tail starved the folded branches
+### 2.4 F4. The boosted tail starved the folded branches
 - Seen: scratch wake-up at tt: AMPOUT stalled at 0.4 V for 0.8 us, VOUT
   stayed at 0 until the ramp had passed 0.8 V. Also scratch loop at 20 mA
   with the load boost M15 at 4x the replica current and M9/M10 at 1.5x: VOUT
@@ -57,7 +60,7 @@ around it; they are not benches of the project and are not kept.
   against a tail boost of 4x. Wake-up 1.2 us from enable at tt (scratch), and
   PSR at 1 MHz, 20 mA rose from 36.6 to 40.5 dB at tt.
 
-### F6. The trimmed output moved 1.5% with load and AUX
+### 2.5 F6. The trimmed output moved 1.5% with load and AUX
 - Seen: the trim bench through `signoff sim signoff/scirail.toml trim --corner tt`
   (the whole regulator, 40 mismatch samples at tt): error after trim up to
   1.75% (sample 14), above the 1.5% limit; in the nominal part VOUT at 20 mA
@@ -77,7 +80,7 @@ around it; they are not benches of the project and are not kept.
 - Tried first: M9/M10 at W/L 16 (40u/2.5u): the branches then carried 65 uA
   at 20 mA and M1/M2 went into triode (XD at 0.49 V, VOUT 1.162 V).
 
-### F7. The weak pull-down on AMPOUT was an offset
+### 2.6 F7. The weak pull-down on AMPOUT was an offset
 - Seen: operating point at tt after F6: 0.23 uA more in M3 than in M5 at
   0.1 mA, and VOUT 5.7 mV higher at 20 mA than at 0.1 mA.
 - Cause: the clamp's always-on pull-down RAO (8 MOhm, AMPOUT to VSS, design
@@ -88,7 +91,7 @@ around it; they are not benches of the project and are not kept.
   holds both low. VOUT 1.2003 V at 0.1 mA and 1.2001 V at 20 mA (loop bench
   operating points, tt).
 
-### F8. Operating points at full supplies did not converge
+### 2.7 F8. Operating points at full supplies did not converge
 - Seen: the loop deck at 0.1 mA, tt: 'timestep too small' in ngspice's
   transient fallback, or an operating point in the off state (VOUT 0 V).
   After F6, the load_step and wakeup decks failed the same way at their
@@ -101,7 +104,7 @@ around it; they are not benches of the project and are not kept.
   small-signal decks (loop, loop_inductor, psr) carry nodesets of the
   regulating state, released once the solution is near.
 
-### F9. Sequencing and trim runs stopped with 'timestep too small'
+### 2.8 F9. Sequencing and trim runs stopped with 'timestep too small'
 - Seen: the first whole sign-off run (2026-12-24, `signoff run
   signoff/scirail.toml -j 8`): the sequencing decks at ss_cold (IBIAS open,
   IBIAS late, VIN last in 1 us and in 100 us) and the trim bench at ff_hot
@@ -116,7 +119,7 @@ around it; they are not benches of the project and are not kept.
   every run. The four sequencing decks at ss_cold then ran to their end
   (peak VOUT 1.209 to 1.216 V, scratch runs of the sign-off's decks).
 
-### F10. AUX arriving last lifted VOUT to VIN
+### 2.9 F10. AUX arriving last lifted VOUT to VIN
 - Seen: the first whole sign-off run, bench seq_aux_last: peak VOUT 1.31 V
   (ss_cold) to 1.60 V (ff_hot), above the project's bound of 1.26 V. At tt
   VG rose with AUX to 2.4 V while AMPOUT stayed near 0 V.
@@ -130,7 +133,7 @@ around it; they are not benches of the project and are not kept.
   to 1.210 V (ff_hot), `signoff sim signoff/scirail.toml seq_aux_last
   --corner tt,ss_cold,ss_hot,ff_hot`.
 
-### F11. Undershoot 183 mV at ss_hot
+### 2.10 F11. Undershoot 183 mV at ss_hot
 - Seen: the first whole sign-off run: load_step at ss_hot, undershoot
   182.96 mV against the 180 mV limit; VG dipped 69 mV during the 10 ns edge.
 - Cause: the undershoot is the follower's Vgs step (about 125 mV at ss_hot)
@@ -148,7 +151,7 @@ around it; they are not benches of the project and are not kept.
   load_step --corner tt,ss_cold,ss_hot,ff_hot`). The stretch row (120 mV)
   stays missed: the Vgs step alone is about 125 mV at ss_hot.
 
-### F12. Small-signal operating points failed after MPTS
+### 2.11 F12. Small-signal operating points failed after MPTS
 - Seen: after F10 (buf's switch MPTS, gated by BOOST), the loop and psr decks
   failed their operating point at ss_cold (0.1 and 20 mA), with the
   hand-written nodesets of F8 and the sign-off's rshunt of 1e12; with rshunt
@@ -166,9 +169,9 @@ around it; they are not benches of the project and are not kept.
   The nodesets are released before the solution is taken, so the figures
   are the circuit's own.
 
-## Layout of core
+## 3. Layout of core
 
-### F13. Guard rings too close to the gate ends
+### 3.1 F13. Guard rings too close to the gate ends
 - Seen: a test cell of one kit-generated sg13_hv_nmos (gate contacts at the
   top only, guard ring on): the kit's DRC gave pSD.j and pSD.j1 (the ring's
   pSD 0.3 and 0.4 um from the gate's end at the bottom) and TGO.f (a
@@ -180,7 +183,7 @@ around it; they are not benches of the project and are not kept.
 - Fix: set_y_to_guard 1.2 um in every MOS of layout/core.tcl; one
   thick-oxide region (MASKHINTS_THKOX) over all device rows.
 
-### F14. The generator's metal2 crowded its own gate pads
+### 3.2 F14. The generator's metal2 crowded its own gate pads
 - Seen: first whole core, `signoff run signoff/core.toml --only drc,lvs`:
   LVS matched, DRC gave 14 of M2.b (0.165 um between a source/drain contact's
   metal2 and the gate pad's metal2) on the narrow devices, and 24 of TV1.d
@@ -193,7 +196,7 @@ around it; they are not benches of the project and are not kept.
   3 um square around each top-plate via. The same run then passed DRC and
   LVS (68 devices and 14 ports).
 
-### F15. Measuring the wide-line rules took six minutes
+### 3.3 F15. Measuring the wide-line rules took six minutes
 - Seen: layout/measure_rules.py on the drawn core: 6 min of CPU, 350 s of
   it in the wide-line search.
 - Cause: where no edge faced a wide line within the rule, the search for the
@@ -202,9 +205,9 @@ around it; they are not benches of the project and are not kept.
 - Fix: the least spacing is looked for up to four times the required value
   and printed only where found. 13 s on the core, figures otherwise the same.
 
-## Benches
+## 4. Benches
 
-### F5. A PWL of `time` inside the load's B source blew up
+### 4.1 F5. A PWL of `time` inside the load's B source blew up
 - Seen: scratch load step with `I=pwl(time, ...)*tanh(...)` in the B source:
   VOUT jumped to 10 V at the release edge.
 - Cause: ngspice's B-source pwl of time sets no breakpoints, and the solver
@@ -212,7 +215,7 @@ around it; they are not benches of the project and are not kept.
 - Fix: the step comes from a PWL voltage source (with breakpoints), and the
   B source multiplies its voltage by the tanh compliance term.
 
-### F16. Set-point steps inside one trim transient stalled
+### 4.2 F16. Set-point steps inside one trim transient stalled
 - Seen: the trim bench with one transient a temperature (halt with `stop
   when time`, `alter` the DC sources behind the B-source set points,
   `resume`): 'timestep too small ... trouble with node ibias', the step cut
