@@ -28,7 +28,7 @@ BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists layout extract rules test signoff sim validate check op-hints clean
+.PHONY: all netlists model layout extract rules test signoff sim validate check op-hints clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -44,6 +44,14 @@ $(NETLISTS): build/xschem/%.spice: xschem/%.sch $(SCH) $(SYM)
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "a symbol of $* was not found"; rm -f $@; exit 1; }
+
+# the Verilog-A model, compiled; every ngspice run of the sign-off loads it
+OSDI := build/models/scirail_ldo.osdi
+model: $(OSDI)
+
+$(OSDI): models/scirail_ldo.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 # the drawn core: Magic runs layout/core.tcl in build/layout (its device
 # cells land there), then EXTBlock goes over RT (design review R13)
@@ -76,7 +84,7 @@ validate:
 	signoff validate $(CONFIG)
 	signoff validate $(CORE_CONFIG)
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CORE_CONFIG) $(SIGNOFF_FLAGS)
 	signoff run $(CONFIG) $(SIGNOFF_FLAGS)
 
@@ -92,21 +100,21 @@ define verdict
 endef
 
 # the README's test command, run by CI
-check: test rules netlists layout
+check: test rules netlists layout model
 	@echo; echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; echo
 	$(call verdict,$(CORE_CONFIG),build/signoff-core.log)
 	$(call verdict,$(CONFIG),build/signoff.log)
 
 # nodesets of loop, loop_inductor and psr, generated and committed: rerun
 # after a circuit change (design failures, F12)
-op-hints: netlists layout
+op-hints: netlists layout model
 	signoff sim $(CONFIG) op_state --corner tt,ss_cold,ff_hot
 	python3 benches/op_hints.py build/signoff/scirail.sim.op_state/spec/op_state
 
 # one bench while designing, e.g. make sim BENCH=psr CORNER=tt AT=iload=2e-2
-sim: netlists layout
+sim: netlists layout model
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [AT=name=values]"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 clean:
-	rm -rf build/xschem build/layout build/extracted build/signoff
+	rm -rf build/xschem build/models build/layout build/extracted build/signoff

@@ -1,0 +1,20 @@
+# ---------------------------------------------------------------------------
+# modelfit: the Verilog-A model's parameters from block results
+# ---------------------------------------------------------------------------
+
+from .fit import (
+    PULLUP_FLOOR,
+    FitError,
+    capacitance,
+    decay_time,
+    ekv,
+    fit_buffer,
+    fit_ea,
+    fit_pass,
+    fit_pullup,
+    slew,
+    vgs_at,
+)
+
+__all__ = ["PULLUP_FLOOR", "FitError", "capacitance", "decay_time", "ekv", "fit_buffer", "fit_ea",
+           "fit_pass", "fit_pullup", "slew", "vgs_at"]
