@@ -21,7 +21,17 @@ design_review.rst: the review table
    extracted in every row. Its tables are the README's results.
 6. **S-r12**: ``python3 benches/op_hints.py`` on a copy of the op_state runs
    of commit 8f52caa in which the net GT of buf was renamed GTX in the
-   tt netlist, by hand, 2026-12-24.
+   tt netlist (an edit of the copy), 2026-12-24.
+7. **S-r11**: load_step's deck with the step from 0.1 to 20 mA in 1 ns,
+   ``signoff sim`` at tt on the schematic (core's layout key left out), at
+   commit 28db7b1 and with buf's sizes changed as design failures F17
+   lists, 2026-12-24; iq at tt on the last of them.
+8. **S-mf**: ``signoff sim signoff/scirail.toml model --corner tt`` on a
+   copy of commit 00078d9 with faults/pullup_gate_on_bias.patch applied,
+   the core drawn and extracted, 2026-12-24.
+9. **W3**: CI (``.ci/run``, empty HOME) on a clean clone, the closing run
+   of the model, faults and datasheet issue; its commit and figures stand
+   in the README's results.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.
@@ -39,8 +49,8 @@ core extracted and the other blocks from their schematics.
    budget's margin or makes a bench or check fail without the circuit
    failing; low otherwise.
 4. Figures at every corner are in the order tt / ss_cold / ss_hot / ff_hot.
-5. R10 and R11 belong to the model (third issue); "open: run not yet
-   made" marks their figures and runs.
+5. R10 and R11 are shown by the model bench (third issue), runs W3 and
+   S-mf.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +265,7 @@ core extracted and the other blocks from their schematics.
        (tests/test_layout.py)
      - DRC no violation; LVS 68 devices and 14 ports match; RT extracted
        w 0.5 um, l 12.7 um, as its schematic; the test fails on a copy of
-       the netlist with l 13.2 um (by hand, commit ef4b3de)
+       the netlist with l 13.2 um (an edit of a copy, commit ef4b3de)
      - W2
 
 3. The loop by injection and by a broken loop

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # core.tcl: the drawn core, error amplifier, variable bias and buffer
 # ---------------------------------------------------------------------------
-# run:    magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl, in build/layout
 # units:  um; grid 5 nm
 
 drc off

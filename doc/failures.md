@@ -238,3 +238,35 @@ around it; not a bench of the project, not kept.
   0; the edge written into each source instead of a node of its own. tt,
   ss_cold, ss_hot, ff_hot and 4 mismatch samples at tt then ran with no
   retry.
+
+## 5. Model
+
+### 5.1 F17. Steps from light load undershoot beyond 180 mV
+- Seen: the record of the model bench (design review R11) at tt: 321.6 mV
+  worst, the step from 0.1 mA to 20 mA in 1 ns (run W3); the transistors on
+  the same step, on the schematic, 250.94 mV (run S-r11).
+- Cause: the follower's Vgs rises about 228 mV from 0.1 to 20 mA, and in
+  1 ns the 200 pF load gives up 100 mV before any loop acts; only the
+  transient pull-up moves VG that fast, and at 0.1 mA it idles deep in
+  weak inversion.
+- Attempts (run S-r11, undershoot / VG dip, each on top of the last): CGB
+  26 to 75 um square, 251.12 / 57.6 mV; CFT 63 to 89 um square, 246.55 /
+  54.6 mV; MDTN 0.6 to 1.2 um wide (MPT2's idle current doubled), 228.72 /
+  37.9 mV, quiescent current 115.81 uA against the plan's 95 uA budget.
+- Not fixed: 180 mV needs about 150 uA more idle pull-up current, beyond
+  the quiescent limit of 120 uA. The row stays unmet in signoff/pending with
+  its figure; the design is unchanged (the attempts were not kept).
+
+### 5.2 F18. The model stalled in the step's transient
+- Seen: the model on load_step's step with the 200 pF cap_cmim load:
+  'timestep too small ... trouble with node nldo#implicit_equation_0' at
+  1.13 us (with an ideal 200 pF it ran); in one deck with the transistors,
+  'trouble with node vref#branch' at 0.396 us.
+- Cause: the gate capacitances written as C(ID) times ddt(V): OpenVAF turns
+  ddt of a node voltage under a varying factor into an implicit equation,
+  which together with the kit's MIM model made the step stiff; and the
+  model's fast nodes set the common step for the transistors' start-up.
+- Fix: the gate charge in charge form, Q(Vgs) with the capacitance a tanh
+  step in Vgs between its 2 and 20 mA values; the model and the
+  transistors each in a deck of its own within the one bench run (step_m,
+  step_t). The model bench then ran at tt in 63 s with no retry.
