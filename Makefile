@@ -28,7 +28,7 @@ BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists layout extract rules test signoff sim validate check op-hints clean
+.PHONY: all netlists layout extract rules test signoff sim validate check op-hints datasheet clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -108,5 +108,22 @@ sim: netlists layout
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [AT=name=values]"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
+# the datasheet's curves and electrical table
+# not run by CI; doc/curves.py needs doc/requirements.txt installed
+VALUES ?= build/signoff/scirail/spec/values.csv
+DATASHEET := build/datasheet
+# simulations at once (the trim curve has four corners)
+DATASHEET_FLAGS ?= -j 2
+datasheet: netlists layout
+	@test -f "$(VALUES)" || { echo "VALUES=$(VALUES): no such file (make signoff writes it)"; exit 2; }
+	signoff sim $(CONFIG) ds_load_step --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_load_step
+	signoff sim $(CONFIG) ds_psr --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_psr
+	signoff sim $(CONFIG) ds_loop --corner tt --at iload=1e-4,2e-2 $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_loop
+	signoff sim $(CONFIG) ds_wakeup --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_wakeup
+	signoff sim $(CONFIG) ds_trimcurve --corner tt,ss_cold,ss_hot,ff_hot $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_trimcurve
+	python3 doc/curves.py
+	python3 doc/datasheet_tables.py $(VALUES) > $(DATASHEET)/electrical.md || { rm -f $(DATASHEET)/electrical.md; exit 1; }
+	@echo "$(DATASHEET)/electrical.md from $(VALUES)"
+
 clean:
-	rm -rf build/xschem build/layout build/extracted build/signoff
+	rm -rf build/xschem build/layout build/extracted build/signoff build/datasheet

@@ -1,13 +1,8 @@
 # ---------------------------------------------------------------------------
 # curves.py: the datasheet's curves and core layout, generated PNGs
 # ---------------------------------------------------------------------------
-# Generated: doc/load_step.png, psr.png, loop.png, wakeup.png, trimcurve.png
-# and core_layout.png, from the runs of `make datasheet` in build/datasheet/
-# and the GDS of `make layout`. Each PNG names its run in its footer and in
-# its PNG text (Description). A missing input or a wrong matplotlib fails.
-#
-# usage: python3 doc/curves.py   (from make datasheet)
 
+import importlib.metadata
 import io
 import subprocess
 import sys
@@ -35,17 +30,20 @@ def fail(message):
 
 
 def pinned_matplotlib():
-    pins = [l.split("==", 1)[1].strip() for l in PIN.read_text().splitlines()
-            if l.startswith("matplotlib==")]
-    if len(pins) != 1:
-        fail(f"{PIN.relative_to(ROOT)}: no single matplotlib pin")
-    try:
-        import matplotlib
-    except ImportError:
-        fail(f"matplotlib is missing: pip install -r {PIN.relative_to(ROOT)}")
-    if matplotlib.__version__ != pins[0]:
-        fail(f"matplotlib {matplotlib.__version__}, pinned {pins[0]}: "
-             f"pip install -r {PIN.relative_to(ROOT)}")
+    """matplotlib at the versions of doc/requirements.txt, Agg backend."""
+    pins = [l.split("#", 1)[0].strip() for l in PIN.read_text().splitlines()]
+    pins = [l.split("==") for l in pins if l]
+    if not pins or any(len(pin) != 2 for pin in pins):
+        fail(f"{PIN.relative_to(ROOT)}: a line is no NAME==VERSION pin")
+    for name, version in pins:
+        try:
+            found = importlib.metadata.version(name)
+        except importlib.metadata.PackageNotFoundError:
+            fail(f"{name} is missing: pip install -r {PIN.relative_to(ROOT)}")
+        if found != version:
+            fail(f"{name} {found}, pinned {version}: "
+                 f"pip install -r {PIN.relative_to(ROOT)}")
+    import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 9, "axes.titlesize": 9,
@@ -242,8 +240,12 @@ def trimcurve():
     tt = curves["tt"]["vout"]
     for i, c in enumerate(CORNERS):
         w = curves[c]
-        if len(w["code"]) != 16:
-            fail(f"{RUNS}/ds_trimcurve, {c}: {len(w['code'])} codes, not 16")
+        if list(w["code"]) != list(range(16)):
+            fail(f"{RUNS}/ds_trimcurve, {c}: codes {list(w['code'])}, not 0 to 15")
+        # the curve's means against the printed meas figures (1 uV apart at most)
+        apart = figure("ds_trimcurve", c, "curve_less_meas_uv")
+        if not apart <= 1.0:
+            fail(f"{RUNS}/ds_trimcurve, {c}: curve {apart} uV from the meas figures")
         ax[0].plot(w["code"], w["vout"], "o-", ms=3, color=f"C{i}",
                    label=corner_words(c))
         ax[1].plot(w["code"], (w["vout"] - tt) * 1e3, "o-", ms=3, color=f"C{i}")
@@ -322,6 +324,7 @@ def core_layout():
     save(fig, "core_layout.png", f"make layout, {GDS}")
 
 
+# usage: python3 doc/curves.py   (make datasheet)
 if __name__ == "__main__":
     load_step()
     psr()

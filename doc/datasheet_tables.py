@@ -1,22 +1,20 @@
 # ---------------------------------------------------------------------------
 # datasheet_tables.py: electrical characteristics table from sign-off values
 # ---------------------------------------------------------------------------
-# Generated output: a Markdown table on stdout (make datasheet writes it to
-# build/datasheet/electrical.md), from a sign-off run's spec/values.csv and
-# the rows' limits. A missing file, an empty table or a line that does not
-# parse fails with a message and exit status 1.
-#
-# usage: python3 doc/datasheet_tables.py VALUES_CSV [LIMITS_TOML ...]
-#   LIMITS_TOML  default signoff/scirail.limits.toml and signoff/scirail.toml
 
 import csv
+import math
+import os
 import re
 import statistics
 import sys
 import tomllib
 from pathlib import Path
 
-DEFAULT_LIMITS = ["signoff/scirail.limits.toml", "signoff/scirail.toml"]
+ROOT = Path(__file__).resolve().parent.parent
+# the locked rows and corners, then the project's own rows
+DEFAULT_LIMITS = [ROOT / "signoff/scirail.limits.toml", ROOT / "signoff/scirail.toml"]
+# spec/values.csv as signoff run and signoff sim write it
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -27,26 +25,53 @@ class TableError(Exception):
     pass
 
 
+def shown(path):
+    """A path as printed: relative to the repository where inside it, else
+    as given."""
+    path = Path(path)
+    if not path.is_absolute():
+        return str(path)
+    for full in (Path(os.path.normpath(path)), path.resolve()):
+        if full.is_relative_to(ROOT):
+            return str(full.relative_to(ROOT))
+    return str(path)
+
+
+def is_number(x):
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
 def read_limits(paths):
     """Rows and corners of the limits files, by name."""
     rows, corners = {}, set()
     for path in paths:
         path = Path(path)
         if not path.is_file():
-            raise TableError(f"{path}: no such file")
+            raise TableError(f"{shown(path)}: no such file")
         try:
             config = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as err:
-            raise TableError(f"{path}: {err}") from err
-        corners.update(c["name"] for c in config.get("corner", []))
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+            raise TableError(f"{shown(path)}: {err}") from None
+        for corner in config.get("corner", []):
+            if not isinstance(corner.get("name"), str):
+                raise TableError(f"{shown(path)}: a [[corner]] has no name")
+            corners.add(corner["name"])
         for row in config.get("spec", []):
+            if not isinstance(row.get("name"), str):
+                raise TableError(f"{shown(path)}: a [[spec]] row has no name")
             if "min" not in row and "max" not in row:
-                raise TableError(f"{path}: row {row['name']} has no limit")
+                raise TableError(f"{shown(path)}: row {row['name']} has no limit")
+            for side in ("min", "max"):
+                if side in row and not is_number(row[side]):
+                    raise TableError(f"{shown(path)}: row {row['name']}: "
+                                     f"{side} {row[side]!r} is no number")
+            if row.get("min", -math.inf) > row.get("max", math.inf):
+                raise TableError(f"{shown(path)}: row {row['name']}: min above max")
             if row["name"] in rows:
-                raise TableError(f"{path}: row {row['name']} twice")
+                raise TableError(f"{shown(path)}: row {row['name']} twice")
             rows[row["name"]] = row
     if not rows:
-        raise TableError("no [[spec]] row in " + ", ".join(map(str, paths)))
+        raise TableError("no [[spec]] row in " + ", ".join(map(shown, paths)))
     return rows, corners
 
 
@@ -69,14 +94,17 @@ def parse_where(where, corners):
 def read_values(path, rows, corners):
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path}: no such file (run the sign-off first)")
-    with path.open(newline="") as f:
-        lines = list(csv.reader(f))
+        raise TableError(f"{shown(path)}: no such file (run the sign-off first)")
+    try:
+        with path.open(newline="", encoding="utf-8") as f:
+            lines = list(csv.reader(f))
+    except (UnicodeDecodeError, csv.Error) as err:
+        raise TableError(f"{shown(path)}: {err}") from None
     if not lines or lines[0] != COLUMNS:
-        raise TableError(f"{path}: header is not {','.join(COLUMNS)}")
+        raise TableError(f"{shown(path)}: header is not {','.join(COLUMNS)}")
     values = []
     for number, line in enumerate(lines[1:], start=2):
-        where = f"{path}, line {number}"
+        where = f"{shown(path)}, line {number}"
         if not line:
             continue
         if len(line) != len(COLUMNS):
@@ -88,6 +116,8 @@ def read_values(path, rows, corners):
             entry["value"] = float(entry["value"])
         except ValueError:
             raise TableError(f"{where}: value {entry['value']!r} is no number") from None
+        if not math.isfinite(entry["value"]):
+            raise TableError(f"{where}: value {entry['value']!r} is not finite")
         try:
             entry["corner"], entry["sample"] = parse_where(entry["where"], corners)
         except TableError as err:
@@ -99,7 +129,7 @@ def read_values(path, rows, corners):
             raise TableError(f"{where}: netlist {entry['netlist']!r} unread")
         values.append(entry)
     if not values:
-        raise TableError(f"{path}: no values")
+        raise TableError(f"{shown(path)}: no values")
     return values
 
 
@@ -115,16 +145,19 @@ def limit_words(row):
     return f"at least {number(row['min'])}"
 
 
+def margin(row, entry):
+    """Distance inside the limit; below 0 past it."""
+    m = []
+    if "max" in row:
+        m.append(row["max"] - entry["value"])
+    if "min" in row:
+        m.append(entry["value"] - row["min"])
+    return min(m)
+
+
 def worst(row, entries):
     """The entry nearest to failing its limit (or furthest past it)."""
-    def margin(e):
-        m = []
-        if "max" in row:
-            m.append(row["max"] - e["value"])
-        if "min" in row:
-            m.append(e["value"] - row["min"])
-        return min(m)
-    return min(entries, key=margin)
+    return min(entries, key=lambda e: margin(row, e))
 
 
 def typical(entries):
@@ -154,16 +187,19 @@ def table(rows, values):
             continue
         least = min(e["value"] for e in entries)
         w = worst(row, entries)
+        past = ", past the limit" if margin(row, w) < 0 else ""
         netlists = ", ".join(sorted({e["netlist"] for e in entries}))
         lines.append(f"| {about} | {limit_words(row)} | {number(least)} | "
-                     f"{typical(entries)} | {number(w['value'])} ({w['where']}) | "
+                     f"{typical(entries)} | {number(w['value'])} ({w['where']}){past} | "
                      f"{unit} | {netlists} |")
     return "\n".join(lines)
 
 
 def main(argv):
+    # LIMITS_TOML: default the locked limits and signoff/scirail.toml
     if len(argv) < 2:
-        print(f"usage: {argv[0]} VALUES_CSV [LIMITS_TOML ...]", file=sys.stderr)
+        print("usage: python3 doc/datasheet_tables.py VALUES_CSV [LIMITS_TOML ...]",
+              file=sys.stderr)
         return 2
     try:
         rows, corners = read_limits(argv[2:] or DEFAULT_LIMITS)
@@ -171,7 +207,7 @@ def main(argv):
     except TableError as err:
         print(f"datasheet_tables.py: {err}", file=sys.stderr)
         return 1
-    print(f"Values: {argv[1]}\n")
+    print(f"Generated by doc/datasheet_tables.py from {shown(argv[1])}; do not edit.\n")
     print(table(rows, values))
     return 0
 

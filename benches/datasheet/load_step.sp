@@ -1,9 +1,7 @@
+scirail ds_load_step: VOUT and VG through a 2 to 20 mA load step and back
 * ---------------------------------------------------------------------------
 * datasheet/load_step.sp: VOUT and VG waveforms, 2-20 mA load step
 * ---------------------------------------------------------------------------
-* Datasheet curve, no row. Circuit, sources, load and figures as
-* benches/load_step.sp; writes load_step.txt (time, VOUT, VG) into the run
-* folder for doc/curves.py.
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -11,7 +9,7 @@
 .param iload=2m
 .param istep=18m
 
-* supplies from 0 V (load_step.sp: the operating point with no supply)
+* every source from 0 V in 0.5 us, EN later (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
@@ -25,9 +23,10 @@ VT0 trim0 0 0
 
 xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
 
-* 200 pF: 100 x 36.5 um x 36.5 um cap_cmim
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
-* load with compliance; step at 20 us, release at 35 us, 10 ns edges
+* load with compliance (design review R5); step at 20 us, release at 35 us,
+* 10 ns edges
 Vls ls 0 PWL(0 0 20u 0 20.01u 1 35u 1 35.01u 0)
 Bload vout 0 I=({iload}+{istep}*v(ls))*tanh(max(v(vout),0)/50m)
 
@@ -50,7 +49,7 @@ echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "vg_dip_mv = $&vgdip"
 echo "vg_rise_mv = $&vgrise"
-* waveform
+* waveform for doc/curves.py: time, VOUT, VG
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

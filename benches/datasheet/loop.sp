@@ -1,9 +1,7 @@
+scirail ds_loop: loop gain and phase by Middlebrook injection, load {iload}
 * ---------------------------------------------------------------------------
-* datasheet/loop.sp: loop gain and phase against frequency, {iload}
+* datasheet/loop.sp: loop gain and phase against frequency
 * ---------------------------------------------------------------------------
-* Datasheet curve, no row. Circuit, cut, sources, load, hints and the
-* Middlebrook analysis as benches/loop.sp; writes loop.txt (frequency,
-* |T| in dB, phase of T in deg) into the run folder for doc/curves.py.
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -21,17 +19,17 @@ VT0 trim0 0 0
 
 xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 fbt fbe scirail_ldo_open
 
-* injection at the cut
+* cut between FBT and FBE; the loop stays closed at DC
 Vms   x   fbt DC 0
 Vinj  fbe x   DC 0 AC 1
 Iinj  0   x   DC 0 AC 0
 
-* 200 pF: 100 x 36.5 um x 36.5 um cap_cmim
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
-* load with compliance
+* load with compliance (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-* operating-point hints, as in loop.sp (design failures, F8 and F12)
+* nodesets as in loop.sp (design failures, F8 and F12)
 .nodeset v(fbe)=0.5963 v(x)=0.5963 v(fbt)=0.5963 v(vout)=1.193 v(ibias)=0.81
 .include $ROOT/benches/op_hints_open.inc
 
@@ -46,7 +44,7 @@ echo "boost_dc_v = $&bstdc"
 .endc
 .include $ROOT/benches/middlebrook.inc
 .control
-* waveform: tdb and tph of the current-injection plot
+* waveform for doc/curves.py: frequency, |T| in dB, phase of T in deg
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt tdb tph

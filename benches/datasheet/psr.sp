@@ -1,9 +1,7 @@
+scirail ds_psr: rejection of VIN ripple against frequency, 20 mA load
 * ---------------------------------------------------------------------------
-* datasheet/psr.sp: rejection of VIN ripple against frequency, 20 mA
+* datasheet/psr.sp: rejection of VIN ripple against frequency
 * ---------------------------------------------------------------------------
-* Datasheet curve, no row. Circuit, sources, load, hints and figures as
-* benches/psr.sp; writes psr.txt (frequency, PSR in dB) into the run folder
-* for doc/curves.py.
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -23,12 +21,12 @@ VT0 trim0 0 0
 
 xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
 
-* 200 pF: 100 x 36.5 um x 36.5 um cap_cmim
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
-* load with compliance
+* load with compliance (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-* operating-point hints, as in psr.sp (design failures, F8 and F12)
+* nodesets as in psr.sp (design failures, F8 and F12)
 .nodeset v(xldo.fb)=0.5963 v(vout)=1.193 v(ibias)=0.81
 .include $ROOT/benches/op_hints.inc
 
@@ -46,7 +44,7 @@ meas ac psr_10khz_db find psrdb at=10k
 meas ac psr_100khz_db find psrdb at=100k
 meas ac psr_1mhz_db find psrdb at=1Meg
 meas ac psr_10mhz_db find psrdb at=10Meg
-* waveform
+* waveform for doc/curves.py: frequency, PSR in dB
 set wr_singlescale
 set wr_vecnames
 wrdata psr.txt psrdb

@@ -1,9 +1,7 @@
+scirail ds_wakeup: VOUT and EN at two wake-ups, 2 mA load
 * ---------------------------------------------------------------------------
-* datasheet/wakeup.sp: VOUT and EN waveforms at wake-up, 2 mA
+* datasheet/wakeup.sp: VOUT and EN waveforms at wake-up
 * ---------------------------------------------------------------------------
-* Datasheet curve, no row. Circuit, sources, load, both wake-ups and the
-* settling figures as benches/wakeup.sp; writes wakeup.txt (time, EN, VOUT)
-* into the run folder for doc/curves.py.
 
 .include $ROOT/spice/scirail_ldo.spice
 .option method=gear reltol=1e-4
@@ -11,13 +9,13 @@
 .param iload=2m
 .param iburst=18m
 
-* supplies from 0 V (wakeup.sp: the operating point with no supply)
+* every source from 0 V in 0.5 us, EN later (design failures, F8)
 VVIN  vin   0 PWL(0 0 0.5u {vdd})
 VAUX  aux   0 PWL(0 0 0.5u {vaux})
 VDVDD dvdd  0 PWL(0 0 0.5u {vdvdd})
 VREF  vref  0 PWL(0 0 0.5u 0.6)
 IBIAS 0 ibias PWL(0 0 0.5u 10u)
-* A: EN at 1 us, output discharged; B: EN low 13 to 13.1 us after a burst
+* A: EN at 1 us, VOUT near 0 V; B: EN low 13 to 13.1 us, as a burst ends
 VEN   en    0 PWL(0 0 1u 0 1.01u {vdvdd} 13u {vdvdd} 13.01u 0 13.1u 0 13.11u {vdvdd})
 VT3 trim3 0 PWL(0 0 0.5u {vdvdd})
 VT2 trim2 0 0
@@ -26,9 +24,9 @@ VT0 trim0 0 0
 
 xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
 
-* 200 pF: 100 x 36.5 um x 36.5 um cap_cmim
+* 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
-* load with compliance; 20 mA burst 11 to 13 us
+* load with compliance (design review R5); 20 mA burst 11 to 13 us
 Vlb lb 0 PWL(0 0 11u 0 11.01u 1 13u 1 13.01u 0)
 Bload vout 0 I=({iload}+{iburst}*v(lb))*tanh(max(v(vout),0)/50m)
 
@@ -61,7 +59,7 @@ echo "t_settle_b_us = $&tsb"
 echo "overshoot_a_mv = $&osa"
 echo "overshoot_b_mv = $&osb"
 echo "t_settle_us = $&ts"
-* waveform
+* waveform for doc/curves.py: time, EN, VOUT
 set wr_singlescale
 set wr_vecnames
 let en = v(en)
