@@ -29,9 +29,9 @@ design_review.rst: the review table
 8. **S-mf**: ``signoff sim signoff/scirail.toml model --corner tt`` on a
    copy of commit 00078d9 with faults/pullup_gate_on_bias.patch applied,
    the core drawn and extracted, 2026-12-24.
-9. **W3**: CI (``.ci/run``, empty HOME) on a clean clone, the closing run
-   of the model, faults and datasheet issue; its commit and figures stand
-   in the README's results.
+9. **W3**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+   5065f05, 2026-12-24: ``make check``, as W2, with the model bench and
+   the three planted faults; its tables are the README's results.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.
@@ -219,8 +219,10 @@ core extracted and the other blocks from their schematics.
        AC runs of the pass device at 2 and 20 mA), and buf's large-signal
        source and sink with the transient pull-up driven through CFT and RT
      - the model bench, its VG dip printed beside load_step's vg_dip_mv
-     - open: run not yet made
-     - open: run not yet made
+     - tt: undershoot 154.82 mV model against 133.81 mV transistors,
+       error 15.7 % (limit 20); VG dip 46.11 mV model, 43.19 mV
+       transistors
+     - W3
    * - R11 a circuit slip cannot fail the model's agreement row
      - the model is fitted from the copy whose undershoot it is compared
        with, so a slip moves both, model_undershoot passes and the fault
@@ -231,8 +233,15 @@ core extracted and the other blocks from their schematics.
        ns edges, held to 180 mV at tt by a project row; the planted fault
        (the transient pull-up's gate left on its bias) fails that row
      - the planted fault entry and that row
-     - open: run not yet made
-     - open: run not yet made
+     - the row unmet without the fault: 321.56 mV at tt (W3; design
+       failures, F17), so the sign-off lists the fault as a miss
+       (signoff/pending); with the fault 411.01 mV (W3's fault run, and
+       S-mf), while the agreement row passes at 5.60 % (S-mf), as the
+       failing case says; the same
+       slip fails the transistors' undershoot row (fault
+       pullup_gate_on_bias, 177.25 to 228.37 mV, three corners of four
+       past 180 mV, W3)
+     - W3, S-mf
    * - R12 the operating-point hints miss the extracted core
      - the hints name 24 of core's inner nets by schematic path, which the
        extracted netlist names otherwise: ngspice stops, or psr and loop

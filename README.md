@@ -45,13 +45,15 @@ bench.
 
 ## Results
 
-From run W2: CI (`.ci/run`, empty HOME) on a clean clone at commit b61c27d,
+From run W3: CI (`.ci/run`, empty HOME) on a clean clone at commit 5065f05,
 2026-12-24, 8 cores: `make check`, whose sign-offs are `signoff run
 signoff/core.toml -j 8` and `signoff run signoff/scirail.toml -j 8`, each
 table its spec/table.md as written. The core sign-off ended SIGNOFF PASS
 (DRC, LVS, extraction, the buffer-loop row and the planted layout fault
-caught by LVS); the whole regulator's ended SIGNOFF OPEN, the model row
-alone failing, as it stands in signoff/pending.
+caught by LVS); the whole regulator's ended SIGNOFF OPEN: the model's
+record (the project's own row, design review R11) and the planted fault
+aimed at it stand in signoff/pending. The datasheet (doc/datasheet.md)
+gives each row's least, typical and worst value from the same run.
 
 In every row the core is simulated drawn and extracted (capacitance only,
 the netlist of `make extract`; each run's cells.spice reads "core,
@@ -75,7 +77,7 @@ schematic. The stretch rows are printed and gate nothing.
 | EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2344 | us | ss_cold | 1.1013 | 1.2344 | met on the schematic |
 | current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.33 | uA | tt | 107.33 | 107.33 | met on the schematic |
 | current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 1.0204 | uA | ff_hot temp=105 | 0.70711 | 1.0204 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 |  | % |  |  |  | not measured |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 15.7 | % | tt | 15.7 | 15.7 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
 | peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.46368 | V | ss_hot | 0.22932 | 0.46368 | met on the schematic |
 | peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.56274 | V | ff_hot | 0.13295 | 0.56274 | met on the schematic |
@@ -83,6 +85,17 @@ schematic. The stretch rows are printed and gate nothing.
 | peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
 | peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.227 | V | ff_hot | 1.2153 | 1.227 | met on the schematic |
 | peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 321.56 | mV | tt | 321.56 | 321.56 | missed on the schematic |
+
+The planted faults (the same run), each a patch that the sign-off applies
+to a copy, rebuilt and rerun on its row at the row's corners:
+
+| fault | slip | row | with the slip | caught |
+|---|---|---|---|---|
+| aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
+| clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.398 to 1.501 V, four corners of four past | yes |
+| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 177.25 to 228.37 mV, three corners of four past | yes |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 411.01 mV at tt | no: the row is unmet without it too (321.56 mV), a listed miss in signoff/pending |
 
 The drawn core alone (signoff/core.toml, the same run):
 
@@ -91,9 +104,9 @@ The drawn core alone (signoff/core.toml, the same run):
 | phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 71.828 | deg | ff_hot iload=0.02 | 71.828 | 91.053 | met |
 
 Extracted against schematic, the rows with the thinnest margins, at ss_hot
-(W2 against S-sch, `signoff sim signoff/scirail.toml load_step --corner
-ss_hot --schematic` at the same commit, and W1 of the review table for the
-rest, whose circuit is the same):
+(W2 of the review table against S-sch, `signoff sim signoff/scirail.toml
+load_step --corner ss_hot --schematic` at W2's commit, and W1 for the rest;
+the circuit is the same, and W3 gives the extracted figures again):
 
 | figure | schematic | extracted core |
 |---|---|---|
@@ -103,25 +116,13 @@ rest, whose circuit is the same):
 | phase margin at 20 mA (limit 45 deg) | 57.78 deg (W1) | 56.91 deg |
 | wake-up, worst corner ss_cold (limit 2 us) | 1.171 us (W1) | 1.234 us |
 
-The drawn core (W2: layout/core.tcl's own line and `make rules`): 218.9 um
-x 198.4 um, 43,319 um2 by the sign-off; devices in six rows, each in its own
-guard ring; the input pair a cross-quad with a dummy at each end of each
-row, M9/M10 and M1/M2 as single gates with alternating drains (fingers
-ABBAABBA), M3/M4 ABBA; four MIM capacitors in a column on the right. LU.b:
-every N+ area at most 6.325 um from a substrate tie (kit 20 um); no
-wide-line spacing violation on Metal1 to Metal5 and TopMetal2 (TopMetal2 is
-not used).
+The drawn core, its matching and its two measured rules, the trim
+procedure with its pre-trim spread and code histogram, the model's figures
+and the typical curves: doc/datasheet.md, sections 4 to 7, from W3.
 
-Pre-trim spread (W2, the trim bench's pretrim_error_pct, VOUT at mid-code
-against 1.20 V at 27 C, VIN 1.5 V, AUX 3.3 V, 2 mA): over the 40 mismatch
-samples at tt from -0.656 % to +0.488 %, mean -0.002 %, standard deviation
-0.279 %; the procedure kept code 8 in 35 samples, 9 in 4 and 7 in one.
-Without mismatch the part reads +0.012 % at tt.
-
-Cost of W2, measured with `/usr/bin/time -v bash .ci/run`: 4076 s user and
-19 s system, 68.3 core-minutes of CPU, 9 min 20 s of wall time on 8 cores.
-The trim bench takes each part's 24 held readings in three transients, one
-a temperature (design failures, F16).
+Cost of W3, measured with bash's `time` around `.ci/run`: 3546.7 s user and
+23.2 s system, 59.5 core-minutes of CPU, 9 min 15 s of wall time on 8
+cores. The planted faults took 79 s of it.
 
 ## Commands
 
@@ -134,7 +135,8 @@ and the project's own rows:
     make signoff
 
 The test command, which CI (`.ci/run`) calls: the pytest tests (trim
-procedure, the layout's rule measure, RT drawn as in its schematic), the
+procedure, the layout's rule measure, RT drawn as in its schematic, the
+model's fit, the datasheet's table), the
 layout's measured rules (`make rules`), then both sign-offs; it prints
 `signoff/pending` and fails on SIGNOFF FAIL or ERROR:
 
@@ -151,8 +153,20 @@ While designing, one bench at one corner:
 
     make sim BENCH=loop CORNER=tt AT=iload=2e-2
 
+The Verilog-A model, compiled by OpenVAF into build/models (never
+committed), which every ngspice run of the sign-off loads: `make model`.
+The model bench (`make sim BENCH=model`) fits it at the corner and runs it
+beside the transistors.
+
+The datasheet's curves and electrical table, not run by CI (doc/curves.py
+needs doc/requirements.txt installed; VALUES is a sign-off run's
+spec/values.csv):
+
+    make datasheet VALUES=build/signoff/scirail/spec/values.csv
+
 The project needs these tools on the machine: the IHP SG13G2 kit under
-`$PDK_ROOT`, xschem, ngspice, python3 (with NumPy), and `signoff`, the
+`$PDK_ROOT`, xschem, ngspice, Magic, netgen, OpenVAF, python3 (with NumPy
+and KLayout's module), and `signoff`, the
 project's sign-off command. The last line that `signoff run` prints is its
 verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, the list of rows not yet met and parts
@@ -167,10 +181,10 @@ of the netlist that the sign-off simulates, the extracted core; the
 generator stops on a hinted net that the netlist lacks, and psr or loop run
 with `--schematic` need hints made from the schematic.
 
-`signoff/pending` holds a row for each item of the sign-off not yet met or
-not yet built (`scirail:spec:ROW`), and, under keys with no colon, each part and
-planted fault case not built yet and each stretch row not met, with the
-figure and the run that made it.
+`signoff/pending` holds a row for each item of the sign-off not yet met
+(`scirail:spec:ROW`, `scirail:faults:NAME`), and, under keys with no colon,
+each part not built yet and each stretch row not met, with the figure and
+the run that made it.
 
 ## Files
 
@@ -179,18 +193,19 @@ figure and the run that made it.
 | `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass, fbtrim, clamp, lshift |
 | `layout/` | core.tcl (the drawn core), extblock.py (EXTBlock over RT), measure_rules.py (LU.b and wide-line spacing) |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
+| `models/` | scirail_ldo.va, the Verilog-A model; `modelfit/` its fit from block results, `benches/model_bench.py` the model bench |
 | `spice/scirail_ldo.spice` | the top level, hand-written, with the pass device's estimated wire loads |
 | `benches/` | ngspice decks, one per row, and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
 | `trim/` | the trim procedure; `tests/` its pytest tests |
 | `signoff/` | scirail.toml (the whole regulator) and core.toml (the drawn core), the locked limits of each (equal copies), crossings.toml (corner crossings, run once outside CI) and the pending list |
+| `doc/datasheet.md` | the datasheet, its curves (doc/*.png) drawn by doc/curves.py and its table by doc/datasheet_tables.py; `benches/datasheet/` the curves' decks |
 | `doc/design_review.rst` | the review table: each design-review finding (R1 to R13) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
 | `doc/failures.md` | design failures met on the way, with cause and fix |
 | `doc/corners.md` | the corner crossings, run once outside CI, with their figures |
 
 ## Not built yet
 
-The Verilog-A model, two of the three planted faults, the datasheet and the
-load-current monitor (IMON); the pass device, bias, fbtrim, clamp and lshift
-are not drawn. The macro holds no logic: EN
-and TRIM[3:0] come from the lane's own registers on DVDD. Each stands in
-`signoff/pending` with its reason.
+The load-current monitor (IMON); the pass device, bias, fbtrim, clamp and
+lshift are not drawn. The macro holds no logic: EN and TRIM[3:0] come from
+the lane's own registers on DVDD. Each stands in `signoff/pending` with its
+reason, beside the rows not met.

@@ -269,4 +269,4 @@ around it; not a bench of the project, not kept.
 - Fix: the gate charge in charge form, Q(Vgs) with the capacitance a tanh
   step in Vgs between its 2 and 20 mA values; the model and the
   transistors each in a deck of its own within the one bench run (step_m,
-  step_t). The model bench then ran at tt in 63 s with no retry.
+  step_t). The model bench then ran to its end at tt (run W3).
