@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from modelfit import (FitError, capacitance, decay_time, fit_buffer, fit_ea, fit_pass,  # noqa: E402
-                      fit_pullup, slew, vgs_at)
+from modelfit import (FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea,  # noqa: E402
+                      fit_pass, fit_pullup, slew, vgs_at)
 
 TOP_LEVEL = Path("spice/scirail_ldo.spice")
 K_OVER_Q = 8.617333e-5
@@ -294,18 +294,19 @@ def value_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
     return float(np.interp(when, t, v))
 
 
-def window_min(t, v, start, stop) -> float:
+def window(t, v, start, stop) -> tuple[np.ndarray, np.ndarray]:
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
         raise BenchFailed(f"fewer than two points between {start:g} and {stop:g} s")
-    return float(v[inside].min())
+    return t[inside], v[inside]
+
+
+def window_min(t, v, start, stop) -> float:
+    return float(window(t, v, start, stop)[1].min())
 
 
 def window_mean(t, v, start, stop) -> float:
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise BenchFailed(f"fewer than two points between {start:g} and {stop:g} s")
-    tt, vv = t[inside], v[inside]
+    tt, vv = window(t, v, start, stop)
     return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
 
 
@@ -323,10 +324,11 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
     dc = read_wrdata(bench.folder / "pass_dc.txt")
     vgs, ids = dc["v-sweep"] - 1.2, dc["id"]
     p.update(fit_pass(vgs, ids, ut))
+    # VG at each load point, VOUT at 1.2 V
+    vg_at = {load: 1.2 + vgs_at(vgs, ids, load) for load in LOADS}
     caps = {}
     for load in LOADS:
-        vg = 1.2 + vgs_at(vgs, ids, load)
-        bench.run("pass_ac", PASS_AC, vg=f"{vg:.6f}")
+        bench.run("pass_ac", PASS_AC, vg=f"{vg_at[load]:.6f}")
         gg = read_wrdata(bench.folder / "pass_cgg.txt")
         gs = read_wrdata(bench.folder / "pass_cgs.txt")
         cgs = capacitance(gs["frequency"], gs["igs"])
@@ -360,7 +362,7 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
 
     # buffer and pull-up at each load point: AMPOUT, VG and VOUT forced
     for load, tag in zip(LOADS, ("2", "20")):
-        vg = 1.2 + vgs_at(vgs, ids, load)
+        vg = vg_at[load]
         amp = vg - (vg0 - amp0)
         drops, starts = drop_train(1.2)
         bench.run(f"buf{tag}", BUF, amp0=f"{amp:.6f}", amp1=f"{amp + AMP_STEP:.6f}", vg0=f"{vg:.6f}",
@@ -428,10 +430,11 @@ def main() -> int:
         u_mod, d_mod = dips(s["time"], s["vo"], s["vgm"])
 
         instances, vectors, cases = [], [], []
+        curve = _pass_curve(p)
         for i0 in RECORD_LOADS:
+            vg = p["vset"] + vgs_at(*curve, i0)
             for edge in RECORD_EDGES:
                 k = len(cases)
-                vg = p["vset"] + vgs_at(*_pass_curve(p), i0)
                 instances.append(RECORD_INSTANCE.format(k=k, t_step=T_RECORD_STEP, t_edge=T_RECORD_STEP + edge,
                                                         i0=i0, di=20e-3 - i0, vset=p["vset"], vg=vg,
                                                         amp0=vg - p["vos_b"]))
@@ -473,7 +476,6 @@ def main() -> int:
 
 
 def _pass_curve(p: dict[str, float]) -> tuple[np.ndarray, np.ndarray]:
-    from modelfit import ekv
     v = np.arange(0.0, 2.0, 1e-3)
     return v, p["is_p"] * ekv((v - p["vt_p"]) / (2 * p["n_p"] * p["ut_p"]))
 

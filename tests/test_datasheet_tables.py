@@ -214,9 +214,8 @@ GARBLED = {
 }
 
 
-@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
-def test_garbled_values_fail(tmp_path, limits, text):
-    path = write(tmp_path, text)
+def refused(path, limits):
+    # values that fail: TableError in the module, exit 1 and no table from the script
     rows, corners = datasheet_tables.read_limits([limits])
     with pytest.raises(TableError):
         datasheet_tables.read_values(path, rows, corners)
@@ -224,6 +223,11 @@ def test_garbled_values_fail(tmp_path, limits, text):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("datasheet_tables.py: ")
+
+
+@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_values_fail(tmp_path, limits, text):
+    refused(write(tmp_path, text), limits)
 
 
 @pytest.mark.parametrize("data", [b"row,where,value,unit,netlist\ngain,tt,5\xff,dB,layout\n",
@@ -232,13 +236,7 @@ def test_garbled_values_fail(tmp_path, limits, text):
 def test_binary_values_fail(tmp_path, limits, data):
     path = tmp_path / "values.csv"
     path.write_bytes(data)
-    rows, corners = datasheet_tables.read_limits([limits])
-    with pytest.raises(TableError):
-        datasheet_tables.read_values(path, rows, corners)
-    result = run(path, limits)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr.startswith("datasheet_tables.py: ")
+    refused(path, limits)
 
 
 def test_missing_values_file(tmp_path, limits):
