@@ -20,8 +20,9 @@ from modelfit import (FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea
 TOP_LEVEL = Path("spice/scirail_ldo.spice")
 K_OVER_Q = 8.617333e-5
 
-# load points of the buffer and pass device (A)
-LOADS = (2e-3, 20e-3)
+# load points of the buffer and pass device (A), and their tags in the model card
+LOADS = (0.1e-3, 2e-3, 20e-3)
+TAGS = ("01", "2", "20")
 # pull-up: VOUT drops (V), 1 ns edges, 300 ns apart
 DROPS = (0.025, 0.05, 0.1, 0.15, 0.2)
 T_DROP0, T_DROP_GAP, T_DROP_HOLD = 0.5e-6, 0.6e-6, 0.3e-6
@@ -336,8 +337,8 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
         if not 0 < cgs < total:
             raise FitError(f"pass device at {load:g} A: Cgs {cgs:g} F against {total:g} F in all")
         caps[load] = (cgs, total - cgs)
-    p["cgs2"], p["cgx2"] = caps[LOADS[0]]
-    p["cgs20"], p["cgx20"] = caps[LOADS[1]]
+    for load, tag in zip(LOADS, TAGS):
+        p[f"cgs{tag}"], p[f"cgx{tag}"] = caps[load]
 
     # error amplifier, FBE to AMPOUT, at 2 mA
     t_end = T_FALL + 2 * T_PULSE
@@ -361,7 +362,7 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
              "sr_rise": rise, "sr_fall": fall}
 
     # buffer and pull-up at each load point: AMPOUT, VG and VOUT forced
-    for load, tag in zip(LOADS, ("2", "20")):
+    for load, tag in zip(LOADS, TAGS):
         vg = vg_at[load]
         amp = vg - (vg0 - amp0)
         drops, starts = drop_train(1.2)
@@ -462,10 +463,12 @@ def main() -> int:
     figures += [(f"undershoot_{i0 * 1e3:g}ma_{edge * 1e9:g}ns_mv".replace(".", "p"), u) for u, i0, edge in record]
     figures += [("ea_gain_db", 20 * math.log10(extra["a0_ea"])), ("ea_gbw_mhz", extra["gbw_ea"] / 1e6),
                 ("ea_slew_rise_v_per_us", extra["sr_rise"] / 1e6), ("ea_slew_fall_v_per_us", extra["sr_fall"] / 1e6),
-                ("c_amp_pf", p["c_amp"] * 1e12), ("cgs_2ma_pf", p["cgs2"] * 1e12), ("cgs_20ma_pf", p["cgs20"] * 1e12),
-                ("cgx_2ma_pf", p["cgx2"] * 1e12), ("cgx_20ma_pf", p["cgx20"] * 1e12),
-                ("buf_gm_2ma_ms", p["gm_b2"] * 1e3), ("buf_source_2ma_ua", p["isrc_b2"] * 1e6),
-                ("buf_sink_2ma_ua", p["isnk_b2"] * 1e6), ("pullup_tau_2ma_ns", p["tau_ft2"] * 1e9), ("pullup_tau_20ma_ns", p["tau_ft20"] * 1e9),
+                ("c_amp_pf", p["c_amp"] * 1e12)]
+    for tag, name in zip(TAGS, ("0p1ma", "2ma", "20ma")):
+        figures += [(f"cgs_{name}_pf", p[f"cgs{tag}"] * 1e12), (f"cgx_{name}_pf", p[f"cgx{tag}"] * 1e12),
+                    (f"buf_gm_{name}_ms", p[f"gm_b{tag}"] * 1e3), (f"buf_source_{name}_ua", p[f"isrc_b{tag}"] * 1e6),
+                    (f"pullup_tau_{name}_ns", p[f"tau_ft{tag}"] * 1e9)]
+    figures += [("buf_sink_2ma_ua", p["isnk_b2"] * 1e6),
                 ("pullup_150mv_ua", float(extra["pullup_excess_ua"][3])), ("tbc_gain_per_v", p["k_tbc"]),
                 ("simulations", bench.runs)]
     print(f"model bench: corner {env.get('SIGNOFF_CORNER', '?')}, worst of the record: "

@@ -9,7 +9,7 @@
 module scirail_ldo(vin, vout, vg, amp, vss);
     inout vin, vout, vg, amp, vss;
     electrical vin, vout, vg, amp, vss;
-    electrical hpo2, hpo20, hpa;
+    electrical hpo01, hpo2, hpo20, hpa;
 
     // set point
     parameter real vset = 1.2;
@@ -23,13 +23,16 @@ module scirail_ldo(vin, vout, vg, amp, vss);
     parameter real isnk_ea = 2e-6;      // A, AMPOUT falling
     parameter real vamp0 = 2.0;         // V, AMPOUT at the fitted point
 
-    // buffer, AMPOUT to VG, at 2 and 20 mA through the pass device
+    // buffer, AMPOUT to VG, at 0.1, 2 and 20 mA through the pass device
     parameter real vos_b = 0.0;         // V, VG - AMPOUT
-    parameter real gm_b2 = 1e-3;        // S
+    parameter real gm_b01 = 1e-3;       // S
+    parameter real gm_b2 = 1e-3;
     parameter real gm_b20 = 1e-3;
-    parameter real isrc_b2 = 50e-6;     // A, VG rising
+    parameter real isrc_b01 = 50e-6;    // A, VG rising
+    parameter real isrc_b2 = 50e-6;
     parameter real isrc_b20 = 50e-6;
-    parameter real isnk_b2 = 50e-6;     // A, VG falling
+    parameter real isnk_b01 = 50e-6;    // A, VG falling
+    parameter real isnk_b2 = 50e-6;
     parameter real isnk_b20 = 50e-6;
     parameter real c_b = 0.2e-12;       // F, buffer output to VSS
 
@@ -38,14 +41,18 @@ module scirail_ldo(vin, vout, vg, amp, vss);
     parameter real tau_tbc = 50e-9;     // s
 
     // transient pull-up MPT2: VOUT's fall, high-passed through CFT and RT,
-    // at 2 and 20 mA through the pass device
-    parameter real tau_ft2 = 40e-9;     // s, RT (CFT + CGT)
+    // at 0.1, 2 and 20 mA through the pass device
+    parameter real tau_ft01 = 40e-9;    // s, RT (CFT + CGT)
+    parameter real tau_ft2 = 40e-9;
     parameter real tau_ft20 = 40e-9;
-    parameter real i_pu2 = 1e-3;        // A, EKV specific current
+    parameter real i_pu01 = 1e-3;       // A, EKV specific current
+    parameter real i_pu2 = 1e-3;
     parameter real i_pu20 = 1e-3;
-    parameter real k_pu2 = 20.0;        // 1/V, GT drop per VOUT drop over n Ut
+    parameter real k_pu01 = 20.0;       // 1/V, GT drop per VOUT drop over n Ut
+    parameter real k_pu2 = 20.0;
     parameter real k_pu20 = 20.0;
-    parameter real x_pu2 = -6.0;        // idle: (VGB - VGT0 - |Vt|) / (n Ut)
+    parameter real x_pu01 = -6.0;       // idle: (VGB - VGT0 - |Vt|) / (n Ut)
+    parameter real x_pu2 = -6.0;
     parameter real x_pu20 = -6.0;
 
     // pass device, NMOS follower: ID = is_p ln^2(1 + exp((Vgs - vt_p) / (2 n_p Ut)))
@@ -53,12 +60,14 @@ module scirail_ldo(vin, vout, vg, amp, vss);
     parameter real vt_p = 0.9;          // V
     parameter real n_p = 1.3;
     parameter real ut_p = 0.02585;      // V, kT/q at the corner
-    parameter real cgs2 = 5e-12;        // F, VG to VOUT at 2 mA
+    parameter real cgs01 = 3e-12;       // F, VG to VOUT at 0.1 mA
+    parameter real cgs2 = 5e-12;        // F, at 2 mA
     parameter real cgs20 = 8e-12;       // F, at 20 mA
-    parameter real cgx2 = 3e-12;        // F, Cgd + Cgb, VG to VIN and VSS, at 2 mA
+    parameter real cgx01 = 3e-12;       // F, Cgd + Cgb, VG to VIN and VSS, at 0.1 mA
+    parameter real cgx2 = 3e-12;        // F, at 2 mA
     parameter real cgx20 = 3e-12;       // F, at 20 mA
 
-    real vgs, id, f, vm, qs, vgs2, vgs20, dv, u, gm_b, isrc_b, isnk_b, ib, vfb, iea, ipu2, ipu20, wt;
+    real vgs, id, vgs01, vgs2, vgs20, qa, qb, gm_b, isrc_b, isnk_b, ib, vfb, iea, ipu01, ipu2, ipu20, ipu, wt;
 
     analog function real ekv;
         input a;
@@ -68,6 +77,41 @@ module scirail_ldo(vin, vout, vg, amp, vss);
                 ekv = a * a;
             else
                 ekv = ln(1.0 + exp(a)) ** 2;
+        end
+    endfunction
+
+    // Vgs at a drain current, the inverse of ID(Vgs)
+    analog function real vgs_of;
+        input i, is, vt, n, ut;
+        real i, is, vt, n, ut;
+        begin
+            vgs_of = vt + 2.0 * n * ut * ln(exp(sqrt(i / is)) - 1.0);
+        end
+    endfunction
+
+    // charge of a unit tanh step in C from v1 to v2:
+    // integral of (1 + tanh((v - vm) / dv)) dv, vm and dv their mid-point and half-span;
+    // ln cosh(u) = |u| + ln(1 + exp(-2 |u|)) - ln 2
+    analog function real qstep;
+        input v, v1, v2;
+        real v, v1, v2, vm, dv, u;
+        begin
+            vm = 0.5 * (v1 + v2);
+            dv = 0.5 * (v2 - v1);
+            u = abs(v - vm) / dv;
+            qstep = v + dv * (u + ln(1.0 + exp(-2.0 * u)) - `M_LN2);
+        end
+    endfunction
+
+    // a figure at ID by its values at 0.1, 2 and 20 mA, straight between them
+    analog function real at_load;
+        input i, a01, a2, a20;
+        real i, a01, a2, a20;
+        begin
+            if (i < 2e-3)
+                at_load = a2 + (a2 - a01) * (i - 2e-3) / 1.9e-3;
+            else
+                at_load = a2 + (a20 - a2) * (i - 2e-3) / 18e-3;
         end
     endfunction
 
@@ -86,20 +130,18 @@ module scirail_ldo(vin, vout, vg, amp, vss);
     analog begin
         // pass device
         vgs = V(vg, vout);
-        vgs2 = vt_p + 2.0 * n_p * ut_p * ln(exp(sqrt(2e-3 / is_p)) - 1.0);
-        vgs20 = vt_p + 2.0 * n_p * ut_p * ln(exp(sqrt(20e-3 / is_p)) - 1.0);
+        vgs01 = vgs_of(0.1e-3, is_p, vt_p, n_p, ut_p);
+        vgs2 = vgs_of(2e-3, is_p, vt_p, n_p, ut_p);
+        vgs20 = vgs_of(20e-3, is_p, vt_p, n_p, ut_p);
         id = is_p * ekv((vgs - vt_p) / (2.0 * n_p * ut_p));
         I(vin, vout) <+ id;
-        // load point of the buffer's bias (the replica mirrors ID): 0 at 2 mA, 1 at 20 mA
-        f = (id - 2e-3) / 18e-3;
-        // gate charge: C(v) = c2 + (c20 - c2) s(v), s a tanh step from Vgs(2 mA) to Vgs(20 mA)
-        vm = 0.5 * (vgs2 + vgs20);
-        dv = 0.5 * (vgs20 - vgs2);
-        // ln cosh(u) = |u| + ln(1 + exp(-2 |u|)) - ln 2
-        u = abs(vgs - vm) / dv;
-        qs = vgs + dv * (u + ln(1.0 + exp(-2.0 * u)) - `M_LN2);
-        I(vg, vout) <+ ddt(cgs2 * vgs + 0.5 * (cgs20 - cgs2) * qs);
-        I(vg, vss) <+ ddt((cgx2 + c_b) * V(vg, vss)) + ddt(0.5 * (cgx20 - cgx2) * qs);
+        // gate charge: C(v) = c01 + (c2 - c01) s1(v) + (c20 - c2) s2(v),
+        // s1 and s2 tanh steps over Vgs(0.1 to 2 mA) and Vgs(2 to 20 mA)
+        qa = qstep(vgs, vgs01, vgs2);
+        qb = qstep(vgs, vgs2, vgs20);
+        I(vg, vout) <+ ddt(cgs01 * vgs + 0.5 * (cgs2 - cgs01) * qa + 0.5 * (cgs20 - cgs2) * qb);
+        I(vg, vss) <+ ddt((cgx01 + c_b) * V(vg, vss))
+                      + ddt(0.5 * (cgx2 - cgx01) * qa + 0.5 * (cgx20 - cgx2) * qb);
 
         // error amplifier
         vfb = beta * V(vout, vss);
@@ -111,18 +153,21 @@ module scirail_ldo(vin, vout, vg, amp, vss);
         I(hpa, vss) <+ 1e-3 * (V(hpa, vss) + tau_tbc * ddt(V(hpa, vss) - V(amp, vss)));
         wt = max(V(hpa, vss), 0.0);
 
-        // buffer, limits by load point
-        gm_b = gm_b2 + (gm_b20 - gm_b2) * f;
-        isrc_b = (isrc_b2 + (isrc_b20 - isrc_b2) * f) * (1.0 + k_tbc * wt);
-        isnk_b = isnk_b2 + (isnk_b20 - isnk_b2) * f;
+        // buffer, by load point (the replica mirrors ID into its bias)
+        gm_b = at_load(id, gm_b01, gm_b2, gm_b20);
+        isrc_b = at_load(id, isrc_b01, isrc_b2, isrc_b20) * (1.0 + k_tbc * wt);
+        isnk_b = at_load(id, isnk_b01, isnk_b2, isnk_b20);
         ib = lim2(gm_b * (V(amp, vss) + vos_b - V(vg, vss)), isrc_b, isnk_b);
         I(vss, vg) <+ ib;
 
         // pull-up: hpo is VOUT high-passed (tau_ft); a fall (hpo < 0) opens MPT2
+        I(hpo01, vss) <+ 1e-3 * (V(hpo01, vss) + tau_ft01 * ddt(V(hpo01, vss) - V(vout, vss)));
         I(hpo2, vss) <+ 1e-3 * (V(hpo2, vss) + tau_ft2 * ddt(V(hpo2, vss) - V(vout, vss)));
         I(hpo20, vss) <+ 1e-3 * (V(hpo20, vss) + tau_ft20 * ddt(V(hpo20, vss) - V(vout, vss)));
+        ipu01 = i_pu01 * (ekv((x_pu01 - k_pu01 * V(hpo01, vss)) / 2.0) - ekv(x_pu01 / 2.0));
         ipu2 = i_pu2 * (ekv((x_pu2 - k_pu2 * V(hpo2, vss)) / 2.0) - ekv(x_pu2 / 2.0));
         ipu20 = i_pu20 * (ekv((x_pu20 - k_pu20 * V(hpo20, vss)) / 2.0) - ekv(x_pu20 / 2.0));
-        I(vss, vg) <+ ipu2 + (ipu20 - ipu2) * f;
+        ipu = at_load(id, ipu01, ipu2, ipu20);
+        I(vss, vg) <+ ipu;
     end
 endmodule
