@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from modelfit import (FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea,  # noqa: E402
-                      fit_pass, fit_pullup, slew, vgs_at)
+                      fit_pass, fit_pullup, pullup_tau, slew, vgs_at)
 
 TOP_LEVEL = Path("spice/scirail_ldo.spice")
 K_OVER_Q = 8.617333e-5
@@ -376,9 +376,11 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
         base = [value_at(t, ib, s - 10e-9) for s in starts]
         excess = np.array([value_at(t, ib, s + 3e-9) - b0 for s, b0 in zip(starts, base)])
         first = (t >= starts[0]) & (t <= starts[0] + T_DROP_HOLD)
-        tau = decay_time(t[first] - starts[0], ib[first] - base[0], 5e-9, 80e-9)
-        drop_eff = np.array(DROPS) * math.exp(-2.5e-9 / tau)
-        pu = fit_pullup(drop_eff, excess)
+        tau = pullup_tau(t[first] - starts[0], ib[first] - base[0], 5e-9, 80e-9)
+        if tau > 0:
+            pu = fit_pullup(np.array(DROPS) * math.exp(-2.5e-9 / tau), excess)
+        else:
+            pu = {"i_pu": 0.0, "x_pu": 0.0, "k_pu": 0.0}
         static = float(np.interp(amp + AMP_STEP - vg, dc["vd"], dc["ib"]))
         kick = value_at(t, ib, T_AMP + 3e-9)
         k_tbc = max(kick / static - 1, 0.0) / AMP_STEP if static > 0 else 0.0

@@ -5,6 +5,7 @@
 from .fit import (
     PULLUP_FLOOR,
     FitError,
+    NoDecay,
     capacitance,
     decay_time,
     ekv,
@@ -12,9 +13,10 @@ from .fit import (
     fit_ea,
     fit_pass,
     fit_pullup,
+    pullup_tau,
     slew,
     vgs_at,
 )
 
-__all__ = ["PULLUP_FLOOR", "FitError", "capacitance", "decay_time", "ekv", "fit_buffer", "fit_ea",
-           "fit_pass", "fit_pullup", "slew", "vgs_at"]
+__all__ = ["PULLUP_FLOOR", "FitError", "NoDecay", "capacitance", "decay_time", "ekv", "fit_buffer", "fit_ea",
+           "fit_pass", "fit_pullup", "pullup_tau", "slew", "vgs_at"]

@@ -13,6 +13,10 @@ class FitError(ValueError):
     """A block result that is missing, garbled or of the wrong sign."""
 
 
+class NoDecay(FitError):
+    """A well-formed result with no decaying excess in the window."""
+
+
 def _arrays(*columns, least: int) -> list[np.ndarray]:
     out = []
     for column in columns:
@@ -138,11 +142,20 @@ def decay_time(t, excess, start: float, stop: float) -> float:
     t, e = _arrays(t, excess, least=3)
     inside = (t >= start) & (t <= stop) & (e > 0)
     if np.count_nonzero(inside) < 3:
-        raise FitError("too few positive points for a decay")
+        raise NoDecay("too few positive points for a decay")
     slope = np.polyfit(t[inside], np.log(e[inside]), 1)[0]
     if slope >= 0:
-        raise FitError("excess does not decay")
+        raise NoDecay("excess does not decay")
     return float(-1 / slope)
+
+
+def pullup_tau(t, excess, start: float, stop: float) -> float:
+    """The pull-up's high-pass time constant; 0 where the excess does not decay."""
+    # a buffer current that still rises 5 to 80 ns after the drop is no high-passed kick
+    try:
+        return decay_time(t, excess, start, stop)
+    except NoDecay:
+        return 0.0
 
 
 # pull-up: I = i_pu (ekv((x_pu + k_pu dv) / 2) - ekv(x_pu / 2)), dv the VOUT drop on it

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from modelfit import (FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea, fit_pass,
-                      fit_pullup, slew, vgs_at)
+                      fit_pullup, pullup_tau, slew, vgs_at)
 
 REPO = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("model_bench", REPO / "benches" / "model_bench.py")
@@ -130,6 +130,16 @@ def test_decay_time():
     assert close(decay_time(t, 1e-4 * np.exp(-t / 67e-9), 5e-9, 80e-9), 67e-9, 1e-6)
     with pytest.raises(FitError):
         decay_time(t, 1e-4 * np.exp(t / 67e-9), 5e-9, 80e-9)
+
+
+def test_pullup_tau():
+    t = np.linspace(0, 300e-9, 301)
+    assert close(pullup_tau(t, 1e-4 * np.exp(-t / 67e-9), 5e-9, 80e-9), 67e-9, 1e-6)
+    # a current that only rises after the drop, or one below zero: no kick, no pull-up
+    assert pullup_tau(t, 5e-5 * (1 - np.exp(-t / 10e-9)), 5e-9, 80e-9) == 0.0
+    assert pullup_tau(t, -1e-4 * np.exp(-t / 67e-9), 5e-9, 80e-9) == 0.0
+    with pytest.raises(FitError):
+        pullup_tau(t[:2], np.ones(2), 5e-9, 80e-9)
 
 
 # pull-up: I = i_pu (ekv((x + k dv) / 2) - ekv(x / 2))

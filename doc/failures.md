@@ -256,6 +256,28 @@ around it; not a bench of the project, not kept.
 - Not fixed: 180 mV needs about 150 uA more idle pull-up current, beyond
   the quiescent limit of 120 uA. The row stays unmet in signoff/pending with
   its figure; the design is unchanged (the attempts were not kept).
+- Model at light load (run S-m3): the model fitted at 2 and 20 mA only
+  carried the 2 mA buffer and pull-up down to 0.1 mA. Fitted at 0.1 mA as
+  well (Cgs 3.18 pF, Cgx 5.18 pF, buffer gm 0.284 mS, source 63.7 uA,
+  pull-up time constant 249 ns), its worst falls from 321.56 to 297.98 mV.
+  It stays pessimistic there: its VG dips 93 mV and turns at 4 ns, the
+  transistors' 52 mV at 2.5 ns. MPT2 reaches 613 uA in the whole circuit,
+  but the buffer block alone shows 160 uA of excess at a 200 mV drop: the
+  replica-boosted sink takes back part of MPT2's current when AMPOUT is
+  forced. Kept.
+- Further attempts, decks of their own at tt on the 0.1 to 20 mA step in
+  1 ns (run S-pu; undershoot, extracted core 246.3 mV):
+  - an ideal current into VG, I0 (exp(D / 29.5 mV) - 1), D VOUT's
+    high-passed drop: 163.9 mV at I0 10 uA, 138.5 at 30 uA, 109.7 at
+    100 uA. MPT2 (HV PMOS 800/0.45 um) gives 39 mV an e-fold at 1 uA but
+    58 on average from 17 to 600 uA, as it leaves weak inversion;
+  - a source-sensed pull-up, an HV NMOS 200/0.45 um with its source on
+    VOUT, 2.9 uA idle: with an ideal mirror of 5 into VG, 169.5 mV; with
+    a PMOS mirror of 5 (diode 40 um, L 0.45 um), 211.0 mV, 10 uA more
+    idle current into VG, VOUT overshooting to 1.33 V on release; its
+    drain straight into GT, 222 to 225 mV.
+  Not kept: none reaches 180 mV within the quiescent limit with real
+  devices.
 
 ### 5.2 F18. The model stalled in the step's transient
 - Seen: the model on load_step's step with the 200 pF cap_cmim load:
@@ -270,3 +292,16 @@ around it; not a bench of the project, not kept.
   step in Vgs between its 2 and 20 mA values; the model and the
   transistors each in a deck of its own within the one bench run (step_m,
   step_t). The model bench then ran to its end at tt (run W3).
+
+### 5.3 F19. The model bench stopped on the planted pull-up slip
+- Seen: the fault run of pullup_gate_on_bias_model in run W4: 'model bench
+  failed: excess does not decay', so the row gave no value.
+- Cause: the model fitted at 0.1 mA too (F17): with MPT2's gate on GB, the
+  buffer's current at 0.1 mA rises for about 30 ns after each VOUT drop
+  (2 to 7 uA at 3 ns, 8 to 51 uA at 30 ns) and never shows a high-passed
+  kick, and the fit took any such result as garbled.
+- Fix: a result with no decaying excess is no pull-up: its time constant
+  and current are 0 (pullup_tau in the fitting code, with its test); a
+  result too short or not a number still fails. With the slip the model
+  bench gives 374.23 mV worst at tt, 297.98 mV without (run S-mf2); the
+  figures without the slip are unchanged.
