@@ -31,7 +31,25 @@ design_review.rst: the review table
    the core drawn and extracted, 2026-12-24.
 9. **W3**: CI (``.ci/run``, empty HOME) on a clean clone at commit
    5065f05, 2026-12-24: ``make check``, as W2, with the model bench and
-   the three planted faults; its tables are the README's results.
+   the three planted faults.
+10. **S-m3**: ``signoff sim signoff/scirail.toml model --corner tt`` at
+    commit 6d0d5d5 (the model fitted at 0.1, 2 and 20 mA), the core drawn
+    and extracted, 2026-12-24.
+11. **S-pu**: ngspice decks of their own at tt, at commit 722b7c1: the
+    step from 0.1 to 20 mA in 1 ns on the extracted core and on the
+    schematic, with an ideal current source, an HV NMOS sensing VOUT and a
+    PMOS mirror added at VG in turn; the HV PMOS of MPT2 alone in a DC
+    sweep, 2026-12-24.
+12. **W4**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    6d0d5d5, 2026-12-24: ``make check``, as W3; green, the model bench
+    stopping in the pull-up slip's fault run (design failures, F19).
+13. **S-mf2**: ``signoff sim signoff/scirail.toml model --corner tt`` on
+    a copy of commit 523c344 (the fit of F19) with
+    faults/pullup_gate_on_bias.patch applied, and on that commit itself,
+    the core drawn and extracted, 2026-12-24.
+14. **W5**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    19d3ae9, 2026-12-24: ``make check``, as W3; its tables are the
+    README's results.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.
@@ -49,8 +67,8 @@ core extracted and the other blocks from their schematics.
    budget's margin or makes a bench or check fail without the circuit
    failing; low otherwise.
 4. Figures at every corner are in the order tt / ss_cold / ss_hot / ff_hot.
-5. R10 and R11 are shown by the model bench (third issue), runs W3 and
-   S-mf.
+5. R10 and R11 are shown by the model bench (third issue), runs W3, S-mf,
+   W5 and S-mf2.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +234,14 @@ core extracted and the other blocks from their schematics.
        loop reads about 26 % below the transistors' undershoot (limit 20 %)
      - high
      - the model carries Cgs between VG and VOUT and Cgd + Cgb at VG (from
-       AC runs of the pass device at 2 and 20 mA), and buf's large-signal
+       AC runs of the pass device at 0.1, 2 and 20 mA), and buf's large-signal
        source and sink with the transient pull-up driven through CFT and RT
      - the model bench, its VG dip printed beside load_step's vg_dip_mv
-     - tt: undershoot 154.82 mV model against 133.81 mV transistors,
-       error 15.7 % (limit 20); VG dip 46.11 mV model, 43.19 mV
-       transistors
-     - W3
+     - tt: undershoot 149.54 mV model against 133.81 mV transistors,
+       error 11.757 % (limit 20); VG dip 40.21 mV model, 43.19 mV
+       transistors (W5; 154.82 mV, 15.7 % and 46.11 mV with the model
+       fitted at 2 and 20 mA only, W3)
+     - W5
    * - R11 a circuit slip cannot fail the model's agreement row
      - the model is fitted from the copy whose undershoot it is compared
        with, so a slip moves both, model_undershoot passes and the fault
@@ -233,15 +252,15 @@ core extracted and the other blocks from their schematics.
        ns edges, held to 180 mV at tt by a project row; the planted fault
        (the transient pull-up's gate left on its bias) fails that row
      - the planted fault entry and that row
-     - the row unmet without the fault: 321.56 mV at tt (W3; design
+     - the row unmet without the fault: 297.98 mV at tt (W5; design
        failures, F17), so the sign-off lists the fault as a miss
-       (signoff/pending); with the fault 411.01 mV (W3's fault run, and
-       S-mf), while the agreement row passes at 5.60 % (S-mf), as the
-       failing case says; the same
-       slip fails the transistors' undershoot row (fault
-       pullup_gate_on_bias, 177.25 to 228.37 mV, three corners of four
-       past 180 mV, W3)
-     - W3, S-mf
+       (signoff/pending); with the fault 374.23 mV (W5's fault run, and
+       S-mf2), while the agreement row passes at 0.59 % (S-mf2), as the
+       failing case says (W3 and S-mf, with the model fitted at 2 and
+       20 mA only: 321.56 and 411.01 mV, 5.60 %); the same slip fails
+       the transistors' undershoot row (fault pullup_gate_on_bias, 177.25
+       to 228.37 mV, three corners of four past 180 mV, W5)
+     - W5, S-mf2, W3, S-mf
    * - R12 the operating-point hints miss the extracted core
      - the hints name 24 of core's inner nets by schematic path, which the
        extracted netlist names otherwise: ngspice stops, or psr and loop

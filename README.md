@@ -45,7 +45,7 @@ bench.
 
 ## Results
 
-From run W3: CI (`.ci/run`, empty HOME) on a clean clone at commit 5065f05,
+From run W5: CI (`.ci/run`, empty HOME) on a clean clone at commit 19d3ae9,
 2026-12-24, 8 cores: `make check`, whose sign-offs are `signoff run
 signoff/core.toml -j 8` and `signoff run signoff/scirail.toml -j 8`, each
 table its spec/table.md as written. The core sign-off ended SIGNOFF PASS
@@ -77,7 +77,7 @@ schematic. The stretch rows are printed and gate nothing.
 | EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2344 | us | ss_cold | 1.1013 | 1.2344 | met on the schematic |
 | current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.33 | uA | tt | 107.33 | 107.33 | met on the schematic |
 | current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 1.0204 | uA | ff_hot temp=105 | 0.70711 | 1.0204 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 15.7 | % | tt | 15.7 | 15.7 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 11.757 | % | tt | 11.757 | 11.757 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
 | peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.46368 | V | ss_hot | 0.22932 | 0.46368 | met on the schematic |
 | peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.56274 | V | ff_hot | 0.13295 | 0.56274 | met on the schematic |
@@ -85,7 +85,7 @@ schematic. The stretch rows are printed and gate nothing.
 | peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
 | peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.227 | V | ff_hot | 1.2153 | 1.227 | met on the schematic |
 | peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
-| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 321.56 | mV | tt | 321.56 | 321.56 | missed on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 297.98 | mV | tt | 297.98 | 297.98 | missed on the schematic |
 
 The planted faults (the same run), each a patch that the sign-off applies
 to a copy, rebuilt and rerun on its row at the row's corners:
@@ -95,7 +95,7 @@ to a copy, rebuilt and rerun on its row at the row's corners:
 | aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
 | clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.398 to 1.501 V, four corners of four past | yes |
 | pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 177.25 to 228.37 mV, three corners of four past | yes |
-| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 411.01 mV at tt | no: the row is unmet without it too (321.56 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 374.23 mV at tt | no: the row is unmet without it too (297.98 mV), a listed miss in signoff/pending |
 
 The drawn core alone (signoff/core.toml, the same run):
 
@@ -106,7 +106,7 @@ The drawn core alone (signoff/core.toml, the same run):
 Extracted against schematic, the rows with the thinnest margins, at ss_hot
 (W2 of the review table against S-sch, `signoff sim signoff/scirail.toml
 load_step --corner ss_hot --schematic` at W2's commit, and W1 for the rest;
-the circuit is the same, and W3 gives the extracted figures again):
+the circuit is the same, and W5 gives the extracted figures again):
 
 | figure | schematic | extracted core |
 |---|---|---|
@@ -118,11 +118,12 @@ the circuit is the same, and W3 gives the extracted figures again):
 
 The drawn core, its matching and its two measured rules, the trim
 procedure with its pre-trim spread and code histogram, the model's figures
-and the typical curves: doc/datasheet.md, sections 4 to 7, from W3.
+and the typical curves: doc/datasheet.md, sections 4 to 7, from W5.
 
-Cost of W3, measured with bash's `time` around `.ci/run`: 3546.7 s user and
-23.2 s system, 59.5 core-minutes of CPU, 9 min 15 s of wall time on 8
-cores. The planted faults took 79 s of it.
+Cost of W5, measured with bash's `time` around `.ci/run`: 4474.5 s user and
+26.3 s system, 75.0 core-minutes of CPU against the 80 allowed, 13 min 55 s
+of wall time on 8 cores. The planted faults took 109 s of it (104 s for the
+whole regulator's three, 5 s for the core's).
 
 ## Commands
 

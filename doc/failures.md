@@ -289,7 +289,8 @@ around it; not a bench of the project, not kept.
   which together with the kit's MIM model made the step stiff; and the
   model's fast nodes set the common step for the transistors' start-up.
 - Fix: the gate charge in charge form, Q(Vgs) with the capacitance a tanh
-  step in Vgs between its 2 and 20 mA values; the model and the
+  step in Vgs between its 2 and 20 mA values (three load points since
+  F17's later fit); the model and the
   transistors each in a deck of its own within the one bench run (step_m,
   step_t). The model bench then ran to its end at tt (run W3).
 
