@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from modelfit import (FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea,  # noqa: E402
+from modelfit import (NO_PULLUP, FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea,  # noqa: E402
                       fit_pass, fit_pullup, pullup_tau, slew, vgs_at)
 
 TOP_LEVEL = Path("spice/scirail_ldo.spice")
@@ -311,6 +311,10 @@ def window_mean(t, v, start, stop) -> float:
     return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
 
 
+def milliamps(current: float) -> str:
+    return f"{current * 1e3:g}ma".replace(".", "p")
+
+
 def model_card(p: dict[str, float]) -> str:
     return "(" + " ".join(f"{k}={v:.8g}" for k, v in p.items()) + ")"
 
@@ -327,8 +331,7 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
     p.update(fit_pass(vgs, ids, ut))
     # VG at each load point, VOUT at 1.2 V
     vg_at = {load: 1.2 + vgs_at(vgs, ids, load) for load in LOADS}
-    caps = {}
-    for load in LOADS:
+    for load, tag in zip(LOADS, TAGS):
         bench.run("pass_ac", PASS_AC, vg=f"{vg_at[load]:.6f}")
         gg = read_wrdata(bench.folder / "pass_cgg.txt")
         gs = read_wrdata(bench.folder / "pass_cgs.txt")
@@ -336,9 +339,7 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
         total = capacitance(gg["frequency"], gg["igg"])
         if not 0 < cgs < total:
             raise FitError(f"pass device at {load:g} A: Cgs {cgs:g} F against {total:g} F in all")
-        caps[load] = (cgs, total - cgs)
-    for load, tag in zip(LOADS, TAGS):
-        p[f"cgs{tag}"], p[f"cgx{tag}"] = caps[load]
+        p[f"cgs{tag}"], p[f"cgx{tag}"] = cgs, total - cgs
 
     # error amplifier, FBE to AMPOUT, at 2 mA
     t_end = T_FALL + 2 * T_PULSE
@@ -362,10 +363,10 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
              "sr_rise": rise, "sr_fall": fall}
 
     # buffer and pull-up at each load point: AMPOUT, VG and VOUT forced
+    drops, starts = drop_train(1.2)
     for load, tag in zip(LOADS, TAGS):
         vg = vg_at[load]
         amp = vg - (vg0 - amp0)
-        drops, starts = drop_train(1.2)
         bench.run(f"buf{tag}", BUF, amp0=f"{amp:.6f}", amp1=f"{amp + AMP_STEP:.6f}", vg0=f"{vg:.6f}",
                   t_amp=T_AMP, t_amp_e=T_AMP + 1e-9, drops=drops, sweep_lo=f"{vg - 0.5:.4f}",
                   sweep_hi=f"{vg + 0.5:.4f}", t_end=T_AMP + 0.4e-6)
@@ -380,10 +381,7 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
         if tau > 0:
             pu = fit_pullup(np.array(DROPS) * math.exp(-2.5e-9 / tau), excess)
         else:
-            pu = {"i_pu": 0.0, "x_pu": 0.0, "k_pu": 0.0}
-        static = float(np.interp(amp + AMP_STEP - vg, dc["vd"], dc["ib"]))
-        kick = value_at(t, ib, T_AMP + 3e-9)
-        k_tbc = max(kick / static - 1, 0.0) / AMP_STEP if static > 0 else 0.0
+            pu = dict(NO_PULLUP)
         p.update({f"gm_b{tag}": b["gm_b"], f"isrc_b{tag}": b["isrc_b"], f"isnk_b{tag}": b["isnk_b"]})
         p.update({f"tau_ft{tag}": tau, f"i_pu{tag}": pu["i_pu"], f"x_pu{tag}": pu["x_pu"],
                   f"k_pu{tag}": pu["k_pu"]})
@@ -391,7 +389,9 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
             cb = read_wrdata(bench.folder / "buf_ac.txt")
             p["c_b"] = max(capacitance(cb["frequency"], cb["icb"]), 0.0)
             p["vos_b"] = vg0 - amp0
-            p["k_tbc"] = k_tbc
+            static = float(np.interp(amp + AMP_STEP - vg, dc["vd"], dc["ib"]))
+            kick = value_at(t, ib, T_AMP + 3e-9)
+            p["k_tbc"] = max(kick / static - 1, 0.0) / AMP_STEP if static > 0 else 0.0
             after = (t >= T_AMP + 3e-9) & (t <= T_AMP + 0.3e-6)
             try:
                 p["tau_tbc"] = decay_time(t[after] - T_AMP, ib[after] - static, 3e-9, 0.3e-6)
@@ -462,11 +462,12 @@ def main() -> int:
         ("vg_dip_model_mv", d_mod), ("vg_dip_transistors_mv", d_tr),
         ("worst_undershoot_mv", worst[0]),
     ]
-    figures += [(f"undershoot_{i0 * 1e3:g}ma_{edge * 1e9:g}ns_mv".replace(".", "p"), u) for u, i0, edge in record]
+    figures += [(f"undershoot_{milliamps(i0)}_{edge * 1e9:g}ns_mv", u) for u, i0, edge in record]
     figures += [("ea_gain_db", 20 * math.log10(extra["a0_ea"])), ("ea_gbw_mhz", extra["gbw_ea"] / 1e6),
                 ("ea_slew_rise_v_per_us", extra["sr_rise"] / 1e6), ("ea_slew_fall_v_per_us", extra["sr_fall"] / 1e6),
                 ("c_amp_pf", p["c_amp"] * 1e12)]
-    for tag, name in zip(TAGS, ("0p1ma", "2ma", "20ma")):
+    for load, tag in zip(LOADS, TAGS):
+        name = milliamps(load)
         figures += [(f"cgs_{name}_pf", p[f"cgs{tag}"] * 1e12), (f"cgx_{name}_pf", p[f"cgx{tag}"] * 1e12),
                     (f"buf_gm_{name}_ms", p[f"gm_b{tag}"] * 1e3), (f"buf_source_{name}_ua", p[f"isrc_b{tag}"] * 1e6),
                     (f"pullup_tau_{name}_ns", p[f"tau_ft{tag}"] * 1e9)]

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from .fit import (
+    NO_PULLUP,
     PULLUP_FLOOR,
     FitError,
     NoDecay,
@@ -18,5 +19,5 @@ from .fit import (
     vgs_at,
 )
 
-__all__ = ["PULLUP_FLOOR", "FitError", "NoDecay", "capacitance", "decay_time", "ekv", "fit_buffer", "fit_ea",
+__all__ = ["NO_PULLUP", "PULLUP_FLOOR", "FitError", "NoDecay", "capacitance", "decay_time", "ekv", "fit_buffer", "fit_ea",
            "fit_pass", "fit_pullup", "pullup_tau", "slew", "vgs_at"]

@@ -160,6 +160,7 @@ def pullup_tau(t, excess, start: float, stop: float) -> float:
 
 # pull-up: I = i_pu (ekv((x_pu + k_pu dv) / 2) - ekv(x_pu / 2)), dv the VOUT drop on it
 PULLUP_FLOOR = 5e-6   # A: a largest excess below this (or one falling) is no pull-up at all
+NO_PULLUP = {"i_pu": 0.0, "x_pu": 0.0, "k_pu": 0.0}
 
 
 def fit_pullup(drop, excess) -> dict[str, float]:
@@ -167,7 +168,7 @@ def fit_pullup(drop, excess) -> dict[str, float]:
     if np.any(dv <= 0) or np.any(np.diff(dv) <= 0):
         raise FitError("VOUT drops must be positive and rising")
     if e.max() < PULLUP_FLOOR:
-        return {"i_pu": 0.0, "x_pu": 0.0, "k_pu": 0.0}
+        return dict(NO_PULLUP)
     if np.any(e <= 0) or np.any(np.diff(e) <= 0):
         raise FitError("pull-up excess not positive and rising with the drop")
     loge = np.log(e)

@@ -67,7 +67,7 @@ module scirail_ldo(vin, vout, vg, amp, vss);
     parameter real cgx2 = 3e-12;        // F, at 2 mA
     parameter real cgx20 = 3e-12;       // F, at 20 mA
 
-    real vgs, id, vgs01, vgs2, vgs20, qa, qb, gm_b, isrc_b, isnk_b, ib, vfb, iea, ipu01, ipu2, ipu20, ipu, wt;
+    real vgs, id, vgs01, vgs2, vgs20, qa, qb, gm_b, isrc_b, isnk_b, ib, vfb, iea, ipu, wt;
 
     analog function real ekv;
         input a;
@@ -112,6 +112,15 @@ module scirail_ldo(vin, vout, vg, amp, vss);
                 at_load = a2 + (a2 - a01) * (i - 2e-3) / 1.9e-3;
             else
                 at_load = a2 + (a20 - a2) * (i - 2e-3) / 18e-3;
+        end
+    endfunction
+
+    // MPT2's current above its idle, at a high-passed VOUT of hpo
+    analog function real mpt2;
+        input hpo, i, x, k;
+        real hpo, i, x, k;
+        begin
+            mpt2 = i * (ekv((x - k * hpo) / 2.0) - ekv(x / 2.0));
         end
     endfunction
 
@@ -164,10 +173,9 @@ module scirail_ldo(vin, vout, vg, amp, vss);
         I(hpo01, vss) <+ 1e-3 * (V(hpo01, vss) + tau_ft01 * ddt(V(hpo01, vss) - V(vout, vss)));
         I(hpo2, vss) <+ 1e-3 * (V(hpo2, vss) + tau_ft2 * ddt(V(hpo2, vss) - V(vout, vss)));
         I(hpo20, vss) <+ 1e-3 * (V(hpo20, vss) + tau_ft20 * ddt(V(hpo20, vss) - V(vout, vss)));
-        ipu01 = i_pu01 * (ekv((x_pu01 - k_pu01 * V(hpo01, vss)) / 2.0) - ekv(x_pu01 / 2.0));
-        ipu2 = i_pu2 * (ekv((x_pu2 - k_pu2 * V(hpo2, vss)) / 2.0) - ekv(x_pu2 / 2.0));
-        ipu20 = i_pu20 * (ekv((x_pu20 - k_pu20 * V(hpo20, vss)) / 2.0) - ekv(x_pu20 / 2.0));
-        ipu = at_load(id, ipu01, ipu2, ipu20);
+        ipu = at_load(id, mpt2(V(hpo01, vss), i_pu01, x_pu01, k_pu01),
+                      mpt2(V(hpo2, vss), i_pu2, x_pu2, k_pu2),
+                      mpt2(V(hpo20, vss), i_pu20, x_pu20, k_pu20));
         I(vss, vg) <+ ipu;
     end
 endmodule
