@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from modelfit import (NO_PULLUP, FitError, capacitance, decay_time, ekv, fit_buffer, fit_ea,  # noqa: E402
-                      fit_pass, fit_pullup, pullup_tau, slew, vgs_at)
+from modelfit import (NO_PULLUP, FitError, NoDecay, capacitance, decay_time, ekv, fit_buffer,  # noqa: E402
+                      fit_ea, fit_pass, fit_pullup, pullup_tau, slew, vgs_at)
 
 TOP_LEVEL = Path("spice/scirail_ldo.spice")
 K_OVER_Q = 8.617333e-5
@@ -395,8 +395,8 @@ def characterise(bench: Bench, temp: float) -> tuple[dict[str, float], dict[str,
             after = (t >= T_AMP + 3e-9) & (t <= T_AMP + 0.3e-6)
             try:
                 p["tau_tbc"] = decay_time(t[after] - T_AMP, ib[after] - static, 3e-9, 0.3e-6)
-            except FitError:
-                p["tau_tbc"] = 50e-9
+            except NoDecay:
+                p["tau_tbc"] = 50e-9  # the card's default
             extra.update(pullup_excess_ua=excess * 1e6, vos_buf=b["vos_b"])
     return p, extra
 
