@@ -59,7 +59,9 @@ design_review.rst: the review table
     commit 1916e68 (the TBC decay's default kept for a kick that does not
     decay), the core drawn and extracted, 2026-12-24.
 18. **W7**: CI (``.ci/run``, empty HOME) on a clean clone at commit
-    1916e68, 2026-12-24: ``make check``, as W3; its tables are the
+    1916e68, 2026-12-24: ``make check``, as W3.
+19. **W8**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    43c612a, 2026-12-25: ``make check``, as W3; its tables are the
     README's results.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
@@ -79,7 +81,7 @@ core extracted and the other blocks from their schematics.
    failing; low otherwise.
 4. Figures at every corner are in the order tt / ss_cold / ss_hot / ff_hot.
 5. R10 and R11 are shown by the model bench (third issue), runs W3, S-mf,
-   W5, S-mf2, S-m6, W6, S-m7 and W7.
+   W5, S-mf2, S-m6, W6, S-m7, W8 and W8.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +252,9 @@ core extracted and the other blocks from their schematics.
      - the model bench, its VG dip printed beside load_step's vg_dip_mv
      - tt: undershoot 149.54 mV model against 133.81 mV transistors,
        error 11.757 % (limit 20); VG dip 40.21 mV model, 43.19 mV
-       transistors (W7; 154.82 mV, 15.7 % and 46.11 mV with the model
+       transistors (W8; 154.82 mV, 15.7 % and 46.11 mV with the model
        fitted at 2 and 20 mA only, W3)
-     - W7
+     - W8
    * - R11 a circuit slip cannot fail the model's agreement row
      - the model is fitted from the copy whose undershoot it is compared
        with, so a slip moves both, model_undershoot passes and the fault
@@ -263,15 +265,15 @@ core extracted and the other blocks from their schematics.
        ns edges, held to 180 mV at tt by a project row; the planted fault
        (the transient pull-up's gate left on its bias) fails that row
      - the planted fault entry and that row
-     - the row unmet without the fault: 297.98 mV at tt (W7; design
+     - the row unmet without the fault: 297.98 mV at tt (W8; design
        failures, F17), so the sign-off lists the fault as a miss
-       (signoff/pending); with the fault 374.23 mV (W7's fault run, and
+       (signoff/pending); with the fault 374.23 mV (W8's fault run, and
        S-mf2), while the agreement row passes at 0.59 % (S-mf2), as the
        failing case says (W3 and S-mf, with the model fitted at 2 and
        20 mA only: 321.56 and 411.01 mV, 5.60 %); the same slip fails
        the transistors' undershoot row (fault pullup_gate_on_bias, 177.25
-       to 228.37 mV, three corners of four past 180 mV, W7)
-     - W7, S-mf2, W3, S-mf
+       to 228.37 mV, three corners of four past 180 mV, W8)
+     - W8, S-mf2, W3, S-mf
    * - R12 the operating-point hints miss the extracted core
      - the hints name 24 of core's inner nets by schematic path, which the
        extracted netlist names otherwise: ngspice stops, or psr and loop

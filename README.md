@@ -45,8 +45,8 @@ bench.
 
 ## Results
 
-From run W7: CI (`.ci/run`, empty HOME) on a clean clone at commit 1916e68,
-2026-12-24, 8 cores: `make check`, whose sign-offs are `signoff run
+From run W8: CI (`.ci/run`, empty HOME) on a clean clone at commit 43c612a,
+2026-12-25, 8 cores: `make check`, whose sign-offs are `signoff run
 signoff/core.toml -j 8` and `signoff run signoff/scirail.toml -j 8`, each
 table its spec/table.md as written. The core sign-off ended SIGNOFF PASS
 (DRC, LVS, extraction, the buffer-loop row and the planted layout fault
@@ -106,7 +106,7 @@ The drawn core alone (signoff/core.toml, the same run):
 Extracted against schematic, the rows with the thinnest margins, at ss_hot
 (W2 of the review table against S-sch, `signoff sim signoff/scirail.toml
 load_step --corner ss_hot --schematic` at W2's commit, and W1 for the rest;
-the circuit is the same, and W7 gives the extracted figures again):
+the circuit is the same, and W8 gives the extracted figures again):
 
 | figure | schematic | extracted core |
 |---|---|---|
@@ -118,18 +118,16 @@ the circuit is the same, and W7 gives the extracted figures again):
 
 The drawn core, its matching and its two measured rules, the trim
 procedure with its pre-trim spread and code histogram, the model's figures
-and the typical curves: doc/datasheet.md, sections 4 to 7, from W7.
+and the typical curves: doc/datasheet.md, sections 4 to 7, from W8.
 
-Cost of W7, measured with bash's `time` around `.ci/run`: 10725.7 s user
-and 42.8 s system, 179.5 core-minutes of CPU, over the 80 allowed, 28 min
-44 s of wall time on 8 cores; the planted faults took 271 s of it (265 s
-for the whole regulator's three, 6 s for the core's). W6, CI on a clean
-clone at commit b792c15, ran the same decks, netlists and layout (from
-b792c15 to 1916e68 only the model bench's fallback for a TBC kick that does
-not decay changed) and printed the same figures, at 73.9 core-minutes,
-12 min 16 s of wall time and 142 s of faults. W7's machine, whose processor
-reads as a 2.0 GHz AMD EPYC, took 2.4 times W6's CPU time for the same
-work; the cost stands in signoff/pending.
+Cost of W8, measured with bash's `time` around `.ci/run`: 3653.7 s user
+and 23.2 s system, 61.3 core-minutes of CPU against the 80 allowed, 10 min
+15 s of wall time on 8 cores; the planted faults took 118 s of it (115 s
+for the whole regulator's three, 3 s for the core's). W7, CI on a clean
+clone at commit 1916e68 with the same decks, netlists and layout and the
+same figures, cost 179.5 core-minutes and 28 min 44 s on a machine whose
+processor reads as a 2.0 GHz AMD EPYC; W8's reads as a 2.6 GHz AMD EPYC,
+and W6 (commit b792c15) cost 73.9.
 
 ## Commands
 
@@ -190,8 +188,8 @@ with `--schematic` need hints made from the schematic.
 
 `signoff/pending` holds a row for each item of the sign-off not yet met
 (`scirail:spec:ROW`, `scirail:faults:NAME`), and, under keys with no colon,
-each part not built yet, each stretch row not met and the CI cost over its
-budget, with the figure and the run that made it.
+each part not built yet and each stretch row not met, with the figure and
+the run that made it.
 
 ## Files
 
