@@ -81,7 +81,7 @@ core extracted and the other blocks from their schematics.
    failing; low otherwise.
 4. Figures at every corner are in the order tt / ss_cold / ss_hot / ff_hot.
 5. R10 and R11 are shown by the model bench (third issue), runs W3, S-mf,
-   W5, S-mf2, S-m6, W6, S-m7, W8 and W8.
+   W5, S-mf2, S-m6, W6, S-m7, W7 and W8.
 
 .. list-table::
    :header-rows: 1

@@ -22,10 +22,10 @@ a clean clone at commit 43c612a, 2026-12-25: `signoff run signoff/core.toml
 -j 8` and `signoff run signoff/scirail.toml -j 8`. D1 is `make datasheet`
 at commit 5065f05 (the five ds_ benches at tt, the trim curve at four
 corners); from there to 43c612a no schematic, layout or deck changed, only
-the model, its fit, the model bench and the documents. In both, the core (ea, varbias, buf)
-is simulated drawn and extracted, capacitance only; bias, fbtrim, clamp,
-lshift and the pass device are schematics, the pass device with estimated
-wire loads.
+the model, its fit, the model bench and the documents. In both, the core
+(ea, varbias, buf) is simulated drawn and extracted, capacitance only;
+bias, fbtrim, clamp, lshift and the pass device are schematics, the pass
+device with estimated wire loads.
 
 ```
  AUX 3.0-3.6 V powers everything left of the pass device           VIN 1.4-1.6 V
