@@ -63,6 +63,10 @@ design_review.rst: the review table
 19. **W8**: CI (``.ci/run``, empty HOME) on a clean clone at commit
     43c612a, 2026-12-25: ``make check``, as W3; its tables are the
     README's results.
+20. **W9**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    526f1b9, 2026-12-25: ``make check``, as W3.
+21. **W10**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    7e0e387, 2026-12-25: ``make check``, as W3.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.
