@@ -67,6 +67,8 @@ design_review.rst: the review table
     526f1b9, 2026-12-25: ``make check``, as W3.
 21. **W10**: CI (``.ci/run``, empty HOME) on a clean clone at commit
     7e0e387, 2026-12-25: ``make check``, as W3.
+22. **W11**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    7f273e8, 2026-12-25: ``make check``, as W3.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.

@@ -124,13 +124,14 @@ Cost of W8, measured with bash's `time` around `.ci/run`: 3653.7 s user
 and 23.2 s system, 61.3 core-minutes of CPU against the 80 allowed, 10 min
 15 s of wall time on 8 cores; the planted faults took 118 s of it (115 s
 for the whole regulator's three, 3 s for the core's). The same decks,
-netlists and layout, with the same figures, cost other machines more: W6
+netlists and layout, with the same figures, cost more in other runs: W6
 (commit b792c15) 73.9 core-minutes; W7 (commit 1916e68) 179.5 and 28 min
 44 s on a processor that reads as a 2.0 GHz AMD EPYC (W8's reads as 2.6
 GHz); W9 (commit 526f1b9) 64.8 and 10 min 14 s; W10 (commit 7e0e387)
-81.8, over the 80, and 13 min 7 s on one that reads as 2.45 GHz. The trim
-bench's 44 parts took 3027 s of W10 (summed from its part folders' first
-and last file times). The cost stands in signoff/pending.
+81.8, over the 80, and 13 min 7 s on one that reads as 2.45 GHz, where W11
+(commit 7f273e8) cost 71.9 and 11 min 59 s. The trim bench's 44 parts took
+3027 s of W10 (summed from its part folders' first and last file times).
+The cost stands in signoff/pending.
 
 ## Commands
 
