@@ -184,7 +184,10 @@ VT3 trim3 0 PWL(0 0 0.5u {{vdvdd}})
 VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
-xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 imon scirail_ldo
+* IMON pin into the lane's telemetry input
+RIMON imon 0 20k
+CIMON imon 0 1p
 """ + STEP_LOAD.format(out="vout") + """\
 .save v(vout) v(xldo.xldo.vg)
 .control

@@ -22,18 +22,23 @@ VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
 
-xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 imon scirail_ldo
+* IMON pin into the lane's telemetry input, 20 kOhm and 1 pF to VSS
+RIMON imon 0 20k
+CIMON imon 0 1p
 
 * 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 * load with compliance (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-.save v(vout) i(vvin) i(vaux)
+.save v(vout) i(vvin) i(vaux) v(imon)
 
 .control
 tran 5n 50u 0 100n
 meas tran peak_vout_v max v(vout)
+* the telemetry input's range is 0 to 1.0 V (design review R17)
+meas tran peak_imon_v max v(imon)
 meas tran vout_end_v avg v(vout) from=45u to=50u
 let iaux = -i(vaux)
 * current back into VIN; 0 where VIN only sources

@@ -96,7 +96,10 @@ BTRIM2 trim2 0 V=v(dvdd)*(v(t2_from)+(v(t2_to)-v(t2_from))*{bit})
 BTRIM1 trim1 0 V=v(dvdd)*(v(t1_from)+(v(t1_to)-v(t1_from))*{bit})
 BTRIM0 trim0 0 V=v(dvdd)*(v(t0_from)+(v(t0_to)-v(t0_from))*{bit})
 
-xldo vin aux dvdd 0 vout vref ibias dvdd trim3 trim2 trim1 trim0 scirail_ldo
+xldo vin aux dvdd 0 vout vref ibias dvdd trim3 trim2 trim1 trim0 imon scirail_ldo
+* IMON pin into the lane's telemetry input, 20 kOhm and 1 pF to VSS
+RIMON imon 0 20k
+CIMON imon 0 1p
 
 * 200 pF cap_cmim; a load with compliance: the set point near 1.2 V, zero at 0 V
 {load_cap}

@@ -24,7 +24,10 @@ VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
 
-xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 scirail_ldo
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 imon scirail_ldo
+* IMON pin into the lane's telemetry input, 20 kOhm and 1 pF to VSS
+RIMON imon 0 20k
+CIMON imon 0 1p
 
 * 200 pF load: 100 x 36.5 um x 36.5 um cap_cmim (200.4 pF)
 XCL vout 0 cap_cmim w=36.5u l=36.5u m=100

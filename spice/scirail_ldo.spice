@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 
 * pins in the order of the architecture plan, Pins of scirail_ldo; FBT (tree
-* output) and FBE (amplifier input) kept apart for the loop bench
-.subckt scirail_ldo_open VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FBT FBE
+* output) and FBE (amplifier input) kept apart for the loop bench, SD (the
+* sense drain) and SDA (the IMON amplifier's input) for the imonloop bench
+.subckt scirail_ldo_open VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 IMON FBT FBE SD SDA
 * EN and TRIM from the DVDD domain to AUX-level true and complement
 xlshift DVDD AUX VSS EN TRIM3 TRIM2 TRIM1 TRIM0 ENA ENAB T3 T3B T2 T2B T1 T1B T0 T0B lshift
 * bias tree, bias_ok, soft-start ramp, switched reference
@@ -14,18 +15,22 @@ xclamp AUX VSS VIN ENA BIAS_OK VG AMPOUT VBN_BOOST OFF OFFB clamp
 * drawn core: error amplifier, variable bias with replica and TBC, VG buffer;
 * its buffer's feedback input FB joined to VG here (design review R9)
 xcore AUX VSS VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB VG core
-* pass device, schematic, with its estimated wire loads
-xpw VIN VG VOUT VSS pass_wired
+* pass device with the IMON sense fingers, schematic, with its estimated wire loads
+xpw VIN VG VOUT VSS SD pass_wired
+* load-current monitor: holds SD at VIN, sources ILOAD / 1000 into IMON
+ximon AUX VSS VIN SD SDA IMON IB_VB OFFB imon
 * rppd string and 4-level trim tree
 xfb VOUT FBT VSS T3 T3B T2 T2B T1 T1B T0 T0B fbtrim
 .ends scirail_ldo_open
 
-.subckt pass_wired VIN VG VOUT VSS
+.subckt pass_wired VIN VG VOUT VSS SD
 * 10 mm in 1000 fingers, about 70 um x 200 um once drawn; its wire loads are
 * estimated from an assumed floorplan and assumed round sheet values (thin
 * metal about 0.1 Ohm/sq, thick top metal about 25 mOhm/sq, wires about
 * 0.1 fF/um), none extracted
-xpass VIN_P VG_P VOUT_P VSS pass
+xpass VIN_P VG_P VOUT_P VSS SD pass
+* SD: about 250 um of Metal2 to imon, 25 fF; at most 0.2 mA, so no drop
+csd SD VSS 25f
 * VIN, VOUT: 20 mA on thick top-metal straps about 150 um long and 20 um
 * wide, about 8 squares at some 25 mOhm/sq
 rvin VIN VIN_P 0.2
@@ -40,7 +45,8 @@ cvg VG_P VSS 50f
 cvout VOUT_P VSS 0.3p
 .ends pass_wired
 
-* scirail_ldo_open with FBT and FBE joined: no second copy of the wiring
-.subckt scirail_ldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0
-xldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 FB FB scirail_ldo_open
+* scirail_ldo_open with FBT and FBE joined, and SD and SDA: no second copy of
+* the wiring
+.subckt scirail_ldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 IMON
+xldo VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3 TRIM2 TRIM1 TRIM0 IMON FB FB SD SD scirail_ldo_open
 .ends scirail_ldo

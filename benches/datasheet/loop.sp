@@ -17,7 +17,10 @@ VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
 
-xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 fbt fbe scirail_ldo_open
+xldo vin aux dvdd 0 vout vref ibias en trim3 trim2 trim1 trim0 imon fbt fbe sd sd scirail_ldo_open
+* IMON pin into the lane's telemetry input, 20 kOhm and 1 pF to VSS
+RIMON imon 0 20k
+CIMON imon 0 1p
 
 * cut between FBT and FBE; the loop stays closed at DC
 Vms   x   fbt DC 0
