@@ -29,7 +29,8 @@ VT0  t0  0 0
 VT0B t0b 0 {vaux}
 
 xcore aux 0 vout fbe vref_i vramp boost vg ampout vbn_boost ib_ea ib_buf ib_vb fb core
-xpw vin vg vout 0 pass_wired
+* the sense fingers' drain SD at VIN, where imon holds it
+xpw vin vg vout 0 vin pass_wired
 xfb vout fbt 0 t3 t3b t2 t2b t1 t1b t0 t0b fbtrim
 * main loop closed at DC only (corner 0.16 mHz), so that AMPOUT holds still
 * at AC and the loop measured is the buffer's alone

@@ -58,7 +58,8 @@ VT1B t1b 0 {{vaux}}
 VT0  t0  0 0
 VT0B t0b 0 {{vaux}}
 xcore aux 0 vout fbe vref_i vramp boost vg ampout vbn_boost ib_ea ib_buf ib_vb vg core
-xpw vin vg vout 0 pass_wired
+* the sense fingers' drain SD at VIN, where imon holds it
+xpw vin vg vout 0 vin pass_wired
 xfb vout fbt 0 t3 t3b t2 t2b t1 t1b t0 t0b fbtrim
 """
 
@@ -73,7 +74,8 @@ PASS_DC = HEAD + """\
 VVIN vin 0 {{vdd}}
 VVG vg 0 DC 2.0
 VVOUT vout 0 1.2
-xpw vin vg vout 0 pass_wired
+* the sense fingers' drain SD at VIN, where imon holds it
+xpw vin vg vout 0 vin pass_wired
 .control
 set wr_singlescale
 set wr_vecnames
@@ -88,7 +90,8 @@ PASS_AC = HEAD + """\
 VVIN vin 0 {{vdd}}
 VVG vg 0 DC {vg} AC 1
 VVOUT vout 0 DC 1.2 AC 0
-xpw vin vg vout 0 pass_wired
+* the sense fingers' drain SD at VIN, where imon holds it
+xpw vin vg vout 0 vin pass_wired
 .control
 set wr_singlescale
 set wr_vecnames
