@@ -62,6 +62,43 @@ let tset = vecmin(t + (t le tbad) + (t lt 13.105u))
 let tsb = (tset - 13.105u) * 1e6
 let osb = (vecmax(vo * (t ge 13.105u)) - vfb) * 1000
 let ipb = vecmax(ivin * (t ge 13.105u)) * 1000
+* VOUT fall: the largest drop of VOUT below its running maximum, from EN
+* rising (mid-edge) to VOUT's first sample at or above 95 % of its final
+* value (the run's end if it never gets there); 0 where VOUT only rises
+* (design failures, F20)
+let t95a = vecmin(t + (vo lt 0.95 * vfa) + (t lt 1.005u))
+let t95b = vecmin(t + (vo lt 0.95 * vfb) + (t lt 13.105u))
+let rmaxa = 0
+let falla = 0
+let rmaxb = 0
+let fallb = 0
+let i = 0
+let n = length(t)
+while i < n
+  if t[i] ge 1.005u
+    if t[i] le t95a
+      if vo[i] gt rmaxa
+        let rmaxa = vo[i]
+      end
+      if rmaxa - vo[i] gt falla
+        let falla = rmaxa - vo[i]
+      end
+    end
+  end
+  if t[i] ge 13.105u
+    if t[i] le t95b
+      if vo[i] gt rmaxb
+        let rmaxb = vo[i]
+      end
+      if rmaxb - vo[i] gt fallb
+        let fallb = rmaxb - vo[i]
+      end
+    end
+  end
+  let i = i + 1
+end
+let fallamv = falla * 1000
+let fallbmv = fallb * 1000
 let ts = tsa
 if tsb > tsa
   let ts = tsb
@@ -74,6 +111,8 @@ echo "peak_ivin_a_ma = $&ipa"
 echo "peak_ivin_b_ma = $&ipb"
 echo "ramp_v_per_us = $&ramp"
 echo "vg_slew_v_per_us = $&vgslew"
+echo "vout_fall_a_mv = $&fallamv"
+echo "vout_fall_b_mv = $&fallbmv"
 echo "t_settle_us = $&ts"
 .endc
 
