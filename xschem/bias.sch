@@ -327,19 +327,8 @@ C {lab_pin.sym} 1980 1350 0 0 {name=l105 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 2020 1320 0 1 {name=l106 sig_type=std_logic lab=AUX}
 C {lab_pin.sym} 2020 1380 0 1 {name=l107 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 2020 1350 0 1 {name=l108 sig_type=std_logic lab=AUX}
-T {BOOST = CMPB and OFFB (NAND and inverter, minimum L)} 2130 1330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=MPBB
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 1500 0 0 {name=l109 sig_type=std_logic lab=OFFB}
-C {lab_pin.sym} 2020 1470 0 1 {name=l110 sig_type=std_logic lab=AUX}
-C {lab_pin.sym} 2020 1530 0 1 {name=l111 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 2020 1500 0 1 {name=l112 sig_type=std_logic lab=AUX}
+T {BOOST = CMPB (two minimum inverters): CMPB is held high while OFF (MPCR), so BOOST stays high through OFF and buf's MPTS keeps the transient pull-up MPT2 off;
+ANDed with OFFB, BOOST fell while OFF, MPT2 fought the VG clamp as VOUT fell, and at release lifted VG and VOUT (design failures, F20)} 2130 1330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1650 0 0 {name=MNBA
 l=0.45u
 w=1u
@@ -350,20 +339,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1980 1650 0 0 {name=l113 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 2020 1620 0 1 {name=l114 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 2020 1680 0 1 {name=l115 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 2020 1680 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1650 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MNBB
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 1800 0 0 {name=l117 sig_type=std_logic lab=OFFB}
-C {lab_pin.sym} 2020 1770 0 1 {name=l118 sig_type=std_logic lab=BX}
-C {lab_pin.sym} 2020 1830 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 1800 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1950 0 0 {name=MPBO
 l=0.45u
 w=2u
