@@ -37,11 +37,15 @@ below).
  FBT <--[fbtrim] rppd unit tiles VOUT..VSS, 16 taps, 4-level hv NMOS tree <----- VOUT
  EN, TRIM[3:0] (DVDD) ->[lshift]-> ENA/ENAB, T/TB at AUX levels; DVDD absent => ENAB high
  [clamp] OFF = not(ENA and BIAS_OK and VIN_OK): VG, AMPOUT, VBN_BOOST to VSS, ramp reset
+ [pass] MS: ten fingers of the pass unit (gate VG, source VOUT), drain SD, 10/1010 of the load
+ [imon] OTA on AUX holds SD at VIN through cascode MC (limited to ~400 uA); 99:10 mirror
+        -> IMON = ILOAD / 1000, into the lane's telemetry input; off (IMON 0) while OFF
 ```
 
 Pins of `scirail_ldo`, in order: VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3
-TRIM2 TRIM1 TRIM0. `scirail_ldo_open` has FBT and FBE apart, for the loop
-bench.
+TRIM2 TRIM1 TRIM0 IMON. `scirail_ldo_open` has FBT and FBE apart, for the
+loop bench, and SD (MS's drain) and SDA (the IMON amplifier's input) apart,
+for the IMON loop bench.
 
 ## Results
 
@@ -199,7 +203,7 @@ the run that made it.
 
 | path | what |
 |---|---|
-| `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass, fbtrim, clamp, lshift |
+| `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass (with the sense fingers MS), fbtrim, clamp, lshift, imon |
 | `layout/` | core.tcl (the drawn core), extblock.py (EXTBlock over RT), measure_rules.py (LU.b and wide-line spacing) |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `models/` | scirail_ldo.va, the Verilog-A model; `modelfit/` its fit from block results, `benches/model_bench.py` the model bench |
@@ -214,7 +218,7 @@ the run that made it.
 
 ## Not built yet
 
-The load-current monitor (IMON); the pass device, bias, fbtrim, clamp and
-lshift are not drawn. The macro holds no logic: EN and TRIM[3:0] come from
+The pass device (with MS), bias, fbtrim, clamp, lshift and imon are not
+drawn; the drawn pass device is the next issue. The macro holds no logic: EN and TRIM[3:0] come from
 the lane's own registers on DVDD. Each stands in `signoff/pending` with its
 reason, beside the rows not met.

@@ -43,6 +43,9 @@ device with estimated wire loads.
  FBT <--[fbtrim] rppd unit tiles VOUT..VSS, 16 taps, 4-level hv NMOS tree <----- VOUT
  EN, TRIM[3:0] (DVDD) ->[lshift]-> ENA/ENAB, T/TB at AUX levels; DVDD absent => ENAB high
  [clamp] OFF = not(ENA and BIAS_OK and VIN_OK): VG, AMPOUT, VBN_BOOST to VSS, ramp reset
+ [pass] MS: ten fingers of the pass unit (gate VG, source VOUT), drain SD, 10/1010 of the load
+ [imon] OTA on AUX holds SD at VIN through cascode MC (limited to ~400 uA); 99:10 mirror
+        -> IMON = ILOAD / 1000, into the lane's telemetry input; off (IMON 0) while OFF
 ```
 
 ## 2. Pins
@@ -60,9 +63,12 @@ The pins of `scirail_ldo`, in netlist order:
 | IBIAS | 10 uA into the pin | bias current, to VSS through an NMOS diode |
 | EN | DVDD logic | high: regulate; low: off |
 | TRIM3..TRIM0 | DVDD logic | code 0 lowest VOUT, 8 nominal, 15 highest |
+| IMON | 0 to 1.0 V | load-current monitor: sources ILOAD / 1000 (20 uA at 20 mA) into the lane's telemetry input, 20 kOhm and 1 pF to VSS in every bench; 0 while OFF |
 
 `scirail_ldo_open` adds FBT (trim tree output) and FBE (amplifier input),
-one node in `scirail_ldo`; only the loop bench uses them apart.
+one node in `scirail_ldo`, and SD (the sense fingers' drain) and SDA (the
+IMON amplifier's input), one node too; only the loop bench uses FBT and FBE
+apart, only the IMON loop bench SD and SDA.
 
 ## 3. Operating conditions
 

@@ -169,6 +169,27 @@ around it; not a bench of the project, not kept.
   The nodesets are released before the solution is taken, so the figures
   are the circuit's own.
 
+### 2.12 F20. A re-enable lifted VOUT, then dropped it to 0 V
+- Seen: wakeup case B (EN low for 0.1 us after a 20 mA burst, datasheet
+  figure 5.4): at EN rising VOUT jumped from 0.30 to 0.85 V, fell to 0 V and
+  only then ramped; the largest fall of VOUT after EN rising 852, 969, 862
+  and 730 mV at tt, ss_cold, ss_hot, ff_hot, with 54 mA from VIN (runs A-b0,
+  A-b1).
+- Cause: not the ramp's reset racing the clamp's release: VRAMP was at 0 V
+  some 60 ns before EN rose. BOOST was CMPB ANDed with OFFB, so it fell
+  while OFF; buf's MPTS then no longer held the transient pull-up MPT2 off,
+  MPT2's gate followed VOUT down through CFT, and MPT2 sourced up to 4.4 mA
+  into the clamped VG. At the clamp's release that current lifted VG and
+  VOUT at once, before the loop and its ramp took over.
+- Fix: BOOST = CMPB (two minimum inverters); CMPB is held high while OFF,
+  so MPT2 stays off through OFF. The jump is gone: VOUT falls only by the
+  2 mA load draining 200 pF (10 V/us) from EN rising until the pass device
+  conducts again, about 0.25 us, then rises monotonic from 0 V on the ramp
+  (run A-f2, VOUT, VG, VRAMP and OFF read from the waveform). Largest fall
+  403, 500, 364, 315 mV; t_settle 1.134, 1.196, 1.094, 1.079 us (run A-f1,
+  limit 2); ipd at ff_hot 0.435 uA (1.020 before). The start of the ramp at
+  VOUT's remaining value, which would keep the fall small, is not built.
+
 ## 3. Layout of core
 
 ### 3.1 F13. Guard rings too close to the gate ends
@@ -306,3 +327,40 @@ around it; not a bench of the project, not kept.
   result too short or not a number still fails. With the slip the model
   bench gives 374.23 mV worst at tt, 297.98 mV without (run S-mf2); the
   figures without the slip are unchanged.
+
+## 6. Load-current monitor (IMON)
+
+### 6.1 F21. The cascode's limiter clipped IMON below full load
+- Seen: imon in a scratch deck (run S-im): IMON stopped at 14.2 uA from
+  about 15 mA up, against 20 uA at 20 mA.
+- Cause: the limiter MLI (128/2 um, 32 times its IB_VB reference) capped the
+  sense branch at about 140 uA; at 20 mA the ten sense fingers carry
+  20 mA x 10 / 1010, about 198 uA.
+- Fix: MLI 320/2 um (80 times), a limit of about 400 uA, twice the 20 mA
+  value as the plan asks (design review R17); IMON 35.7 uA at the limit.
+
+### 6.2 F22. The OTA's loop lost its margin at one end of its 200:1 range
+- Seen: the OTA and the cascode MC as a Miller-compensated loop, whose
+  transconductance follows the sense current from 1 to 200 uA (run S-im,
+  Middlebrook injection at SD): with CC alone, 33.9 deg; with a nulling
+  resistor of 150 kOhm, 111 deg but a gain margin of 8.9 dB over a flat
+  loop gain; with 100 kOhm, 3 pF and a tail that scaled with load, a
+  crossing at 39 MHz with 56 deg and 8.3 dB.
+- Cause: MC's transconductance, and with it the loop's second pole, moves
+  200:1 with the load; a nulling zero placed for one end left too little
+  gain margin at the other, as far as these attempts show.
+- Fix: no nulling resistor; a fixed 0.25 uA tail (MT, 1/10 um) for the
+  loop, CC 1 pF between GC and SD: 65.8 deg and 14.5 dB at 0.1 mA, 77.8 deg
+  and 21.2 dB at 20 mA (run S-im); on the whole regulator 65.3 to 82.4 deg
+  over four corners and both loads (run S-imon, locked row at least 45).
+
+### 6.3 F23. IMON settled in 1.55 us after the load step
+- Seen: with the fixed tail alone at 1.25 uA, IMON took 1.55 us to settle
+  within 5 % after load_step's 2 to 20 mA step (run S-im), against the
+  project's 2 us with little margin.
+- Cause: the OTA slews GC over its swing with the fixed tail only.
+- Fix: a second tail MTA (35/2 um) whose gate follows MD, so it carries
+  I(MD) / 20 and rises with the load: the OTA slews in step with the sense
+  current while the fixed 0.25 uA sets the light-load loop. Settling
+  0.19 us (run S-im); 0.187 to 0.397 us over four corners on the whole
+  regulator (run S-imon, ss_hot the slowest).
