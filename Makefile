@@ -28,7 +28,7 @@ BENCH ?=
 CORNER ?= tt
 AT ?=
 
-.PHONY: all netlists model layout extract rules test signoff sim validate check op-hints datasheet clean
+.PHONY: all netlists model layout extract rules test signoff sim validate check op-hints datasheet tbc-record clean
 # a netlist that xschem failed to finish is removed, never simulated
 .DELETE_ON_ERROR:
 
@@ -133,5 +133,17 @@ datasheet: netlists layout model
 	python3 doc/datasheet_tables.py $(VALUES) > $(DATASHEET)/electrical.md || { rm -f $(DATASHEET)/electrical.md; exit 1; }
 	@echo "$(DATASHEET)/electrical.md from $(VALUES)"
 
+# what the TBC contributes (design review, R15): load_step at tt and ss_hot,
+# schematic core, as designed, both plates on AMPOUT and four times the area,
+# each a copy in build/tbc; writes doc/tbc.md (run C-rec). Not run by CI.
+TBC := build/tbc
+TBC_FLAGS ?= -j 2
+tbc-record: netlists model
+	python3 doc/tbc_record.py variants
+	signoff sim $(TBC)/designed/scirail.toml load_step --corner tt,ss_hot --schematic $(TBC_FLAGS) --out $(TBC)/designed/run
+	signoff sim $(TBC)/noc/scirail.toml load_step --corner tt,ss_hot --schematic $(TBC_FLAGS) --out $(TBC)/noc/run
+	signoff sim $(TBC)/x4/scirail.toml load_step --corner tt,ss_hot --schematic $(TBC_FLAGS) --out $(TBC)/x4/run
+	python3 doc/tbc_record.py record
+
 clean:
-	rm -rf build/xschem build/models build/layout build/extracted build/signoff build/datasheet
+	rm -rf build/xschem build/models build/layout build/extracted build/signoff build/datasheet build/tbc
