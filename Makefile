@@ -129,6 +129,8 @@ datasheet: netlists layout model
 	signoff sim $(CONFIG) ds_loop --corner tt --at iload=1e-4,2e-2 $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_loop
 	signoff sim $(CONFIG) ds_wakeup --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_wakeup
 	signoff sim $(CONFIG) ds_trimcurve --corner tt,ss_cold,ss_hot,ff_hot $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_trimcurve
+	signoff sim $(CONFIG) ds_imon --corner tt,ss_cold,ss_hot,ff_hot $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_imon
+	signoff sim $(CONFIG) ds_imon_step --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_imon_step
 	python3 doc/curves.py
 	python3 doc/datasheet_tables.py $(VALUES) > $(DATASHEET)/electrical.md || { rm -f $(DATASHEET)/electrical.md; exit 1; }
 	@echo "$(DATASHEET)/electrical.md from $(VALUES)"

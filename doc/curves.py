@@ -261,6 +261,77 @@ def trimcurve():
     save(fig, "trimcurve.png", f"{RUNS}/ds_trimcurve, tt ss_cold ss_hot ff_hot")
 
 
+# ds_imon's ten loads in mA, stepped up and held
+IMON_LOADS = [0.1, 0.2, 0.3, 0.5, 1, 2, 3, 5, 10, 20]
+
+
+def imon():
+    fig, ax = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN,
+                           constrained_layout=True,
+                           gridspec_kw={"height_ratios": [3, 2]})
+    curves = {c: wave("ds_imon", c, "imon.txt",
+                      ["iload_ma", "imon_ua", "gain_error_pct"])
+              for c in CORNERS}
+    for i, c in enumerate(CORNERS):
+        w = curves[c]
+        # the loads that the deck held, read through its ammeter (0.1 % apart
+        # at most), and each load settled before its reading
+        if (len(w["iload_ma"]) != len(IMON_LOADS)
+                or not np.allclose(w["iload_ma"], IMON_LOADS, rtol=1e-3, atol=0)):
+            fail(f"{RUNS}/ds_imon, {c}: loads {list(w['iload_ma'])}, "
+                 f"not {IMON_LOADS} mA")
+        drift = figure("ds_imon", c, "imon_drift_max_pct")
+        if not drift <= 0.1:
+            fail(f"{RUNS}/ds_imon, {c}: IMON drifts {drift} % in a load's "
+                 f"last 0.5 us, not settled")
+        ax[0].loglog(w["iload_ma"], w["imon_ua"], "o-", ms=3, color=f"C{i}",
+                     label=corner_words(c))
+        ax[1].semilogx(w["iload_ma"], w["gain_error_pct"], "o-", ms=3,
+                       color=f"C{i}")
+    ideal = np.array([IMON_LOADS[0], IMON_LOADS[-1]])
+    ax[0].loglog(ideal, ideal, "--", color="0.4", lw=0.8,
+                 label="ILOAD / 1000")
+    ax[1].axhline(0, color="0.3", lw=0.8)
+    ax[1].set_yscale("symlog", linthresh=0.1, linscale=1.0)
+    ax[0].set_ylabel("IMON, uA")
+    ax[1].set_ylabel("IMON x 1000 / ILOAD - 1, %")
+    ax[1].set_xlabel("load, mA")
+    ax[1].set_xticks(IMON_LOADS)
+    ax[1].set_xticklabels([f"{x:g}" for x in IMON_LOADS])
+    ax[0].legend(loc="upper left", fontsize=7)
+    gain = max(figure("ds_imon", c, "imon_gain_error_2_20ma_pct") for c in CORNERS)
+    offset = max(figure("ds_imon", c, "imon_offset_ua") for c in CORNERS)
+    note(ax[0], f"four corners: gain error at most {gain:.3f} % over 2 to 20 mA, "
+                f"offset at most {offset * 1e3:.1f} nA at 0.1 mA")
+    ax[0].set_title("IMON against load, into 20 kOhm and 1 pF, 200 pF on VOUT, "
+                    "each corner at its own supplies and temperature")
+    save(fig, "imon.png", f"{RUNS}/ds_imon, tt ss_cold ss_hot ff_hot")
+
+
+def imon_step():
+    w = wave("ds_imon_step", "tt", "imon_step.txt", ["time", "vout", "imon_ua"])
+    t = w["time"] * 1e6 - 20.0
+    keep = (t >= -1.0) & (t <= 6.0)
+    fig, ax = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN,
+                           constrained_layout=True)
+    ax[0].plot(t[keep], w["vout"][keep], color="C0")
+    ax[1].plot(t[keep], w["imon_ua"][keep], color="C3")
+    run = ("ds_imon_step", "tt")
+    final = figure(*run, "imon_20ma_ua")
+    for edge in (0.95 * final, 1.05 * final):
+        ax[1].axhline(edge, color="0.4", lw=0.8, ls="--")
+    note(ax[0], f"undershoot {figure(*run, 'undershoot_mv'):.1f} mV")
+    note(ax[1], f"IMON {figure(*run, 'imon_2ma_ua'):.3f} to {final:.3f} uA, "
+                f"within 5 % (dashed) {figure(*run, 'imon_settle_us'):.3f} us "
+                f"after the step")
+    ax[0].set_ylabel("VOUT, V")
+    ax[1].set_ylabel("IMON, uA")
+    ax[1].set_xlabel("time from the step, us")
+    ax[0].set_title(f"IMON through a load step 2 to 20 mA, 10 ns edges, 200 pF, "
+                    f"IMON into 20 kOhm and 1 pF; {corner_words('tt')}")
+    save(fig, "imon_step.png", f"{RUNS}/ds_imon_step, tt")
+
+
 # drawn layers, bottom up: GDS layer, name, colour (the kit's layer
 # properties), alpha
 LAYERS = [
@@ -331,4 +402,6 @@ if __name__ == "__main__":
     loop()
     wakeup()
     trimcurve()
+    imon()
+    imon_step()
     core_layout()
