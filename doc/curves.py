@@ -292,7 +292,12 @@ def imon():
     ax[0].loglog(ideal, ideal, "--", color="0.4", lw=0.8,
                  label="ILOAD / 1000")
     ax[1].axhline(0, color="0.3", lw=0.8)
+    # symlog: linear within 0.1 %, where 2 to 20 mA lie; the offset's share
+    # at the small loads, up to about 10 %, on the log part
     ax[1].set_yscale("symlog", linthresh=0.1, linscale=1.0)
+    ax[1].set_ylim(-0.3, 20)
+    ax[1].set_yticks([-0.1, 0, 0.1, 1, 10])
+    ax[1].set_yticklabels(["-0.1", "0", "0.1", "1", "10"])
     ax[0].set_ylabel("IMON, uA")
     ax[1].set_ylabel("IMON x 1000 / ILOAD - 1, %")
     ax[1].set_xlabel("load, mA")
@@ -303,15 +308,15 @@ def imon():
     offset = max(figure("ds_imon", c, "imon_offset_ua") for c in CORNERS)
     note(ax[0], f"four corners: gain error at most {gain:.3f} % over 2 to 20 mA, "
                 f"offset at most {offset * 1e3:.1f} nA at 0.1 mA")
-    ax[0].set_title("IMON against load, into 20 kOhm and 1 pF, 200 pF on VOUT, "
-                    "each corner at its own supplies and temperature")
+    ax[0].set_title("IMON against load into 20 kOhm and 1 pF, each corner at "
+                    "its own supplies and temperature")
     save(fig, "imon.png", f"{RUNS}/ds_imon, tt ss_cold ss_hot ff_hot")
 
 
 def imon_step():
     w = wave("ds_imon_step", "tt", "imon_step.txt", ["time", "vout", "imon_ua"])
     t = w["time"] * 1e6 - 20.0
-    keep = (t >= -1.0) & (t <= 6.0)
+    keep = (t >= -0.5) & (t <= 2.0)
     fig, ax = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN,
                            constrained_layout=True)
     ax[0].plot(t[keep], w["vout"][keep], color="C0")
@@ -321,14 +326,13 @@ def imon_step():
     for edge in (0.95 * final, 1.05 * final):
         ax[1].axhline(edge, color="0.4", lw=0.8, ls="--")
     note(ax[0], f"undershoot {figure(*run, 'undershoot_mv'):.1f} mV")
-    note(ax[1], f"IMON {figure(*run, 'imon_2ma_ua'):.3f} to {final:.3f} uA, "
-                f"within 5 % (dashed) {figure(*run, 'imon_settle_us'):.3f} us "
-                f"after the step")
+    note(ax[1], f"{figure(*run, 'imon_2ma_ua'):.3f} to {final:.3f} uA, within "
+                f"5 % (dashed) {figure(*run, 'imon_settle_us'):.3f} us after the step")
     ax[0].set_ylabel("VOUT, V")
-    ax[1].set_ylabel("IMON, uA")
+    ax[1].set_ylabel("IMON into 20 kOhm, 1 pF; uA")
     ax[1].set_xlabel("time from the step, us")
-    ax[0].set_title(f"IMON through a load step 2 to 20 mA, 10 ns edges, 200 pF, "
-                    f"IMON into 20 kOhm and 1 pF; {corner_words('tt')}")
+    ax[0].set_title(f"IMON through a load step 2 to 20 mA, 10 ns edges, 200 pF; "
+                    f"{corner_words('tt')}")
     save(fig, "imon_step.png", f"{RUNS}/ds_imon_step, tt")
 
 
