@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from trim import MID_CODE, TARGET, TrimError, trim  # noqa: E402
 
 TOP_LEVEL = Path("spice/scirail_ldo.spice")  # relative to the repository root
+OP_HINTS = Path("benches/op_hints.inc")      # the same, generated (make op-hints)
 
 # trim condition
 TRIM_CONDITION = {"vin": 1.5, "aux": 3.3, "dvdd": 1.2, "temp": 27.0, "iload": 2e-3}
@@ -29,46 +30,82 @@ HOLD_TEMP = (-40.0, 27.0, 105.0)
 HOLD_ILOAD = (0.1e-3, 20e-3)
 HOLD_DVDD = 1.2
 HELD_CONDITIONS = tuple(itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX, HOLD_ILOAD))
-# (VIN, AUX, load) in reading order, one transient a temperature. The load
-# only steps up: the NMOS follower cannot sink, so after a step down VOUT
-# falls only through the load and the divider into 200 pF (about 0.5 mV/us
-# at 0.1 mA). AUX steps up only at 20 mA: 3.0 to 3.6 V in 1 us at 0.1 mA
-# threw VOUT 150 mV up, then 100 mV down (-40 C, tt).
+# (VIN, AUX, load) in reading order, one transient a temperature, from the
+# trim condition at the kept code. The load only steps up after the first
+# step: the NMOS follower cannot sink, so after a step down VOUT falls only
+# through the load and the divider into 200 pF (about 0.5 mV/us at 0.1 mA).
+# AUX steps up only at 20 mA: 3.0 to 3.6 V in 1 us at 0.1 mA threw VOUT
+# 150 mV up, then 100 mV down (-40 C, tt).
 READING_ORDER = ((1.4, 3.6, 0.1e-3), (1.6, 3.6, 0.1e-3), (1.6, 3.0, 0.1e-3), (1.4, 3.0, 0.1e-3),
                  (1.4, 3.0, 20e-3), (1.6, 3.0, 20e-3), (1.6, 3.6, 20e-3), (1.4, 3.6, 20e-3))
+# IMON: the pin's resistor (IMON = v(imon) / RIMON), the ratio, and the added
+# reading at 27 C, the trim condition's supplies and the kept code, a step up
+# from 2 mA
+RIMON = 20e3
+IMON_RATIO = 1000
+IMON_ILOAD = 10e-3
 
 # times (s)
 T_RAMP = 1e-6     # cold start: supplies, VREF, IBIAS, EN and TRIM rise from 0 V
-T_START = 20e-6   # cold start to the end of its reading
-T_EDGE = 1e-6     # step of VIN, AUX, DVDD or load
-T_BIT = 10e-9     # step of a TRIM bit
+T_START = 20e-6   # cold start to the end of its reading, or to its first step
+# Starts from the operating point at full supplies: to the end of the first
+# reading, where the reading window and the settling window before it fit. A
+# cold start cost 1200 to 1400 points, most in its first 2 us, and 10 to 16 s
+# (three a part, 40 of its 62 s; tt); an operating point 0.2 to 1 s. Both
+# read VOUT within 0.1 uV (tt: 27 C at 2 mA, -40 and 105 C at 0.1 mA).
+T_OP_START = 3e-6
+T_QUIET = 0.2e-6  # end of a reading to the next step's start
+T_EDGE = 1e-6     # step of VIN, AUX or load
 HOLD = 7e-6       # start of a step to the end of its reading
-HOLD_AUX_STEP = 14e-6  # the same where AUX steps: VOUT moves again 4 to 10 us after AUX falls
-WINDOW = 1e-6     # VOUT averaged over the last WINDOW of a hold
+# the same where AUX or the load falls: VOUT moves again 4 to 10 us after AUX
+# falls. Where AUX rises at 20 mA, VOUT 5 us after the step's start read
+# within 0.4 uV of its value at 14 us (tt, -40, 27 and 105 C), so HOLD.
+HOLD_FALL = 14e-6
+WINDOW = 1e-6     # VOUT, IMON and the load current averaged over the last WINDOW of a hold
 EARLIER = 2e-6    # settling: against the window this much earlier
 T_STEP = 100e-9   # ngspice's print step
 T_MAX = 250e-9    # ngspice's largest step; 100 ns: readings within 1 uV, 40 % more points (tt, -40 C)
-T_END = 1e-3      # never reached: every transient ends halted
-# a step takes two resumes (design failures, F16). As read from the failed
-# runs, not proven: in the first Newton iteration after an alter, a B source
-# is linearised about the unaltered values, so an altered X_to entered with
-# the last edge's weight (1): the load or a supply jumped for that iteration,
-# and ngspice stalled at the halt ('timestep too small', 1e-19 s; tt, -40 C,
-# 0.1 to 20 mA). So the edge is first parked (X_from = the present setting,
-# the edge's start T_PARK away) for T_QUIET; X_to is then altered at weight 0,
-# and the edge starts T_QUIET later, with ngspice breakpoints at its corners
-# (a step across an unmarked corner stalled too).
-T_QUIET = 0.2e-6
-T_PARK = 1.0
-# largest step of each try; a stalled transient runs again from its cold start
+# largest step of each try; a stalled transient runs again from its start
 RETRY_T_MAX = (T_MAX, 10e-9, 2e-9)
+
+# Transients. Each reading of the trim is the start of its own transient, the
+# code applied from its start; the held readings are one transient a
+# temperature, its steps scheduled before it starts (PWL set points, with
+# their breakpoints: F5) and read after it ends. No transient is halted and
+# resumed: set points altered while halted stalled (design failures, F16),
+# and so did a resume far from the deck's nodesets ('timestep too small' at
+# node ibias; tt, AUX 3.6 V, no set point altered; it ran on in a deck
+# without them).
+# The operating point of the trim condition comes from the op-hints
+# nodesets, at the branch of the trim condition's AUX; the part's deck then
+# carries the part's own state there as nodesets (from op-hints nodesets an
+# operating point at ff_hot, -40 C failed after 85 s; from the part's own
+# 27 C state it took 0.8 s; with none, 6 s at tt).
+# the nodesets' set points of VOUT and IBIAS, as the loop deck's
+OP_HINTS_EXTRA = ".nodeset v(vout)=1.2 v(ibias)=0.81"
+# an operating point farther than this from 1.20 V is another DC state (off
+# or clamped, design failures, F8), and the transient starts cold instead:
+# the trim range is about 6 % each way
+OP_START_BAND = 0.10
+# The part's nodesets are those of the code at hand: from code 8's state at
+# the trim condition, a true and complement pair of each level-shifted TRIM
+# bit (its output and its latch) swapped where the code's bit differs, the
+# bit's DVDD-domain inverter output mirrored about DVDD; one deck a code
+# (ss_cold: the operating point at code 7 took 29 s from code 8's nodesets
+# and read VOUT 18 uV above the cold start's, another DC state; 0.9 s from
+# these, within 1 uV of the cold start's; 4.3 s at code 8 with none on the
+# bit nets)
+BIT_PAIRS = ("xldo.xldo.t{k}", "xldo.xldo.t{k}b"), ("xldo.xldo.xlshift.q_{k}", "xldo.xldo.xlshift.qb_{k}")
+BIT_INVERTER = "xldo.xldo.xlshift.inb_{k}"
+# nodes of the bench's own sources: no nodesets
+DRIVEN = re.compile(r"vin|aux|dvdd|vref|ramp|ramp_c|cold|trim[0-3]|t[0-3]|\w+_s")
 
 # 200 pF of cap_cmim at 1.5 fF/um2: 100 units of 36.515 um x 36.515 um (2.000 pF each)
 LOAD_CAP = "XCL vout 0 cap_cmim w=36.515e-6 l=36.515e-6 m=100"
 
-# 0 before v(t_step), 1 from v(t_step) + t on
-EDGE = "min(max((time-v(t_step))/{t},0),1)"
-SET_POINTS = ("vin", "aux", "dvdd", "iload", "t3", "t2", "t1", "t0")
+# set points: PWL (VIN, AUX, DVDD, load) or DC (TRIM bits), altered before a transient starts
+SCHEDULED = ("vin", "aux", "dvdd", "iload")
+BITS = ("t3", "t2", "t1", "t0")
 
 DECK = """\
 * scirail trim bench: one part, trimmed at 27 C and held over supply, temperature and load
@@ -77,35 +114,38 @@ DECK = """\
 .include "{top}"
 .option method=gear reltol=1e-4
 
-* cold start
-VRAMP ramp 0 PWL(0 0 {t_ramp} 1)
-* set points, altered while halted: X_from to X_to from v(t_step) on; the
-* edge is written into each source, not a node of its own, so that no
-* iterate sees an altered set point through an unaltered edge
-VT_STEP t_step 0 DC 0
+* cold start (VCOLD 1) or start from the operating point at full supplies
+* (VCOLD 0); the ramp's corners come from its PWL, with breakpoints (F5)
+VRAMP ramp_c 0 PWL(0 0 {t_ramp} 1)
+VCOLD cold 0 DC 1
+BRAMP ramp 0 V=1-v(cold)*(1-v(ramp_c))
+* set points, each transient's steps in their PWL
 {set_points}
-BVIN vin 0 V=v(ramp)*(v(vin_from)+(v(vin_to)-v(vin_from))*{edge})
-BAUX aux 0 V=v(ramp)*(v(aux_from)+(v(aux_to)-v(aux_from))*{edge})
-BDVDD dvdd 0 V=v(ramp)*(v(dvdd_from)+(v(dvdd_to)-v(dvdd_from))*{edge})
-VREF vref 0 PWL(0 0 {t_ramp} 0.6)
+BVIN vin 0 V=v(ramp)*v(vin_s)
+BAUX aux 0 V=v(ramp)*v(aux_s)
+BDVDD dvdd 0 V=v(ramp)*v(dvdd_s)
+BVREF vref 0 V=0.6*v(ramp)
 * 10 uA into the IBIAS pin
-IBIAS 0 ibias PWL(0 0 {t_ramp} 10u)
+BIBIAS 0 ibias I=10u*v(ramp)
 * TRIM3..0 at DVDD or 0; EN tied to DVDD
-BTRIM3 trim3 0 V=v(dvdd)*(v(t3_from)+(v(t3_to)-v(t3_from))*{bit})
-BTRIM2 trim2 0 V=v(dvdd)*(v(t2_from)+(v(t2_to)-v(t2_from))*{bit})
-BTRIM1 trim1 0 V=v(dvdd)*(v(t1_from)+(v(t1_to)-v(t1_from))*{bit})
-BTRIM0 trim0 0 V=v(dvdd)*(v(t0_from)+(v(t0_to)-v(t0_from))*{bit})
+BTRIM3 trim3 0 V=v(dvdd)*v(t3)
+BTRIM2 trim2 0 V=v(dvdd)*v(t2)
+BTRIM1 trim1 0 V=v(dvdd)*v(t1)
+BTRIM0 trim0 0 V=v(dvdd)*v(t0)
 
 xldo vin aux dvdd 0 vout vref ibias dvdd trim3 trim2 trim1 trim0 imon scirail_ldo
 * IMON pin into the lane's telemetry input, 20 kOhm and 1 pF to VSS
-RIMON imon 0 20k
+RIMON imon 0 {rimon:g}
 CIMON imon 0 1p
 
-* 200 pF cap_cmim; a load with compliance: the set point near 1.2 V, zero at 0 V
+* 200 pF cap_cmim; a load with compliance: the set point near 1.2 V, zero at
+* 0 V; VSENSE reads the current it draws
 {load_cap}
-Bload vout 0 I=(v(iload_from)+(v(iload_to)-v(iload_from))*{edge})*tanh(max(v(vout),0)/50m)
+VSENSE vout vload DC 0
+Bload vload 0 I=v(iload_s)*tanh(max(v(vout),0)/50m)
 
-.save v(vout)
+{nodesets}
+{save}
 .end
 """
 
@@ -164,8 +204,9 @@ class Ngspice:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self.lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
-        self.lib.ngSpice_SetBkpt.restype = ctypes.c_bool
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
                               self._callbacks[3], None)
 
@@ -198,16 +239,44 @@ class Ngspice:
             raise kind(f"'{line}' failed: {why}")
         return printed
 
-    def breakpoint(self, time: float) -> None:
-        self.log.write(f"> (breakpoint at {time:.12g} s)\n")
-        if not self.lib.ngSpice_SetBkpt(time):
-            raise SimulationFailed(f"ngspice refused a breakpoint at {time:g} s")
-
     def vector(self, name: str) -> np.ndarray:
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.v_realdata or info.contents.v_length <= 0:
             raise SimulationFailed(f"no vector {name}")
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(info.contents.v_length,)).copy()
+
+    def vector_names(self) -> list[str]:
+        """The names of the current plot's vectors."""
+        plot = self.lib.ngSpice_CurPlot()
+        names = self.lib.ngSpice_AllVecs(plot) if plot else None
+        if not names:
+            raise SimulationFailed("no current plot")
+        found = []
+        for index in itertools.count():
+            if index > 1_000_000:
+                raise SimulationFailed("the plot's name list does not end")
+            if not names[index]:
+                return found
+            found.append(names[index].decode())
+        raise AssertionError("unreachable")
+
+
+def op_hints(aux: float) -> str:
+    """The op-hints nodesets at the branch of this AUX, as .nodeset lines."""
+    text = re.sub(r"\n\+", " ", OP_HINTS.read_text())
+    body = " ".join(line.removeprefix(".nodeset") for line in text.splitlines() if line.startswith(".nodeset"))
+    form = re.compile(r"v\(([^()\s]+)\)=\{vaux<([\d.]+) \? (\S+) : vaux>([\d.]+) \? (\S+) : ([^\s}]+)\}")
+    chosen = []
+    for m in form.finditer(body):
+        name, low, v_low, high, v_high, v_mid = m.groups()
+        value = v_low if aux < float(low) else v_high if aux > float(high) else v_mid
+        chosen.append(f".nodeset v({name})={value}")
+    rest = form.sub("", body).strip()
+    if rest:
+        raise SimulationFailed(f"{OP_HINTS}: an entry not of the op-hints form: {rest[:80]}")
+    if len(chosen) < 50:
+        raise SimulationFailed(f"{OP_HINTS}: only {len(chosen)} nodesets")
+    return "\n".join(chosen + [OP_HINTS_EXTRA])
 
 
 def start_up_file(ng: Ngspice) -> None:
@@ -234,153 +303,199 @@ def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float)
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
 
 
-class Transient:
-    """One transient at one temperature: a cold start, then a step to each
-    further setting; VOUT read at the end of each hold."""
+class Reading(NamedTuple):
+    vout: float   # V
+    imon: float   # A, v(imon) / RIMON
+    iload: float  # A, through VSENSE
+    drift: float  # VOUT against the window EARLIER before, % of 1.20 V
 
-    def __init__(self, ng: Ngspice, temp: float, first: Setting, t_max: float):
-        self.ng = ng
-        self.temp = temp
-        self.setting = first
-        self.t_end = T_START
-        self.unsettled_max_pct = 0.0
-        ng.command("destroy all")
-        self._clear_stops()
-        ng.command(f"option temp={temp:g}")
-        self._set("from", first, 0.0)
-        self._set("to", first, 0.0)
-        # after a halted transient ngspice warns that this stop lies in the past, and keeps it
-        ng.command(f"stop when time > {self.t_end:.12g}")
-        ng.command(f"tran {T_STEP:g} {T_END:g} 0 {t_max:g}")
-        self.vout = self._read()
 
-    def _clear_stops(self) -> None:
-        status = self.ng.command("status")
-        for number in re.findall(r"(?m)^(?:stdout\s+)?(\d+)\s+stop\b", status):
-            self.ng.command(f"delete {number}")
+def hold(before: Setting, after: Setting) -> float:
+    return HOLD_FALL if after.aux < before.aux or after.iload < before.iload else HOLD
 
-    def _set(self, end: str, setting: Setting, t_step: float) -> None:
-        for name, value in setting.values().items():
-            self.ng.command(f"alter v{name}_{end} dc={value:.12g}")
-        self.ng.command(f"alter vt_step dc={t_step:.12g}")
 
-    def _resume(self, until: float) -> None:
-        self._clear_stops()
-        self.ng.command(f"stop when time > {until:.12g}")
-        self.ng.command("resume")
-        self.halted = self._halted_after(until)
+def read_at(ng: Ngspice, t_end: float) -> Reading:
+    """VOUT, IMON and the load current over the WINDOW before t_end; VOUT's
+    settling against the window EARLIER before."""
+    time = ng.vector("time")
+    traces = {name: ng.vector(name) for name in ("v(vout)", "v(imon)", "i(vsense)")}
+    for name, values in traces.items():
+        if len(values) != len(time) or not np.all(np.isfinite(values)):
+            raise SimulationFailed(f"{name} is not a trace of finite values")
+    vout = traces["v(vout)"]
+    if np.max(np.abs(vout)) > 10:
+        raise SimulationFailed(f"VOUT is not a physical voltage (largest {np.max(np.abs(vout)):g} V)")
+    start = t_end - WINDOW
 
-    def _halted_after(self, until: float) -> float:
-        time = self.ng.vector("time")
-        if time[-1] < until or time[-1] > until + 1.01 * T_MAX:
-            raise SimulationFailed(f"the transient halted at {time[-1]:g} s, not just after {until:g} s")
-        return float(time[-1])
+    def mean(values, at=start):
+        return window_mean(time, values, at, at + WINDOW)
 
-    def _read(self) -> float:
-        self.halted = self._halted_after(self.t_end)
-        time, vout = self.ng.vector("time"), self.ng.vector("v(vout)")
-        if not np.all(np.isfinite(vout)) or np.max(np.abs(vout)) > 10:
-            raise SimulationFailed(f"VOUT is not a physical voltage (largest {np.max(np.abs(vout)):g} V)")
-        value = window_mean(time, vout, self.t_end - WINDOW, self.t_end)
-        earlier = window_mean(time, vout, self.t_end - EARLIER - WINDOW, self.t_end - EARLIER)
-        self.drift = abs(value - earlier) / TARGET * 100
-        return value
+    value = mean(vout)
+    drift = abs(value - mean(vout, start - EARLIER)) / TARGET * 100
+    return Reading(value, mean(traces["v(imon)"]) / RIMON, mean(traces["i(vsense)"]), drift)
 
-    def step(self, setting: Setting) -> float:
-        """Park the edge, step the set points, hold, read."""
-        self._set("from", self.setting, T_PARK)
-        self._resume(self.halted + T_QUIET)
-        t_step = self.halted + T_QUIET
-        self._set("to", setting, t_step)
-        for time in (t_step, t_step + T_BIT, t_step + T_EDGE):
-            self.ng.breakpoint(time)
-        self.t_end = t_step + (HOLD_AUX_STEP if setting.aux != self.setting.aux else HOLD)
-        self.setting = setting
-        self._resume(self.t_end)
-        self.vout = self._read()
-        return self.vout
+
+def started(ng: Ngspice) -> bool:
+    """A transient with time points: not an operating point that failed."""
+    try:
+        return len(ng.vector("time")) > 1
+    except SimulationFailed:
+        return False
+
+
+def set_up(ng: Ngspice, temp: float, first: Setting, steps: list[Setting], cold: bool) -> list[float]:
+    """Temperature, start, code and the scheduled steps of a new transient;
+    gives the end of each reading: the start's where there are no steps,
+    each step's otherwise."""
+    ng.command("destroy all")
+    ng.command(f"option temp={temp:g}")
+    ng.command(f"alter vcold dc={int(cold)}")
+    for name in BITS:
+        ng.command(f"alter v{name} dc={first.values()[name]:g}")
+    t_end = T_START if cold else T_OP_START
+    ends = [] if steps else [t_end]
+    corners = {name: [(0.0, first.values()[name])] for name in SCHEDULED}
+    previous = first
+    for setting in steps:
+        if setting.code != first.code:
+            raise SimulationFailed("a scheduled step changes the code")
+        t_step = t_end + T_QUIET
+        for name in SCHEDULED:
+            was, now = previous.values()[name], setting.values()[name]
+            if now != was:
+                corners[name] += [(t_step, was), (t_step + T_EDGE, now)]
+        t_end = t_step + hold(previous, setting)
+        ends.append(t_end)
+        previous = setting
+    for name, points in corners.items():
+        text = " ".join(f"{t:.12g} {v:.12g}" for t, v in points + [(t_end + 1.0, points[-1][1])])
+        ng.command(f"alter @v{name}_s[pwl] = [ {text} ]")
+    return ends
 
 
 class Bench:
-    def __init__(self, ng: Ngspice):
+    def __init__(self, ng: Ngspice, write, state: dict[str, float] | None, state_code: int):
         self.ng = ng
+        self.write = write  # write(name, nodesets) gives the path of a deck
+        self.state, self.state_code = state, state_code
+        self.op_starts = state is not None
+        self.deck_code: int | None = None
         self.count = 0
         self.unsettled_max_pct = 0.0
         self.retries = 0
+        self.cold_starts = 0
 
-    def report(self, run: Transient, what: str = "reading") -> None:
-        s = run.setting
-        print(f"{what}: code {s.code:2d}, VIN {s.vin:.2f} V, AUX {s.aux:.2f} V, DVDD {s.dvdd:.2f} V, "
-              f"{run.temp:+5.0f} C, load {s.iload * 1e3:5.2f} mA: VOUT {run.vout:.6f} V "
-              f"({(run.vout / TARGET - 1) * 100:+.3f} %), settling {run.drift:.4f} %, "
-              f"t {run.t_end * 1e6:.1f} us", flush=True)
-        if what == "reading":
-            run.unsettled_max_pct = max(run.unsettled_max_pct, run.drift)
+    def run(self, temp: float, first: Setting, steps: list[Setting], t_max: float,
+            cold: bool = False) -> list[Reading]:
+        """One transient from the first setting through the scheduled steps:
+        from the operating point, or cold where there is none, or where it is
+        not the regulating state."""
+        cold = cold or not self.op_starts
+        self.deck(first.code)
+        ends = set_up(self.ng, temp, first, steps, cold)
+        try:
+            self.ng.command(f"tran {T_STEP:g} {ends[-1]:.12g} 0 {t_max:g}")
+        except SimulationFailed as failure:
+            if cold or started(self.ng):
+                raise
+            print(f"start at {temp:+g} C: no operating point ({failure}); a cold start instead", flush=True)
+            return self.run(temp, first, steps, t_max, cold=True)
+        time, vout = self.ng.vector("time"), self.ng.vector("v(vout)")
+        if abs(time[-1] - ends[-1]) > 1e-12:
+            raise SimulationFailed(f"the transient ended at {time[-1]:g} s, not at {ends[-1]:g} s")
+        if not cold and abs(vout[0] / TARGET - 1) > OP_START_BAND:
+            print(f"start at {temp:+g} C: operating point with VOUT {vout[0]:.4f} V, not the "
+                  f"regulating state; a cold start instead", flush=True)
+            return self.run(temp, first, steps, t_max, cold=True)
+        self.cold_starts += cold
+        readings = []
+        for setting, t_end in zip(steps or [first], ends):
+            reading = read_at(self.ng, t_end)
+            start = "cold start" if cold else "operating point"
+            print(f"reading: code {setting.code:2d}, VIN {setting.vin:.2f} V, AUX {setting.aux:.2f} V, "
+                  f"DVDD {setting.dvdd:.2f} V, {temp:+5.0f} C, load {setting.iload * 1e3:5.2f} mA: "
+                  f"VOUT {reading.vout:.6f} V ({(reading.vout / TARGET - 1) * 100:+.3f} %), "
+                  f"settling {reading.drift:.4f} %, IMON {reading.imon * 1e6:.4f} uA, "
+                  f"load read {reading.iload * 1e3:.5f} mA, t {t_end * 1e6:.1f} us from {start}",
+                  flush=True)
+            readings.append(reading)
+        return readings
+
+    def deck(self, code: int) -> None:
+        """The part's deck with this code's nodesets, or with none."""
+        if self.deck_code is not None and (code == self.deck_code or not self.op_starts):
+            return
+        if self.deck_code is not None:
+            self.ng.command("remcirc")
+        sets = nodesets(self.state, self.state_code, code) if self.op_starts else ""
+        self.ng.command(f"source {self.write(f'trim_{code}.sp' if self.op_starts else 'trim.sp', sets)}")
+        self.deck_code = code
 
     def tries(self, temp: float, body):
         """body(t_max) with each largest step until one runs without a stall;
         its readings count only then."""
         for attempt, t_max in enumerate(RETRY_T_MAX):
             try:
-                result, run, count = body(t_max)
+                readings = body(t_max)
             except Stalled:
                 if attempt == len(RETRY_T_MAX) - 1:
                     raise
                 self.retries += 1
-                print(f"transient at {temp:g} C stalled; again from the cold start with a largest step "
+                print(f"transient at {temp:g} C stalled; again from its start with a largest step "
                       f"of {RETRY_T_MAX[attempt + 1]:g} s", flush=True)
                 continue
-            self.count += count
-            self.unsettled_max_pct = max(self.unsettled_max_pct, run.unsettled_max_pct)
-            return result
+            self.count += len(readings)
+            self.unsettled_max_pct = max([self.unsettled_max_pct] + [r.drift for r in readings])
+            return readings
         raise AssertionError("unreachable")
 
-    def held(self, run: Transient, code: int) -> dict[tuple, float]:
-        values = {}
-        for vin, aux, iload in READING_ORDER:
-            setting = Setting(code, vin, aux, HOLD_DVDD, iload)
-            if run.setting != setting:
-                run.step(setting)
-            self.report(run)
-            values[(run.temp, vin, aux, iload)] = run.vout
-        return values
+    def one(self, temp: float, setting: Setting) -> Reading:
+        """One reading, at the start of its own transient."""
+        return self.tries(temp, lambda t_max: self.run(temp, setting, [], t_max))[0]
 
-    def trimmed_at_27(self, t_max: float):
-        """The trim, then the held readings at 27 C, in one transient."""
+    def held_at(self, temp: float, code: int) -> dict[tuple, Reading]:
+        """The held readings at one temperature: from the trim condition at
+        the kept code, each step of READING_ORDER scheduled, one transient."""
         c = TRIM_CONDITION
-        mid = Setting(MID_CODE, c["vin"], c["aux"], c["dvdd"], c["iload"])
-        run = None
+        first = Setting(code, c["vin"], c["aux"], HOLD_DVDD, c["iload"])
+        steps = [Setting(code, vin, aux, HOLD_DVDD, iload) for vin, aux, iload in READING_ORDER]
+        readings = self.tries(temp, lambda t_max: self.run(temp, first, steps, t_max))
+        return {(temp, s.vin, s.aux, s.iload): r for s, r in zip(steps, readings)}
 
-        def read(code: int) -> float:
-            nonlocal run
-            if run is None:
-                if code != MID_CODE:
-                    raise SimulationFailed(f"the trim's first reading is code {code}, not {MID_CODE}")
-                run = Transient(self.ng, c["temp"], mid, t_max)
-            else:
-                run.step(mid._replace(code=code))
-            self.report(run)
-            return run.vout
 
-        try:
-            result = trim(read)
-        except TrimError as failure:
-            # a stall comes back from trim() as a missing reading
-            if isinstance(failure.__cause__, Stalled):
-                raise failure.__cause__ from None
-            raise
-        if result.code < run.setting.code:
-            # VOUT falls a step here at 2 mA, not at 0.1 mA; not a reading
-            run.step(mid._replace(code=result.code))
-            self.report(run, "kept code")
-        values = self.held(run, result.code)
-        return (result, values), run, len(result.readings) + len(values)
+def part_state(ng: Ngspice, setting: Setting, temp: float) -> dict[str, float]:
+    """The operating point at this setting: every node but the bench's own
+    sources and the devices' internal nodes."""
+    set_up(ng, temp, setting, [], cold=False)
+    ng.command("op")
+    state = {}
+    for name in ng.vector_names():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or "(" in node or node in ("time", "v-sweep") or DRIVEN.fullmatch(node):
+            continue
+        state[node] = float(ng.vector(name)[-1])
+    if "vout" not in state or len(state) < 50:
+        raise SimulationFailed(f"the operating point holds {len(state)} nodes")
+    print(f"operating point at {temp:+g} C, code {setting.code}, {setting.iload * 1e3:g} mA: "
+          f"VOUT {state['vout']:.6f} V, {len(state)} nodes kept as nodesets", flush=True)
+    return state
 
-    def held_at(self, temp: float, code: int, t_max: float):
-        vin, aux, iload = READING_ORDER[0]
-        run = Transient(self.ng, temp, Setting(code, vin, aux, HOLD_DVDD, iload), t_max)
-        values = self.held(run, code)
-        return values, run, len(values)
+
+def nodesets(state: dict[str, float], state_code: int, code: int) -> str:
+    """The state's nodesets, its TRIM bit nets set to this code's bits."""
+    state = dict(state)
+    for k in range(4):
+        if (code >> k) & 1 == (state_code >> k) & 1:
+            continue
+        names = [name.format(k=k) for pair in BIT_PAIRS for name in pair] + [BIT_INVERTER.format(k=k)]
+        missing = [name for name in names if name not in state]
+        if missing:
+            raise SimulationFailed(f"no TRIM bit net {missing[0]} in the operating point")
+        for true, complement in BIT_PAIRS:
+            a, b = true.format(k=k), complement.format(k=k)
+            state[a], state[b] = state[b], state[a]
+        state[BIT_INVERTER.format(k=k)] = HOLD_DVDD - state[BIT_INVERTER.format(k=k)]
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items()))
 
 
 # environment, from the sign-off: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
@@ -392,31 +507,65 @@ def main() -> int:
     header = Path(env["SIGNOFF_HEADER"]).resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
     top = TOP_LEVEL.resolve()
-    for path in (header, netlist, top):
+    for path in (header, netlist, top, OP_HINTS):
         if not path.is_file():
             print(f"trim bench: no file {path}", file=sys.stderr)
             return 2
-    deck = folder / "trim.sp"
     c = TRIM_CONDITION
-    first = Setting(MID_CODE, c["vin"], c["aux"], c["dvdd"], c["iload"]).values()
-    set_points = "\n".join(f"V{name.upper()}_{end.upper()} {name}_{end} 0 DC {first[name]:g}"
-                           for name in SET_POINTS for end in ("from", "to"))
-    deck.write_text(DECK.format(header=header, netlist=netlist, top=top, t_ramp=f"{T_RAMP:g}",
-                                edge=EDGE.format(t=f"{T_EDGE:g}"), bit=EDGE.format(t=f"{T_BIT:g}"),
-                                set_points=set_points, load_cap=LOAD_CAP))
-    print(f"trim bench: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED') or '-'}, "
-          f"deck {deck.name}, ngspice log trim_ngspice.log", flush=True)
+    mid = Setting(MID_CODE, c["vin"], c["aux"], c["dvdd"], c["iload"])
+    values = mid.values()
+    set_points = "\n".join([f"V{name.upper()}_S {name}_s 0 PWL(0 {values[name]:g} 1 {values[name]:g})"
+                            for name in SCHEDULED] +
+                           [f"V{name.upper()} {name} 0 DC {values[name]:g}" for name in BITS])
 
-    os.chdir(folder)
+    def write(name: str, nodesets: str, save: str = ".save v(vout) v(imon) i(vsense)") -> Path:
+        deck = folder / name
+        deck.write_text(DECK.format(header=header, netlist=netlist, top=top, t_ramp=f"{T_RAMP:g}",
+                                    set_points=set_points, load_cap=LOAD_CAP, rimon=RIMON,
+                                    nodesets=nodesets, save=save))
+        return deck
+
+    print(f"trim bench: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED') or '-'}, "
+          f"decks trim_hints.sp and trim_CODE.sp, ngspice log trim_ngspice.log", flush=True)
     ng = Ngspice(folder / "trim_ngspice.log")
-    bench = Bench(ng)
     try:
+        hints = op_hints(c["aux"])
         start_up_file(ng)
-        ng.command(f"source {deck}")
-        trimmed, at = bench.tries(TRIM_CONDITION["temp"], bench.trimmed_at_27)
+        os.chdir(folder)
+        # the trim condition's operating point, every node saved, in a deck of its own
+        ng.command(f"source {write('trim_hints.sp', hints, '.save all')}")
+        try:
+            state = part_state(ng, mid, c["temp"])
+        except SimulationFailed as failure:
+            # no nodesets then, and every transient starts cold
+            print(f"no operating point from the op-hints nodesets ({failure}); every transient "
+                  f"starts cold", flush=True)
+            state = None
+        ng.command("remcirc")
+        bench = Bench(ng, write, state, mid.code)
+        readings: dict[int, Reading] = {}
+
+        def read(code: int) -> float:
+            readings[code] = bench.one(c["temp"], mid._replace(code=code))
+            return readings[code].vout
+
+        try:
+            trimmed = trim(read)
+        except TrimError as failure:
+            # a failed simulation comes back from trim() as a missing reading
+            if isinstance(failure.__cause__, SimulationFailed):
+                raise failure.__cause__ from None
+            raise
+        verify = readings[trimmed.code]
+        # the 10 mA reading: a step up from the trim condition, whose operating
+        # point the deck's nodesets hold (from an operating point at 10 mA, 3
+        # of 40 samples at tt found none and started cold; run T-f1)
+        kept = mid._replace(code=trimmed.code)
+        at_10ma = bench.tries(c["temp"], lambda t_max: bench.run(c["temp"], kept,
+                                                                  [kept._replace(iload=IMON_ILOAD)], t_max))[0]
+        at: dict[tuple, Reading] = {}
         for temp in HOLD_TEMP:
-            if temp != TRIM_CONDITION["temp"]:
-                at.update(bench.tries(temp, lambda t_max: bench.held_at(temp, trimmed.code, t_max)))
+            at.update(bench.held_at(temp, trimmed.code))
     except (SimulationFailed, TrimError) as failure:
         print(f"trim bench failed: {failure}", file=sys.stderr)
         return 1
@@ -426,19 +575,27 @@ def main() -> int:
 
     # figures: errors and moves in % of 1.20 V, the error at each load apart
     # (design review R8)
-    held = [at[c] for c in HELD_CONDITIONS]
+    held = [at[c].vout for c in HELD_CONDITIONS]
     worst = max(abs(v / TARGET - 1) * 100 for v in held)
     by_load = {load: max(abs(v / TARGET - 1) * 100 for v, c in zip(held, HELD_CONDITIONS) if c[3] == load)
                for load in HOLD_ILOAD}
-    load_move = max(abs(at[(t, vi, a, max(HOLD_ILOAD))] - at[(t, vi, a, min(HOLD_ILOAD))]) / TARGET * 100
-                    for t, vi, a in itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX))
+    load_move = max(abs(at[(t, vi, a, max(HOLD_ILOAD))].vout - at[(t, vi, a, min(HOLD_ILOAD))].vout)
+                    / TARGET * 100 for t, vi, a in itertools.product(HOLD_TEMP, HOLD_VIN, HOLD_AUX))
+    # IMON against the load current read: gain error at 2 mA (the trim's
+    # verify reading), 10 mA and the held 20 mA readings; offset at 0.1 mA
+    gain = [verify, at_10ma] + [at[c] for c in HELD_CONDITIONS if c[3] == max(HOLD_ILOAD)]
+    gain_error = max(abs(r.imon * IMON_RATIO / r.iload - 1) * 100 for r in gain)
+    offset = max(abs(at[c].imon - at[c].iload / IMON_RATIO) * 1e6 for c in HELD_CONDITIONS
+                 if c[3] == min(HOLD_ILOAD))
     for name, value in (("vout_error_pct", worst), ("pretrim_error_pct", trimmed.pretrim_error_pct),
                         ("vout_error_light_pct", by_load[min(HOLD_ILOAD)]),
                         ("vout_error_heavy_pct", by_load[max(HOLD_ILOAD)]),
                         ("load_move_pct", load_move),
                         ("trim_code", trimmed.code), ("vout_trim_error_pct", trimmed.final_error_pct),
                         ("trim_reads", len(trimmed.readings)), ("readings", bench.count),
-                        ("unsettled_max_pct", bench.unsettled_max_pct), ("retried_readings", bench.retries)):
+                        ("unsettled_max_pct", bench.unsettled_max_pct), ("retried_readings", bench.retries),
+                        ("cold_starts", bench.cold_starts),
+                        ("imon_gain_error_pct", gain_error), ("imon_offset_ua", offset)):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

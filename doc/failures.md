@@ -239,6 +239,30 @@ around it; not a bench of the project, not kept.
   ss_cold, ss_hot, ff_hot and 4 mismatch samples at tt then ran with no
   retry.
 
+### 4.3 F21. Resumes far from the deck's nodesets stalled
+- Seen: the trim bench with its transients started from the operating point
+  (the part's own state at the trim condition as nodesets in its deck, the
+  steps parked and resumed as F16; run T-d1, tt): each held transient, at
+  -40, 27 and 105 C, stopped at its first resume ('timestep too small ...
+  trouble with node ibias', 3e-19 s) and ran only again from its start with
+  a 10 ns largest step, 138 s of user CPU for the part. Halted 3 us after
+  its start at AUX 3.6 V, a transient stalled at a plain resume with no set
+  point altered; at AUX 3.0 and 3.3 V it ran on, and so it did at 3.6 V in a
+  deck without the nodesets (run T-d2). Initial conditions in place of the
+  nodesets stalled the same way (run T-d4).
+- Cause, as far as the runs show: at a resume ngspice pulls the nodes toward
+  their nodesets (or initial conditions) again, and a state far from them
+  (the AUX-referenced nets 0.3 V away) is not reached within a step.
+- Fix: no transient halts. Each trim reading starts a transient of its own
+  at its code; the held readings are one transient a temperature from the
+  trim condition, their steps scheduled before it starts as PWL set points
+  (with breakpoints) and read after it ends, so F16's parking is no longer
+  needed. The deck's nodesets are those of the code at hand (the TRIM bit
+  nets swapped), one deck a code. tt, ss_cold, ss_hot, ff_hot and 40
+  samples at tt then ran with no retry and no cold start (run T-f2), every
+  reading within 1 uV of the halted bench's (run T-b: the four corners and
+  samples 1 to 4).
+
 ## 5. Model
 
 ### 5.1 F17. Steps from light load undershoot beyond 180 mV
