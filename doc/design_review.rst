@@ -69,6 +69,30 @@ design_review.rst: the review table
     7e0e387, 2026-12-25: ``make check``, as W3.
 22. **W11**: CI (``.ci/run``, empty HOME) on a clean clone at commit
     7f273e8, 2026-12-25: ``make check``, as W3.
+23. **S-im**: ngspice decks of imon alone, with ideal stand-ins for the
+    pass device's sense fingers, VIN, AUX and the bias, in a scratch folder,
+    while imon was designed (before commit 5c2f28d), 2026-12-25.
+24. **S-imon**: ``signoff sim signoff/scirail.toml`` imon, imon_step,
+    imonloop (0.1 and 20 mA), the six sequencing benches and iq at tt,
+    ss_cold, ss_hot and ff_hot, at commit 5c2f28d, the core drawn and
+    extracted, 2026-12-25.
+25. **M-1**: ``signoff sim signoff/scirail.toml model --corner tt`` at
+    commit bbcb768, the core drawn and extracted, 2026-12-25.
+26. **A-b0, A-b1**: ``signoff sim signoff/scirail.toml wakeup`` at tt,
+    ss_cold, ss_hot and ff_hot at commit d7536b8 (the wakeup bench printing
+    the VOUT fall, before the fix of design failures F20), 2026-12-25.
+27. **A-f1**: the same at commit 50998c1 (BOOST = CMPB), 2026-12-25.
+28. **A-f2**: the wakeup deck of ``signoff sim signoff/scirail.toml wakeup
+    --corner tt`` at commit 9100def, rerun by ngspice with VG, VRAMP, OFF
+    and BIAS_OK saved, 2026-12-25.
+29. **C-rec**: ``make tbc-record`` at commit f57c055: load_step at tt and
+    ss_hot on the core's schematic with the TBC as designed, with both
+    plates on AMPOUT and with four times its area, 2026-12-25.
+30. **D-all**: the benches of ``make datasheet`` (ds_load_step, ds_psr,
+    ds_loop, ds_wakeup, ds_imon_step at tt; ds_trimcurve and ds_imon at
+    four corners) and doc/curves.py at commit 5859a29, 2026-12-25.
+31. **W12**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    bfd84a8 (before IMON), 2026-12-25, timed for the cost comparison.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.
@@ -76,8 +100,10 @@ core extracted and the other blocks from their schematics.
 2. Findings
 ===========
 
-1. Rows: the design review of the plan, findings R1 to R8 (first round) and
-   R9 to R13 (second round); the second review of the plan, case 1.
+1. Rows: the design review of the plan, findings R1 to R8 (first round),
+   R9 to R13 (second round) and R14 to R20 (third round; R19 and R20 are
+   shown with the drawn pass device, the next issue); the second review of
+   the plan, case 1.
 2. Failing case: as the review gave it, by reading; its figures are the
    review's estimates, not runs.
 3. Severity: high where the failing case breaks a locked row or the
@@ -314,6 +340,91 @@ core extracted and the other blocks from their schematics.
        w 0.5 um, l 12.7 um, as its schematic; the test fails on a copy of
        the netlist with l 13.2 um (an edit of a copy, commit ef4b3de)
      - W2
+
+   * - R14 the model's planted slip can fail no row
+     - model_worst_undershoot is 297.98 mV against 180 mV without any
+       slip, so the pull-up slip (374.23 mV) cannot be counted as caught
+     - medium
+     - the record row keeps its limit, gets out_of_reach with the records
+       of S-r11 and S-pu (design failures, F17) and stays printed as
+       unmet; a second project row, model_step_undershoot, holds the
+       model's undershoot on load_step's step (2 to 20 mA, 10 ns) to
+       180 mV at tt, with a second entry of the same slip against it
+     - the row model_step_undershoot and the fault entry
+       pullup_gate_on_bias_model_step
+     - «R14FIG»
+     - «R14RUN»
+   * - R15 the TBC does nothing measurable
+     - load_step on the schematic: undershoot at ss_hot 169.01 mV as drawn,
+       169.20 mV with both TBC plates on AMPOUT, 168.92 mV at four times its
+       area
+     - low
+     - recorded by ``make tbc-record`` (What the transient-boost capacitor
+       contributes, section 2); the datasheet says what the TBC contributes
+       (section 4.6); making it count belongs with the stretch rows
+     - the record: load_step at tt and ss_hot on the core's schematic,
+       TBC as designed, both plates on AMPOUT, four times its area (m=4)
+     - undershoot tt 134.57 / 134.77 / 134.45 mV, ss_hot 170.46 / 170.52 /
+       170.27 mV; release overshoot tt 140.16 / 145.59 / 136.44 mV, ss_hot
+       157.14 / 159.22 / 155.68 mV; VG dip within 0.15 mV; settling after
+       the release tt 0.233 / 0.181 / 0.053 us, ss_hot 0.284 / 0.224 /
+       0.074 us
+     - C-rec
+   * - R16 one sense finger cannot meet the IMON gain row over 40 samples
+     - one finger's threshold sigma of 3.3 mV gives IMON a sigma of about
+       8 % at 2 mA; all 40 samples within 10 % has a chance near 1e-4
+     - high
+     - MS is ten fingers of the pass unit (K = 100) in the pass cell, drain
+       SD; a 99:10 PMOS mirror gives ILOAD / 1000 at the pin
+     - the trim bench's IMON readings (2 mA at trim, 10 mA at 27 C, 0.1 and
+       20 mA held): row imon_gain at every corner, imon_gain_mismatch over
+       the 40 samples at tt
+     - «R16FIG»
+     - «R16RUN»
+   * - R17 the sense branch is a path from AUX into VOUT and the IMON pin
+     - seq_vin_last_100us at ff_hot: below about 1.25 V of VIN the loop
+       drives VG toward AUX, MC opens and MS carries mA from AUX into VOUT;
+       a 1:1 mirror takes the IMON pin to AUX
+     - high
+     - the OTA's PMOS input reaches 0.9 V; MC's current limited to about
+       400 uA, twice its 20 mA value (design failures, F21); every
+       sequencing bench prints the peak IMON pin voltage
+     - the rows seq_*_imon (peak IMON pin voltage, at most 1.0 V) in the
+       six sequencing benches, every corner
+     - «R17FIG»
+     - «R17RUN»
+   * - R18 the IMON rows break a cost budget that already fails
+     - 40 new mismatch runs for the gain row would add about 15
+       core-minutes to a run of 72 to 91
+     - medium
+     - the trim bench reads IMON at points that it already settles, with
+       one 10 mA reading added at 27 C; its own work cut «R18CUT»; the
+       pin's compliance at four corners only (bench imon)
+     - the README's cost: CI on a clean clone at the old commit and the
+       new one, one after the other on one machine
+     - «R18FIG»
+     - W12, «R18RUN»
+   * - R19 the drawn pass device's dropout row cannot fail
+     - with VG at AUX - 0.35 V the pass device is deep in triode; no drawn
+       strap changes its drop with capacitance-only extraction
+     - medium
+     - the pass device's row is its effective gate capacitance at 20 mA,
+       at most 18 pF (the buffer's budget)
+     - that row in signoff/pass.toml on the extracted pass device: not
+       built yet, with the drawn pass device (next issue)
+     - not run
+     - none
+   * - R20 sensing VOUT at the array's centre moves the regulation point
+     - a strap from the array's centre to the VOUT pin carries the load
+       outside the loop: 2 to 4 mV low at 20 mA
+     - medium
+     - the divider's tap stays at the VOUT pin on a sense line of its own,
+       as in today's top level (spice/scirail_ldo.spice); only MS's source
+       joins the array
+     - trim's held error at 20 mA with the pass device extracted: not run
+       yet, with the drawn pass device (next issue)
+     - not run
+     - none
 
 3. The loop by injection and by a broken loop
 =============================================

@@ -8,21 +8,24 @@ T {pass: sg13_hv NMOS source follower, drain VIN, gate VG, source VOUT. It stays
 its estimated wire loads are in the top level. W = 10 mm in 1000 fingers of 10 um, L = 0.45 um:
 at ss_hot, VIN 1.4 V, 105 C it carries 20 mA with VG 2.21 V, Vgs 2->20 mA = 150 mV (tt 122 mV),
 and VG stays below AUX - 0.35 V at ss_cold (2.25 V at 20 mA). C_VG = Cgd + Cgb + (1 - 1/n) Cgs about 8-10 pF;
-Cgs about 21 pF. MS, the IMON sense device, shares gate and source; its drain SD is held at VIN by imon.} -40 -300 0 0 0.3 0.3 {}
+Cgs about 21 pF. MS, the IMON sense device, shares gate and source; its drain SD is held at VIN by imon.
+Ten rows of 100 fingers, as the array will be drawn: the kit draws one L offset (sigma 3 nm, not scaled by area) per instance,
+and one instance of 1000 fingers against one of 10 gave IMON a sigma of 11 % at 2 mA (design failures, F25).} -40 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -150 0 0 {name=p1 lab=VIN}
 C {ipin.sym} -300 -120 0 0 {name=p2 lab=VG}
 C {iopin.sym} -300 -90 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} -300 -60 0 0 {name=p4 lab=VSS}
 C {iopin.sym} -300 -30 0 0 {name=p5 lab=SD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MPASS l=0.45u w=10000u ng=1000 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MPASS[9:0] l=0.45u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VOUT}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MS l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MS[9:0] l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=SD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VG}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=VOUT}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {sense: ten fingers of the pass unit, K = 100 (design review R16): one finger's threshold sigma (3.3 mV) would give IMON 8 % at 2 mA;
-ten give about 2.5 %. Its own instance, so it draws its own mismatch; it carries 10/1010 of the load current} 340 40 0 0 0.2 0.2 {}
+ten give about 2.5 %. Ten single-finger instances, one a row of the pass array as drawn, each with its own L offset, so that the
+kit's per-instance L offset averages over ten (F25); together 10/1010 of the load current} 340 40 0 0 0.2 0.2 {}

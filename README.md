@@ -171,6 +171,11 @@ committed), which every ngspice run of the sign-off loads: `make model`.
 The model bench (`make sim BENCH=model`) fits it at the corner and runs it
 beside the transistors.
 
+The record of what the transient-boost capacitor contributes (load_step
+at tt and ss_hot on the core's schematic, with the capacitor as designed,
+uncoupled and four times larger, each on a copy in build/tbc), not run by
+CI: `make tbc-record`.
+
 The datasheet's curves and electrical table, not run by CI (doc/curves.py
 needs doc/requirements.txt installed; VALUES is a sign-off run's
 spec/values.csv):
@@ -212,7 +217,8 @@ the run that made it.
 | `trim/` | the trim procedure; `tests/` its pytest tests |
 | `signoff/` | scirail.toml (the whole regulator) and core.toml (the drawn core), the locked limits of each (equal copies), crossings.toml (corner crossings, run once outside CI) and the pending list |
 | `doc/datasheet.md` | the datasheet, its curves (doc/*.png) drawn by doc/curves.py and its table by doc/datasheet_tables.py; `benches/datasheet/` the curves' decks |
-| `doc/design_review.rst` | the review table: each design-review finding (R1 to R13) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
+| `doc/design_review.rst` | the review table: each design-review finding (R1 to R20) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
+| `doc/tbc.md` | what the transient-boost capacitor contributes: load_step with it as designed, uncoupled and four times larger, written by doc/tbc_record.py (`make tbc-record`, not run by CI) |
 | `doc/failures.md` | design failures met on the way, with cause and fix |
 | `doc/corners.md` | the corner crossings, run once outside CI, with their figures |
 

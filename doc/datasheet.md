@@ -200,10 +200,64 @@ load_step's other figures, 2 to 20 mA and back with 10 ns edges, run W8:
 | settling to 0.5 %, release | 0.234 | 0.229 | 0.285 | 0.243 | us |
 | load regulation, 2 to 20 mA | 0.081 | 0.094 | 0.152 | 0.070 | mV |
 
+### 4.5 Load-current monitor (IMON)
+
+IMON sources ILOAD / 1000 into the lane's telemetry input (20 kOhm and
+1 pF to VSS in every bench, 0.4 V at 20 mA). Ten fingers of the pass
+device's own unit (MS, in the pass cell, gate VG, source VOUT) carry 10/1010
+of the load; an OTA on AUX holds their drain SD at VIN through the PMOS
+cascode MC, so that MS sees the pass device's Vds, and a 99:10 PMOS mirror
+brings the sense current to the pin. MC's current is limited to about
+400 uA, twice its 20 mA value. While OFF the OTA's tail is cut and MC is
+held off: IMON is 0 and adds nothing to the power-down current. Its rows
+are in section 4.1.
+
+IMON against load, ds_imon (ten loads 0.1 to 20 mA, each held 10 us), run
+D-all:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| IMON at 20 mA | 20.004 | 19.983 | 19.989 | 20.005 | uA |
+| gain error, 2 to 20 mA, at most | 0.166 | 0.100 | 0.157 | 0.238 | % |
+| offset at 0.1 mA, abs(IMON - ILOAD / 1000) | 7.7 | 7.0 | 7.0 | 8.6 | nA |
+| gain error at 0.1 mA (the offset over 100 nA) | 7.67 | 6.99 | 6.98 | 8.58 | % |
+
+Through load_step's 2 to 20 mA step (ds_imon_step, tt, run D-all): IMON
+from 2.003 to 20.004 uA with no overshoot, within 5 % 0.197 us after the
+step.
+
+### 4.6 What the transient-boost capacitor contributes
+
+load_step on the core's schematic with the TBC as designed, with both its
+plates on AMPOUT (no coupling) and with four times its area (design review
+R15; What the transient-boost capacitor contributes, section 2, written
+by `make tbc-record`, run C-rec):
+
+| Figure | Corner | as designed | no coupling | four times the area | Unit |
+|---|---|---|---|---|---|
+| undershoot | tt | 134.57 | 134.77 | 134.45 | mV |
+| undershoot | ss_hot | 170.46 | 170.52 | 170.27 | mV |
+| release overshoot | tt | 140.16 | 145.59 | 136.44 | mV |
+| release overshoot | ss_hot | 157.14 | 159.22 | 155.68 | mV |
+| VG dip | tt | 43.98 | 44.13 | 44.02 | mV |
+| VG dip | ss_hot | 59.83 | 59.86 | 59.70 | mV |
+| settling to 0.5 % after the release | tt | 0.233 | 0.181 | 0.053 | us |
+| settling to 0.5 % after the release | ss_hot | 0.284 | 0.224 | 0.074 | us |
+
+The TBC does not set the peaks: removed or made four times larger, it
+moves the undershoot by at most 0.2 mV and the VG dip by at most 0.15 mV,
+and the release overshoot by 1.5 to 5.4 mV. The undershoot is set by the
+follower's Vgs step and the transient pull-up, and AMPOUT moves little
+within a 10 ns edge. The TBC acts on the recovery after the peaks, which
+the settling times show; a TBC that counts on every step (as the
+compensation capacitor into the low-impedance bias gate) belongs with the
+stretch rows.
+
 ## 5. Typical curves
 
-Each curve is drawn by doc/curves.py from run D1 at tt (VIN 1.5 V, AUX
-3.3 V, 27 C) with the core extracted, and says so in its footer.
+Each curve is drawn by doc/curves.py from run D-all at tt (VIN 1.5 V, AUX
+3.3 V, 27 C) unless it names its corners, with the core extracted, and
+says so in its footer.
 
 ### 5.1 Load step
 
@@ -220,13 +274,17 @@ PSR against frequency at 20 mA:
 ### 5.3 Loop gain and phase
 
 Loop gain by Middlebrook injection at the feedback node, 0.1 and 20 mA;
-crossing 0.54 MHz with 63.5 deg at 0.1 mA, 4.00 MHz with 58.2 deg at 20 mA:
+crossing 0.54 MHz with 63.5 deg at 0.1 mA, 3.99 MHz with 58.2 deg at 20 mA:
 
 ![loop gain](loop.png)
 
 ### 5.4 Wake-up
 
-VOUT from EN rising at 2 mA, to within 1 % in 1.20 us at tt:
+VOUT from EN rising at 2 mA, to within 1 % in 1.131 us at tt from a
+discharged output (A) and in 1.087 us on a re-enable 0.1 us after a 20 mA
+burst (B). In B the 2 mA load drains VOUT from EN rising until the pass
+device conducts again, about 0.25 us, and VOUT then rises from 0 V on the
+soft-start ramp (design failures, F20):
 
 ![wake-up](wakeup.png)
 
@@ -236,6 +294,21 @@ VOUT at each code, 2 mA, at tt, ss_cold, ss_hot and ff_hot (each at its
 own supplies and temperature); largest step 0.949 % of VOUT at code 8:
 
 ![trim curve](trimcurve.png)
+
+### 5.6 IMON against load
+
+IMON into 20 kOhm and 1 pF, 0.1 to 20 mA, at tt, ss_cold, ss_hot and
+ff_hot (each at its own supplies and temperature), with the gain error
+below; at most 0.238 % over 2 to 20 mA, offset at most 8.6 nA at 0.1 mA:
+
+![IMON against load](imon.png)
+
+### 5.7 IMON through a load step
+
+VOUT and IMON through the 2 to 20 mA step with 10 ns edges, tt; IMON within
+5 % in 0.197 us, VOUT undershoot 134.9 mV:
+
+![IMON step](imon_step.png)
 
 ## 6. Trim
 

@@ -260,7 +260,7 @@ around it; not a bench of the project, not kept.
   ss_cold, ss_hot, ff_hot and 4 mismatch samples at tt then ran with no
   retry.
 
-### 4.3 F21. Resumes far from the deck's nodesets stalled
+### 4.3 F24. Resumes far from the deck's nodesets stalled
 - Seen: the trim bench with its transients started from the operating point
   (the part's own state at the trim condition as nodesets in its deck, the
   steps parked and resumed as F16; run T-d1, tt): each held transient, at
@@ -388,3 +388,31 @@ around it; not a bench of the project, not kept.
   current while the fixed 0.25 uA sets the light-load loop. Settling
   0.19 us (run S-im); 0.187 to 0.397 us over four corners on the whole
   regulator (run S-imon, ss_hot the slowest).
+
+### 6.4 F25. IMON's gain over 40 samples: 11 % sigma, then 4.3 %
+- Seen: the trim bench's IMON readings over the 40 mismatch samples at tt
+  (run T-f2): gain error up to 29.60 % (sample 10), 11 of 40 above 10 %;
+  sigma 8.97 % at 2 mA, 6.55 % at 10 mA, 5.2 to 5.6 % at 20 mA; the four
+  corners 0.13 to 0.21 %.
+- Cause: in sample 10 MS's threshold sat 11.6 mV above the pass device's at
+  2 mA (read from the device at the operating point; run S-mm), where
+  their area gives 1.0 mV of sigma. The kit draws an offset of L (sigma
+  3 nm, not scaled by area) once per instance, besides the threshold offset
+  scaled by area; at L = 0.45 um that moves the threshold by about 1 mV per
+  nm, as far as these runs show. One instance of 1000 fingers against one
+  of 10 carried one such draw each, and at 2 mA the sense fingers run at a
+  gm/I near 27 /V, so about 4 mV gave 11 %.
+- Attempts (run S-mm: the same deck at tt, 2 mA, seeds 1 to 16 of the
+  sign-off's mismatch draw, gain error sigma / worst): as built 11.4 /
+  29.6 %; MS as ten single-finger instances alone 11.0 / 18.9 % (7 seeds);
+  the pass device in ten rows of 100 fingers and MS as ten single-finger
+  instances, one a row, as the array is to be drawn, 4.30 / 10.67 %; the
+  pass device in 20 rows of 50, 4.37 / 10.52 %.
+- Kept: ten rows and ten single-finger sense instances (pass cell). Over
+  the 40 samples (run S-mm2) 39 within 10 %, sample 10 at 10.67 % (2 mA;
+  7 % at 10 mA, 6 % at 20 mA): MS's ten fingers against the rows' mean
+  differ by 3.3 mV there, and the mirror adds 1.5 %. The row stays unmet in
+  signoff/pending. With K = 100 the floor is MS's own area and its ten L
+  draws, about 1.4 mV or 4 % sigma; twenty sense fingers (K = 50, the
+  mirror 196:10) would bring it to about 3 %, a change of the plan's K
+  left for the drawn pass device.
