@@ -91,8 +91,38 @@ design_review.rst: the review table
 30. **D-all**: the benches of ``make datasheet`` (ds_load_step, ds_psr,
     ds_loop, ds_wakeup, ds_imon_step at tt; ds_trimcurve and ds_imon at
     four corners) and doc/curves.py at commit 5859a29, 2026-12-25.
-31. **W12**: CI (``.ci/run``, empty HOME) on a clean clone at commit
-    bfd84a8 (before IMON), 2026-12-25, timed for the cost comparison.
+31. **T-b**: ``signoff sim signoff/scirail.toml trim`` at commit 9100def
+    (the trim bench before its cost cut): tt, ss_cold, ss_hot and ff_hot,
+    and four mismatch samples at tt, each part timed, 2026-12-25.
+32. **T-f2**: the same at commit 440c6ef (the bench cut, with IMON's
+    readings): the four corners and the 40 samples at tt, 2026-12-25.
+33. **S-mm**: the trim bench's ngspice deck of T-f2's sample 10, reduced
+    to its 2 mA reading, at seeds 1 to 16 of the sign-off's mismatch draw,
+    with the pass cell as built and split into rows (design failures,
+    F25); and that sample's deck with each device's current and threshold
+    saved, 2026-12-25.
+34. **S-bl**: ``signoff sim signoff/core.toml bufloop --corner ff_hot``
+    at commit 3c87065 (before the pass device's split) and at a0e56c0,
+    2026-12-25.
+35. **S-dv**: ``signoff sim signoff/scirail.toml seq_dvdd_absent
+    --corner ss_hot`` at commit bbcb768 (before BOOST = CMPB) and at
+    3c87065 (after it, before the pass device's split), 2026-12-25.
+36. **S-mm2**: ``signoff sim signoff/scirail.toml trim --corner tt
+    --samples 40`` with the pass device in ten rows (commit a0e56c0),
+    2026-12-25.
+37. **W12**: ``.ci/run`` (empty HOME) on a clean clone at commit bfd84a8
+    (before IMON), timed for the cost comparison, 2026-12-25; its lock
+    item failed on the locked files copied since (pass.limits.toml, and
+    imon_phase_margin in scirail.limits.toml), so ``make check`` stopped
+    after the core's sign-off, and ``signoff run signoff/scirail.toml -j
+    8`` was then run and timed in the same clone: every bench and fault
+    ran; its verdict FAIL on the lock item, its rows and faults open
+    only where its own signoff/pending lists them.
+38. **W13**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    a0e56c0, 2026-12-25: ``make check``, as W3, timed.
+39. **W14**: as W12, at commit bfd84a8, right after W13 on the same
+    machine, with nothing else running but the two short bufloop runs of
+    S-bl, 2026-12-25.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.
@@ -352,8 +382,11 @@ core extracted and the other blocks from their schematics.
        180 mV at tt, with a second entry of the same slip against it
      - the row model_step_undershoot and the fault entry
        pullup_gate_on_bias_model_step
-     - «R14FIG»
-     - «R14RUN»
+     - model_step_undershoot 149.87 mV at tt without the slip (limit 180;
+       149.74 mV in M-1); with it 192.79 mV, the transistors 187.89 mV: the
+       fault is caught; model_worst_undershoot 298.41 mV, printed unmet with
+       its four out_of_reach records
+     - W13, M-1
    * - R15 the TBC does nothing measurable
      - load_step on the schematic: undershoot at ss_hot 169.01 mV as drawn,
        169.20 mV with both TBC plates on AMPOUT, 168.92 mV at four times its
@@ -379,8 +412,11 @@ core extracted and the other blocks from their schematics.
      - the trim bench's IMON readings (2 mA at trim, 10 mA at 27 C, 0.1 and
        20 mA held): row imon_gain at every corner, imon_gain_mismatch over
        the 40 samples at tt
-     - «R16FIG»
-     - «R16RUN»
+     - imon_gain 0.166 / 0.129 / 0.129 / 0.209 % (limit 10); over the 40
+       samples at most 10.67 % (sample 10), 39 of 40 within: unmet, in
+       signoff/pending (design failures, F25); as built 29.60 %, 11 of 40
+       above (T-f2)
+     - W13, T-f2, S-mm, S-mm2
    * - R17 the sense branch is a path from AUX into VOUT and the IMON pin
      - seq_vin_last_100us at ff_hot: below about 1.25 V of VIN the loop
        drives VG toward AUX, MC opens and MS carries mA from AUX into VOUT;
@@ -391,19 +427,25 @@ core extracted and the other blocks from their schematics.
        sequencing bench prints the peak IMON pin voltage
      - the rows seq_*_imon (peak IMON pin voltage, at most 1.0 V) in the
        six sequencing benches, every corner
-     - «R17FIG»
-     - «R17RUN»
+     - peak IMON pin voltage at most 8.60 mV over the six benches and four
+       corners (seq_ibias_late, ff_hot; limit 1.0 V); seq_vin_last_100us
+       peak VOUT 1.227 V at ff_hot, as before IMON; ipd at 105 C at most
+       0.436 uA (ff_hot), IMON's OTA and MC off
+     - W13
    * - R18 the IMON rows break a cost budget that already fails
      - 40 new mismatch runs for the gain row would add about 15
        core-minutes to a run of 72 to 91
      - medium
      - the trim bench reads IMON at points that it already settles, with
-       one 10 mA reading added at 27 C; its own work cut «R18CUT»; the
+       one 10 mA reading added at 27 C; its own work cut to 43 % of its user CPU (2917 s to 1265 s over its 44 parts, every
+       VOUT reading within 1 uV, runs T-b and T-f2); the
        pin's compliance at four corners only (bench imon)
      - the README's cost: CI on a clean clone at the old commit and the
        new one, one after the other on one machine
-     - «R18FIG»
-     - W12, «R18RUN»
+     - W13 (IMON built) 57.9 core-minutes, W14 (bfd84a8, before IMON) 71.8,
+       one after the other on one machine: 0.81, within the 80; the
+       trim bench's 44 parts 1217 s against 2729 s
+     - W13, W14 (W12 under load: 92.5)
    * - R19 the drawn pass device's dropout row cannot fail
      - with VG at AUX - 0.35 V the pass device is deep in triode; no drawn
        strap changes its drop with capacitance-only extraction

@@ -10,7 +10,9 @@ The pass device is an sg13_hv NMOS source follower from VIN; everything else
 runs on AUX. A folded-cascode error amplifier drives the pass gate through a
 unity-gain buffer; a replica of the pass device raises the amplifier and
 buffer bias with load, and a transient-boost capacitor couples the amplifier
-output onto the gate of the NMOS bias stage.
+output onto the gate of the NMOS bias stage. Ten sense fingers beside the
+pass device feed a load-current monitor, IMON = ILOAD / 1000, for the
+lane's telemetry.
 
 Every block is a transistor schematic. The core (error amplifier, variable
 bias with its replica and boost capacitor, and the VG buffer) is also drawn
@@ -49,47 +51,75 @@ for the IMON loop bench.
 
 ## Results
 
-From run W8: CI (`.ci/run`, empty HOME) on a clean clone at commit 43c612a,
+From run W13: CI (`.ci/run`, empty HOME) on a clean clone at commit a0e56c0,
 2026-12-25, 8 cores: `make check`, whose sign-offs are `signoff run
 signoff/core.toml -j 8` and `signoff run signoff/scirail.toml -j 8`, each
 table its spec/table.md as written. The core sign-off ended SIGNOFF PASS
 (DRC, LVS, extraction, the buffer-loop row and the planted layout fault
 caught by LVS); the whole regulator's ended SIGNOFF OPEN: the model's
-record (the project's own row, design review R11) and the planted fault
-aimed at it stand in signoff/pending. The datasheet (doc/datasheet.md)
-gives each row's least, typical and worst value from the same run.
+record (design review R11, out of reach), IMON's gain over the 40 mismatch
+samples (10.67 % at sample 10 against 10 %, design failures F25) and the
+planted fault aimed at the record stand in signoff/pending. The datasheet
+(doc/datasheet.md) gives each row's least, typical and worst value from
+the same run.
 
 In every row the core is simulated drawn and extracted (capacitance only,
 the netlist of `make extract`; each run's cells.spice reads "core,
 extracted by Magic") and the other blocks from their schematics, the pass
 device with its estimated wire loads, as the specification sets. The
 sign-off writes "met on the schematic" where any block of a deck is a
-schematic. The stretch rows are printed and gate nothing.
+schematic. The stretch rows are printed and gate nothing. IMON is built
+and loaded (20 kOhm and 1 pF) in every bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.057076 | % | ff_hot | 0.038494 | 0.057076 | met on the schematic |
-| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.74563 | % | tt sample 29 | 0.058895 | 0.74563 | met on the schematic |
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.057174 | % | ff_hot | 0.038555 | 0.057174 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 1.0521 | % | tt sample 26 | 0.051354 | 1.0521 | met on the schematic |
 | VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.348 | % | ff_hot | 6.348 | 6.3485 | met on the schematic |
 | VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.305 | % | ff_hot | 6.305 | 6.3056 | met on the schematic |
 | largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94911 | % | ss_cold | 0.94895 | 0.94911 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 169.43 | mV | ss_hot | 115.24 | 169.43 | met on the schematic |
-| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 169.43 | mV | ss_hot | 115.24 | 169.43 | missed on the schematic (stretch) |
-| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 32.805 | dB | ss_hot | 32.805 | 42.33 | met on the schematic |
-| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 32.805 | dB | ss_hot | 32.805 | 42.33 | missed on the schematic (stretch) |
-| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 56.905 | deg | ss_hot iload=0.02 | 56.905 | 64.542 | met on the schematic |
-| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2344 | us | ss_cold | 1.1013 | 1.2344 | met on the schematic |
-| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.33 | uA | tt | 107.33 | 107.33 | met on the schematic |
-| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 1.0204 | uA | ff_hot temp=105 | 0.70711 | 1.0204 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 11.757 | % | tt | 11.757 | 11.757 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 169.88 | mV | ss_hot | 115.09 | 169.88 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 169.88 | mV | ss_hot | 115.09 | 169.88 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 32.886 | dB | ss_hot | 32.886 | 42.372 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 32.886 | dB | ss_hot | 32.886 | 42.372 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 56.868 | deg | ss_hot iload=0.02 | 56.868 | 64.508 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.1957 | us | ss_cold | 1.0736 | 1.1957 | met on the schematic |
+| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 108 | uA | tt | 108 | 108 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.43575 | uA | ff_hot temp=105 | 0.10195 | 0.43575 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 11.732 | % | tt | 11.732 | 11.732 | met on the schematic |
+| phase margin of the IMON amplifier's loop by Middlebrook injection at the sense drain, 0.1 and 20 mA | at least 45 | 64.95 | deg | ff_hot iload=0.0001 | 64.95 | 82.326 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
-| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.46368 | V | ss_hot | 0.22932 | 0.46368 | met on the schematic |
-| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.56274 | V | ff_hot | 0.13295 | 0.56274 | met on the schematic |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.62213 | V | ss_hot | 0.13207 | 0.62213 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.4703 | V | ff_hot | 0.12815 | 0.4703 | met on the schematic |
 | peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
 | peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
 | peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.227 | V | ff_hot | 1.2153 | 1.227 | met on the schematic |
 | peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
-| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 297.98 | mV | tt | 297.98 | 297.98 | missed on the schematic |
+| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.0014635 | V | ss_hot | 0.00047191 | 0.0014635 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.0010794 | V | ff_hot | 0.00047197 | 0.0010794 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0086026 | V | ff_hot | 0.0026061 | 0.0086026 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0060986 | V | ff_hot | 0.0023858 | 0.0060986 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0073235 | V | ff_hot | 0.0021809 | 0.0073235 | met on the schematic |
+| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0077569 | V | ff_hot | 0.0026106 | 0.0077569 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA, pin held at 0 V | at most 10 | 0.2429 | % | ff_hot | 0.0997 | 0.2429 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA, pin held at 1.0 V | at most 10 | 0.2103 | % | ff_hot | 0.09875 | 0.2103 | met on the schematic |
+| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.0085772 | uA | ff_hot | 0.0069825 | 0.0085772 | met on the schematic |
+| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.40491 | us | ss_hot | 0.19146 | 0.40491 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA, trimmed part, code held over supply and temperature | at most 10 | 0.20889 | % | ff_hot | 0.12863 | 0.20889 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 10.666 | % | tt sample 10 | 0.19588 | 10.666 | missed on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 298.41 | mV | tt | 298.41 | 298.41 | missed on the schematic |
+| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 149.87 | mV | tt | 149.87 | 149.87 | met on the schematic |
+
+Against W14 (commit bfd84a8, before IMON; every figure as W8), the rows
+that moved by more than 1 %: the power-down current at 105 C, 0.71 to
+1.02 uA before, 0.10 to 0.44 uA now; the peak VOUT with DVDD absent, 0.36
+/ 0.46 / 0.45 V at tt / ss_hot / ff_hot before, 0.13 / 0.62 / 0.39 V now
+(run S-dv), and with IBIAS open at ss_hot and ff_hot, 0.18 and 0.56 V
+before, 0.13 and 0.47 V now; the wake-up, 2.5 to 5.8 % faster (all with
+BOOST held high while OFF, design failures, F20); the trimmed error of each
+of the 40 samples (the pass device in ten rows draws other offsets, F25:
+worst 0.746 % before, 1.052 % now); and the buffer loop's margin, below.
+The quiescent current rose from 107.33 to 108.0 uA (IMON's OTA).
 
 The planted faults (the same run), each a patch that the sign-off applies
 to a copy, rebuilt and rerun on its row at the row's corners:
@@ -98,19 +128,24 @@ to a copy, rebuilt and rerun on its row at the row's corners:
 |---|---|---|---|---|
 | aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
 | clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.398 to 1.501 V, four corners of four past | yes |
-| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 177.25 to 228.37 mV, three corners of four past | yes |
-| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 374.23 mV at tt | no: the row is unmet without it too (297.98 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 173.63 to 223.50 mV, three corners of four past | yes |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 374.23 mV at tt | no: the row is unmet without it too (298.41 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 192.79 mV at tt (149.87 without) | yes |
 
 The drawn core alone (signoff/core.toml, the same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 71.828 | deg | ff_hot iload=0.02 | 71.828 | 91.053 | met |
+| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 66.918 | deg | ff_hot iload=0.02 | 66.918 | 86.546 | met |
+
+Its worst fell from 71.83 deg (W8) to 66.92 deg when the pass device was
+split into ten rows (design failures, F25; runs S-bl at ff_hot: 72.13 deg
+before the split, 66.92 after); the cause is not traced.
 
 Extracted against schematic, the rows with the thinnest margins, at ss_hot
 (W2 of the review table against S-sch, `signoff sim signoff/scirail.toml
 load_step --corner ss_hot --schematic` at W2's commit, and W1 for the rest;
-the circuit is the same, and W8 gives the extracted figures again):
+W13's extracted figures, with IMON built, are in the table above):
 
 | figure | schematic | extracted core |
 |---|---|---|
@@ -121,21 +156,34 @@ the circuit is the same, and W8 gives the extracted figures again):
 | wake-up, worst corner ss_cold (limit 2 us) | 1.171 us (W1) | 1.234 us |
 
 The drawn core, its matching and its two measured rules, the trim
-procedure with its pre-trim spread and code histogram, the model's figures
-and the typical curves: doc/datasheet.md, sections 4 to 7, from W8.
+procedure with its pre-trim spread and code histogram, the model's figures,
+IMON, what the transient-boost capacitor contributes and the typical
+curves: doc/datasheet.md, sections 4 to 7, from W13, D-all and C-rec.
 
-Cost of W8, measured with bash's `time` around `.ci/run`: 3653.7 s user
-and 23.2 s system, 61.3 core-minutes of CPU against the 80 allowed, 10 min
-15 s of wall time on 8 cores; the planted faults took 118 s of it (115 s
-for the whole regulator's three, 3 s for the core's). The same decks,
-netlists and layout, with the same figures, cost more in other runs: W6
-(commit b792c15) 73.9 core-minutes; W7 (commit 1916e68) 179.5 and 28 min
-44 s on a processor that reads as a 2.0 GHz AMD EPYC (W8's reads as 2.6
-GHz); W9 (commit 526f1b9) 64.8 and 10 min 14 s; W10 (commit 7e0e387)
-81.8, over the 80, and 13 min 7 s on one that reads as 2.45 GHz, where W11
-(commit 7f273e8) cost 71.9 and 11 min 59 s. The trim bench's 44 parts took
-3027 s of W10 (summed from its part folders' first and last file times).
-The cost stands in signoff/pending.
+Cost, measured with bash's `time` on this project's CI machine (8 cores,
+a processor that reads as a 2.45 GHz AMD EPYC), the two runs one after the
+other:
+
+| run | commit | what | user CPU | core-minutes | wall |
+|---|---|---|---|---|---|
+| W13 | a0e56c0 (IMON built) | `.ci/run` | 3472.1 s | 57.9 | 9 min 22 s |
+| W14 | bfd84a8 (before IMON) | `.ci/run`, then `signoff run signoff/scirail.toml -j 8` | 94.3 + 4211.4 s | 71.8 | 11 min 50 s |
+
+W13 costs 0.81 of W14 (57.9 against 71.8 core-minutes), with IMON's
+benches (imon and imon_step at four corners, imonloop at two loads), its
+readings in the trim bench and a fourth planted fault; the 80 allowed are
+met. The trim bench's 44 parts took 1217 s of W13 and 2729 s of W14
+(summed from their part folders' first and last file times): 0.45. At
+bfd84a8 the lock item now fails on the locked files copied since, and
+`make check` stops after the core's sign-off, so W14 ran the whole
+regulator's sign-off after `.ci/run` in the same clone; all of its benches
+and faults ran (review table, section 1). W12, the same at bfd84a8 an hour
+earlier while the trim bench's own runs shared the machine (load average
+up to 10 on 8 cores), cost 92.5 core-minutes (2.3 and 90.2): the user time
+of the same work rises with the machine's load, as W6 to W11 showed before
+(73.9, 179.5, 61.3, 64.8, 81.8 and 71.9 core-minutes for the same decks,
+netlists and layout on several machines). Two short bufloop runs (S-bl)
+ran during W14.
 
 ## Commands
 
@@ -149,7 +197,7 @@ and the project's own rows:
 
 The test command, which CI (`.ci/run`) calls: the pytest tests (trim
 procedure, the layout's rule measure, RT drawn as in its schematic, the
-model's fit, the datasheet's table), the
+model's fit, the datasheet's table, the TBC record's script), the
 layout's measured rules (`make rules`), then both sign-offs; it prints
 `signoff/pending` and fails on SIGNOFF FAIL or ERROR:
 

@@ -189,6 +189,9 @@ around it; not a bench of the project, not kept.
   403, 500, 364, 315 mV; t_settle 1.134, 1.196, 1.094, 1.079 us (run A-f1,
   limit 2); ipd at ff_hot 0.435 uA (1.020 before). The start of the ramp at
   VOUT's remaining value, which would keep the fall small, is not built.
+- Side effect: seq_dvdd_absent's peak VOUT at ss_hot rose from 0.469 to
+  0.616 V (run S-dv; limit 1.26 V; 0.622 V in W13 with the pass device in
+  rows), the cause not traced beyond BOOST now being high while OFF.
 
 ## 3. Layout of core
 
@@ -416,3 +419,5 @@ around it; not a bench of the project, not kept.
   draws, about 1.4 mV or 4 % sigma; twenty sense fingers (K = 50, the
   mirror 196:10) would bring it to about 3 %, a change of the plan's K
   left for the drawn pass device.
+- Side effect: the buffer loop's margin at ff_hot and 20 mA fell from 72.13
+  to 66.92 deg with the split (run S-bl; limit 45), the cause not traced.
