@@ -123,6 +123,9 @@ design_review.rst: the review table
 39. **W14**: as W12, at commit bfd84a8, right after W13 on the same
     machine, with nothing else running but the two short bufloop runs of
     S-bl, 2026-12-25.
+40. **W15**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    69c9057 (W13's tree with the documents and signoff/pending of its
+    results), 2026-12-25: green, the same tables as W13.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 simulates the drawn
 core extracted and the other blocks from their schematics.

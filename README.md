@@ -183,7 +183,9 @@ up to 10 on 8 cores), cost 92.5 core-minutes (2.3 and 90.2): the user time
 of the same work rises with the machine's load, as W6 to W11 showed before
 (73.9, 179.5, 61.3, 64.8, 81.8 and 71.9 core-minutes for the same decks,
 netlists and layout on several machines). Two short bufloop runs (S-bl)
-ran during W14.
+ran during W14. W15, CI on a clean clone at 69c9057 (the same circuit, with
+these documents), gave W13's tables to the digit and cost 60.4
+core-minutes (3626.6 s user), 10 min 5 s.
 
 ## Commands
 
