@@ -153,9 +153,8 @@ def change(runs, variant, corner, name):
 def changes(runs, variant, name):
     """A figure's change at each corner, as words."""
     unit = next(u for n, _, u, _ in FIGURES if n == name)
-    return " and ".join(
-        "{0:+.2f} {1} ({2:+.1f} %) at {3}".format(change(runs, variant, c, name)[0], unit,
-                                                  change(runs, variant, c, name)[1], c) for c in CORNERS)
+    moved = {c: change(runs, variant, c, name) for c in CORNERS}
+    return " and ".join(f"{moved[c][0]:+.2f} {unit} ({moved[c][1]:+.1f} %) at {c}" for c in CORNERS)
 
 
 def cases(runs, name, form):

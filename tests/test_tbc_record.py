@@ -66,6 +66,14 @@ def runs(root, log=LOG, under="134.573"):
             (folder / "run.log").write_text(log.format(under=under))
 
 
+def recorded(tmp_path, log=LOG, under="134.573"):
+    """A tree with its variants made and each variant's runs in place."""
+    root = tree(tmp_path)
+    assert run(root, "variants").returncode == 0
+    runs(root, log, under)
+    return root
+
+
 def test_variants_change_the_tbc_line_alone(tmp_path):
     root = tree(tmp_path)
     result = run(root, "variants")
@@ -95,9 +103,7 @@ def test_variants_fail_on_an_unread_tbc_line(tmp_path):
 
 
 def test_record_writes_the_document(tmp_path):
-    root = tree(tmp_path)
-    assert run(root, "variants").returncode == 0
-    runs(root)
+    root = recorded(tmp_path)
     result = run(root, "record")
     assert result.returncode == 0, result.stderr
     text = (root / "doc/tbc.md").read_text()
@@ -116,9 +122,7 @@ def test_record_writes_the_document(tmp_path):
     (LOG.replace(" at=  3.501379e-05", ""), "134.573", "measure vmax printed 0 times"),
 ])
 def test_record_fails_on_a_missing_or_unread_figure(tmp_path, log, under, message):
-    root = tree(tmp_path)
-    assert run(root, "variants").returncode == 0
-    runs(root, log, under)
+    root = recorded(tmp_path, log, under)
     result = run(root, "record")
     assert result.returncode == 1
     assert message in result.stderr
@@ -126,9 +130,7 @@ def test_record_fails_on_a_missing_or_unread_figure(tmp_path, log, under, messag
 
 
 def test_record_fails_when_a_run_holds_another_tbc(tmp_path):
-    root = tree(tmp_path)
-    assert run(root, "variants").returncode == 0
-    runs(root)
+    root = recorded(tmp_path)
     cells = root / "build/tbc/x4/run/spec/load_step/ss_hot/cells.spice"
     cells.write_text(cells.read_text().replace("m=4", "m=1"))
     result = run(root, "record")
