@@ -181,6 +181,13 @@ design_review.rst: the review table
     0e9a9e4, 2026-12-25: green, the three sign-offs' tables identical to
     W18's, 90.0 core-minutes (5362.3 s user, 38.2 s sys), 14 min 39 s, with
     no other run of this project on the machine (design failures, F29).
+53. **W20**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    ecd6c8c (before the release sink), in a scratch folder with no shared
+    lock beside it (its lock check N/A: the lock's three new corner files
+    came after it), timed with nothing else on the machine, 2026-12-25:
+    green, the three sign-offs' tables identical to W17's, 75.1
+    core-minutes (4472.8 s user, 36.7 s sys), 12 min 47 s; the cost
+    against which this issue's commit is set.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2
