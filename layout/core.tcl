@@ -80,9 +80,9 @@ set rowB {n VSS {
     {DN2   sg13_hv_nmos 2 1 1     {DN2 VSS} DN2}
     {MN2M  sg13_hv_nmos 2 1 1     {DPS VSS} DN2}
     {MNO   sg13_hv_nmos 8 1 1     {VG VSS} DNS}
-    {MDTN  sg13_hv_nmos 0.6 4 1   {GB VSS} VBNB}
+    {MDTN  sg13_hv_nmos 0.85 4 1  {GB VSS} VBNB}
     {MIBN  sg13_hv_nmos 0.5 0.45 1 {BOOSTN VSS} BOOST}
-    {M13   sg13_hv_nmos 10 0.45 1 {RD VOUT} VG}
+    {M13   sg13_hv_nmos 10 0.45 2 {RD VOUT RD} VG}
     {MNB   sg13_hv_nmos 13.3 2.5 2 {VSS VBN_BOOST VSS} VBN_BOOST}
     {RT    rppd 0.5 12.7 0 GT GB}
 }}
@@ -132,7 +132,7 @@ set rowE {p AUX {
     {MPT   sg13_hv_pmos 4 2 1     {TP AUX} IB_BUF}
     {MP1   sg13_hv_pmos 10 1 1    {DNS TP} AMPOUT}
     {MP2   sg13_hv_pmos 10 1 1    {DN2 TP} FB}
-    {DPS   sg13_hv_pmos 4 1 1     {DPS AUX} DPS}
+    {DPS   sg13_hv_pmos 4 1 2     {DPS AUX DPS} DPS}
     {DP2   sg13_hv_pmos 4 1 1     {DP2 AUX} DP2}
     {MP2M  sg13_hv_pmos 4 1 1     {DNS AUX} DP2}
     {MDT   sg13_hv_pmos 10 0.45 4 {GB AUX} GB}
@@ -142,7 +142,7 @@ set rowE {p AUX {
 
 # row F, PMOS: output stage and transient pull-up, at the VG edge
 set rowF {p AUX {
-    {MPO   sg13_hv_pmos 8 1 2     {VG AUX VG} DPS}
+    {MPO   sg13_hv_pmos 8 1 4     {VG AUX VG AUX VG} DPS}
     {MPT2  sg13_hv_pmos 20 0.45 40 {VG AUX} GT}
     {MPTS  sg13_hv_pmos 2 0.45 1  {GT AUX} BOOSTN}
 }}
@@ -150,7 +150,7 @@ set ROWS [list $rowA $rowB $rowC $rowD $rowE $rowF]
 
 # MIM column: name w top-plate net bottom-plate net
 set CAPS {
-    {CFT 63   GT    VOUT}
+    {CFT 89   GT    VOUT}
     {CC  44.7 AMPOUT VSS}
     {TBC 26   AMPOUT VBN_BOOST}
     {CGB 26   GB    AUX}

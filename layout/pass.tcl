@@ -22,11 +22,12 @@ set GRID   0.005
 set W      10.0   ;# finger width
 set L      0.45
 set NF     104    ;# 100 pass, 2 sense, 2 dummy fingers a row
-set ROWS   10
-# pass fingers left of the sense pair in row k: a + a' = 100 for rows k and
-# 9 - k, so each pair of rows is point-symmetric about the array's centre
-# and the twenty sense fingers share the array's centroid
-set SENSE  {4 14 24 34 44 56 66 76 86 96}
+set ROWS   20
+# pass fingers left of the sense pair in row k, even (a sense finger lies
+# between VOUT and SD): a + a' = 100 for rows k and 19 - k, so each pair of
+# rows is point-symmetric about the array's centre and the forty sense
+# fingers share the array's centroid
+set SENSE  {2 6 12 16 22 26 32 36 42 46 54 58 64 68 74 78 84 88 94 98}
 set BUS    2.4    ;# VIN, VOUT bus height: room for the TopVia2 stack
 set TRACK  0.4    ;# VG and SD track height
 set SP     0.5    ;# metal3 space in a channel

@@ -108,12 +108,12 @@ C {lab_pin.sym} 580 600 0 0 {name=l50 lab=FB}
 C {lab_pin.sym} 620 630 0 1 {name=l51 lab=DN2}
 C {lab_pin.sym} 620 600 0 1 {name=l52 lab=AUX}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=DPS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=DPS l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=AUX}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=DPS}
 C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=DPS}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=AUX}
-T {sums MN1 and the mirrored MP2 current; MPO copies it 4x into VG} 1240 40 0 0 0.2 0.2 {}
+T {sums MN1 and the mirrored MP2 current; MPO copies it 4x into VG; W/L 8: Vsg 1.29 V at ss_hot and 20 mA (1.60 V at W/L 4), so MPO stays saturated with VG at 2.16 V, AUX 3.0 V (F42)} 1240 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=DP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=AUX}
@@ -148,12 +148,12 @@ C {lab_pin.sym} 1220 1030 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l76 lab=VSS}
 T {MP2's current folded onto the source side} 1240 1040 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPO l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MPO l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l77 lab=AUX}
 C {lab_pin.sym} 1780 0 0 0 {name=l78 lab=DPS}
 C {lab_pin.sym} 1820 30 0 1 {name=l79 lab=VG}
 C {lab_pin.sym} 1820 0 0 1 {name=l80 lab=AUX}
-T {mirrored output branch, sources into VG} 1840 40 0 0 0.2 0.2 {}
+T {mirrored output branch, sources into VG; W/L 32: at 16 it sat at the edge of triode at ss_hot and 20 mA, the buffer loop gain 12 dB and PSR at 1 MHz 1.6 dB lower (F42)} 1840 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=MNO l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l81 lab=VG}
@@ -167,9 +167,9 @@ C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=AUX}
 C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=GB}
 C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=GB}
 C {lab_pin.sym} 1820 500 0 1 {name=l88 lab=AUX}
-T {bias diode of MPT2 (1/20 of it): about 0.8 uA} 1840 540 0 0 0.2 0.2 {}
+T {bias diode of MPT2 (1/20 of it); MDTN 0.85 um (0.6 before): more idle pull-up for the 20 mm pass device, 3.5 uA more quiescent current in all (F43)} 1840 540 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 700 0 0 {name=MDTN l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 700 0 0 {name=MDTN l=4u w=0.85u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l89 lab=GB}
 C {lab_pin.sym} 1780 700 0 0 {name=l90 lab=VBNB}
 C {lab_pin.sym} 1820 730 0 1 {name=l91 lab=VSS}
@@ -183,19 +183,19 @@ T {1 pF: holds GB, so GT moves alone at high frequency} 1840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 900 0 0 {name=RT w=0.5e-6 l=12.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 870 0 0 {name=l95 lab=GB}
 C {lab_pin.sym} 2200 930 0 0 {name=l96 lab=GT}
-T {6.7 kOhm: with CFT, a high-pass corner near 4 MHz (RT CFT kept from the 20 kOhm, 2 pF first cut)} 2240 940 0 0 0.2 0.2 {}
+T {6.7 kOhm: with CFT, a high-pass corner near 2 MHz (4 MHz with the 6 pF CFT of F11)} 2240 940 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=89u l=89u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1070 0 0 {name=l97 lab=GT}
 C {lab_pin.sym} 2200 1130 0 0 {name=l98 lab=VOUT}
-T {6 pF from VOUT: couples a fast VOUT drop onto MPT2's gate, about 0.75 of it against MPT2's gate capacitance (F11)} 2240 1140 0 0 0.2 0.2 {}
+T {11.9 pF from VOUT: couples a fast VOUT drop onto MPT2's gate (F11); 89 um square, 63 before, for the 20 mm pass device's gate charge (F43)} 2240 1140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=MPT2 l=0.45u w=800u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 1 {name=l99 lab=AUX}
 C {lab_pin.sym} 2180 500 0 0 {name=l100 lab=GT}
 C {lab_pin.sym} 2220 530 0 1 {name=l101 lab=VG}
 C {lab_pin.sym} 2220 500 0 1 {name=l102 lab=AUX}
-T {transient pull-up, 800 um (F11): deep weak inversion at about 17 uA idle, still below strong inversion at the mA that a 130 mV drop at GT gives} 2240 540 0 0 0.2 0.2 {}
+T {transient pull-up, 800 um (F11): deep weak inversion at its idle current (about 12 uA at tt, estimated from the quiescent row, F43), still below strong inversion at the mA that a 130 mV drop at GT gives} 2240 540 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 500 0 0 {name=MPTS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 470 0 1 {name=l103 lab=AUX}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {varbias: replica M13 of the pass device (1/1000, one 10 um finger of it: gate VG, source VOUT) senses the load current.
+T {varbias: replica M13 of the pass device (1/1000, two 10 um fingers of it: gate VG, source VOUT) senses the load current.
 Its drain current Ir = Iload/1000 runs in the diode MR; MR's copies (common source RS) feed the boosts:
 M15 in ea (4 Ir), MPTB in buf (1 Ir), MK2 (3 Ir) into the NMOS diode MNB that sets VBN_BOOST.
 MLIM caps everything fed from RS at about 400 uA, so the replica branch is current-limited to about twice
@@ -39,12 +39,12 @@ C {lab_pin.sym} 620 30 0 1 {name=l11 lab=RD}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=AUX}
 T {replica-current diode, 20 uA at 20 mA} 640 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M13 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M13 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l13 lab=RD}
 C {lab_pin.sym} 580 200 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 620 230 0 1 {name=l15 lab=VOUT}
 C {lab_pin.sym} 620 200 0 1 {name=l16 lab=VSS}
-T {replica: one finger of the pass device, K1 = 1000} 640 240 0 0 0.2 0.2 {}
+T {replica: two fingers of the 2000-finger pass device, K1 = 1000} 640 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MK2 l=1u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=RS}
