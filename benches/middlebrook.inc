@@ -22,7 +22,11 @@ let tph = tph - 360 * floor((tph[0] + 180) / 360)
 meas ac t_dc_db find tdb at=10
 meas ac ugf_hz when tdb=0 fall=last
 meas ac phugf find tph at=ugf_hz
-let pm = 180 + phugf
+* the margin from the phase at the crossing taken into (-360, 0]: cph's
+* unwrapping can gain a turn at a sharp resonance below the crossing, which
+* read 456 deg in place of 96 (design failures, F44)
+let phw = phugf - 360 * ceil(phugf / 360)
+let pm = 180 + phw
 echo "pm_deg = $&pm"
 * gain margin: first sample past -180 deg above the crossing and the one before
 let fr = real(frequency)

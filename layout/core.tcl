@@ -84,7 +84,7 @@ set rowB {n VSS {
     {MIBN  sg13_hv_nmos 0.5 0.45 1 {BOOSTN VSS} BOOST}
     {M13   sg13_hv_nmos 10 0.45 2 {RD VOUT RD} VG}
     {MNB   sg13_hv_nmos 13.3 2.5 2 {VSS VBN_BOOST VSS} VBN_BOOST}
-    {RT    rppd 0.5 12.7 0 GT GB}
+    {RT    rppd 0.5 19 0 GT GB}
 }}
 # RT: bottom end GT, top end GB, straight, bar 0 (R13)
 
@@ -150,7 +150,7 @@ set ROWS [list $rowA $rowB $rowC $rowD $rowE $rowF]
 
 # MIM column: name w top-plate net bottom-plate net
 set CAPS {
-    {CFT 89   GT    VOUT}
+    {CFT 74   GT    VOUT}
     {CC  44.7 AMPOUT VSS}
     {TBC 26   AMPOUT VBN_BOOST}
     {CGB 26   GB    AUX}

@@ -180,15 +180,15 @@ C {lab_pin.sym} 1800 870 0 0 {name=l93 lab=GB}
 C {lab_pin.sym} 1800 930 0 0 {name=l94 lab=AUX}
 T {1 pF: holds GB, so GT moves alone at high frequency} 1840 940 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 2200 900 0 0 {name=RT w=0.5e-6 l=12.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 900 0 0 {name=RT w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 870 0 0 {name=l95 lab=GB}
 C {lab_pin.sym} 2200 930 0 0 {name=l96 lab=GT}
-T {6.7 kOhm: with CFT, a high-pass corner near 2 MHz (4 MHz with the 6 pF CFT of F11)} 2240 940 0 0 0.2 0.2 {}
+T {10 kOhm (19 um, 12.7 before, F43): with CFT, a high-pass corner near 1.9 MHz (4 MHz with the 6.7 kOhm and 6 pF of F11)} 2240 940 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=89u l=89u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 1100 0 0 {name=CFT model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1070 0 0 {name=l97 lab=GT}
 C {lab_pin.sym} 2200 1130 0 0 {name=l98 lab=VOUT}
-T {11.9 pF from VOUT: couples a fast VOUT drop onto MPT2's gate (F11); 89 um square, 63 before, for the 20 mm pass device's gate charge (F43)} 2240 1140 0 0 0.2 0.2 {}
+T {8.2 pF from VOUT: couples a fast VOUT drop onto MPT2's gate (F11); 74 um square, 63 before, for the 20 mm pass device's gate charge, within MIM.g's 5625 um2 a device (F43)} 2240 1140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 500 0 0 {name=MPT2 l=0.45u w=800u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 1 {name=l99 lab=AUX}
