@@ -2,8 +2,9 @@
 # fingers.py: extracted pass fingers grouped as the schematic's instances
 # ---------------------------------------------------------------------------
 #
-# Magic extracts the drawn pass device as 1040 one-finger devices; the whole
-# regulator's benches then ran 4.8 times slower (design failures, F27).
+# Magic extracts the drawn pass device as one-finger devices (2080 since
+# the 20 mm array, F41); with 1040 the whole regulator's benches ran 4.8
+# times slower (design failures, F27).
 # Fingers of one size on the same nets become one device of ng fingers, ng
 # that of the schematic's instance on those nets, as many as the schematic
 # has: each keeps its own mismatch draw, as the schematic's do. Areas and

@@ -25,7 +25,7 @@ xfb VOUT FBT VSS T3 T3B T2 T2B T1 T1B T0 T0B fbtrim
 .ends scirail_ldo_open
 
 .subckt pass_wired VIN VG VOUT VSS SD
-* the pass cell is drawn (layout/pass.tcl, 97.3 um x 227.3 um) and simulated
+* the pass cell is drawn (layout/pass.tcl, 95.7 um x 453.0 um) and simulated
 * extracted, capacitance only; the wires between it and the other blocks
 * and pins are not drawn yet (no floorplan) and stay estimated here, from
 * assumed lengths and round sheet values (thin metal about 0.1 Ohm/sq, thick

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {imon: load-current monitor. MS (twenty pass fingers in pass, drain SD) carries 20/1020 of the load; an OTA holds SD at VIN through the PMOS
+T {imon: load-current monitor. MS (forty pass fingers in pass, drain SD) carries 40/2040 = 20/1020 of the load; an OTA holds SD at VIN through the PMOS
 cascode MC, so MS sees the pass device's Vds; MC's current runs in the diode MD and is mirrored 196:10 to the IMON pin: IMON = ILOAD / 1000.
 MLI limits the branch at about twice its 20 mA value (design review R17). While OFF, IB_VB is at AUX (tail, MLI off) and MOFF holds MC off.} -60 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -40 -300 0 0 {name=p1 lab=AUX}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 lab=RS}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=MDN}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=MON}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=AUX}
-T {IMON mirror, 10 units: 196:10, not 20:1, because MS carries 20/1020 of the load (IMON = ILOAD x 20/1020 / 19.6 = ILOAD / 1000); 140 um2, about 1 % sigma at 2 mA; 20 units would take about 0.1 % off IMON's 3 % sigma for 2744 um2 more of MD} 40 440 0 0 0.2 0.2 {}
+T {IMON mirror, 10 units: 196:10, not 20:1, because MS carries 40/2040 = 20/1020 of the load (IMON = ILOAD x 20/1020 / 19.6 = ILOAD / 1000); 140 um2, about 1 % sigma at 2 mA; 20 units would take about 0.1 % off IMON's 3 % sigma for 2744 um2 more of MD} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MC l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=MDN}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=GC}

@@ -508,3 +508,128 @@ around it; not a bench of the project, not kept.
   none cold, but the part took 195 and 197 s at ss_hot and ss_cold against
   212 and 230 s, the failed operating point itself costing most of it
   (95 s in ngspice alone, run S-op).
+
+## 9. Margins at ss_hot
+
+Runs MG-1 to MG-7 are the design at commit a6163f6 (W17's circuit), one
+bench at one corner with `signoff sim signoff/scirail.toml` (bufloop with
+signoff/core.toml): undershoot 170.80 mV at ss_hot (VG dip 60.57 mV) and
+135.48 mV at tt, PSR at 1 MHz 32.949 and 41.736 dB, phase margin at 20 mA
+56.29 deg at ss_hot, quiescent current 107.94 uA. "Scratch" here (section 1)
+is the sign-off's own deck and cells of those runs, in a scratch folder,
+with the netlist edited as each attempt says; MG-8 to MG-12 are such runs.
+
+### 9.1 F40. The TBC cannot move the undershoot's minimum
+- Seen: the TBC's share, the undershoot with both its plates on AMPOUT
+  minus as drawn, on the extracted core (run MG-8): 0.01 mV at ss_hot
+  (170.81 against 170.80 mV), 0.08 mV at tt (135.56 against 135.48); the
+  plan asks at least 10 mV (design review R27).
+- Cause: within the 10 ns edge AMPOUT hardly moves. At ss_hot it rises
+  0.2 mV by 6 ns, 2.6 by 8 ns and 8.4 mV by 10 ns, where VOUT has its
+  minimum (10.2 ns); 38 mV by 15 ns. The feedback tap does not follow VOUT
+  in the edge (FB -1.5 mV at 4 ns, +8.2 mV at 10 ns while VOUT falls 170 mV:
+  the string's and tree's RC, and the EA's tail rising with the replica's
+  boost), and AMPOUT is the dominant pole, CC into an EA of 14 uA at 2 mA, at
+  most 5 mV/ns. A gate kicked by at most about 13 mV by the minimum moves a
+  device in weak or moderate inversion (about 43 mV an e-fold at 105 C) by a
+  third of its idle current; to add the 0.3 mA or so of gate charge current
+  that the VG dip lacks it would idle near 1 mA.
+- Attempt 1 (run MG-8, scratch): the TBC moved from VBN_BOOST onto the gate
+  of a new NMOS MNPU on DPS, the diode that MPO copies four times into VG,
+  its gate held at VBN_BOOST through 1 MOhm. MNPU 1/10 of MNB: 170.83 mV at
+  ss_hot; 1/2 of MNB: 170.99 mV, 170.92 without the coupling (share
+  -0.07 mV); tt 136.01 against 136.03 mV (0.02 mV). Not kept.
+- Attempt 2 (run MG-8, scratch): the TBC onto the gate of an NMOS (1/10 of
+  MNB, held at VBN_BOOST through 1 MOhm) that pulls MPT2's gate GT down:
+  138.60 mV at ss_hot, 141.14 without the coupling (share 2.54 mV). The
+  30 mV gained is not the TBC's: the NMOS's load-scaled current sets GT
+  55 mV lower at 2 mA, so MPT2 idles several times higher, F2's lever, with
+  F2's cost: phase margin at 20 mA 6.5 deg at ss_hot, ss_cold out of
+  regulation (VOUT 1.384 V), and at tt the loop oscillates before the step
+  (VOUT 1.12 to 1.29 V). Not kept.
+- Attempt 3 (run MG-8, scratch, on the 20 mm pass device of F41 with MDTN
+  0.8 um): the EA made to see the edge, a 0.3 pF capacitor from VOUT to FBT:
+  FB then falls 69 mV by 8 ns, but AMPOUT rises only 5.4 mV by 8 ns and
+  13.2 mV by 10 ns; 154.80 mV at ss_hot, 154.83 without the coupling
+  (0.03 mV), 125.54 against 125.60 mV at tt (0.07 mV). A capacitor from VOUT
+  into the folded cascode's node XA (0.5 and 1 pF) drove AMPOUT down
+  (-8 mV at 10 ns; 171.18 and 171.25 mV); into XB, AMPOUT +10.0 mV at 10 ns
+  against +8.4 (170.73 and 170.75 mV). Not kept; the capacitor at FBT is
+  the noise issue's CFF, with its own wake-up rule (design review R21).
+- Not fixed: the share stays below 10 mV after three attempts; the TBC
+  stays as drawn, AMPOUT to VBN_BOOST. With the kept design (F41 to F43)
+  `make tbc-record` gives its share (run MG-42, doc/tbc.md).
+
+### 9.2 F41. The pass device at 10 mm: Vgs step and VIN feedthrough
+- Seen: the undershoot at ss_hot is the follower's Vgs step plus VG's dip,
+  and PSR at 1 MHz, 32.95 dB, is VIN's feedthrough through the pass device
+  less the loop gain at 1 MHz (about 10 dB; VG's ripple -19.6 dB against
+  VIN, in opposite phase, run MG-9).
+- Cause: the pass device alone at ss_hot, VIN 1.4 V, VOUT 1.2 V (run MG-9,
+  scratch): at 10 mm VG moves 149.4 mV from 2 to 20 mA, gm/gds is 11.0 at
+  20 mA and gds/(gm + gmb + gds), VIN's share at VOUT with VG held, 0.073.
+  15 mm: 134.3 mV, 14.4, 0.057; 20 mm: 125.9 mV, 16.7, 0.050; 30 mm:
+  116.6 mV, 19.7, 0.042. A longer channel does not help (20 mm at L 0.6 um:
+  137.6 mV, 15.6; at 0.8 and 1.0 um worse): Vds - Vdsat is what is short.
+- Attempts (run MG-9, scratch, whole regulator): 20 mm alone, the replica
+  still one finger: PSR 33.27 dB (the replica's boosts halved); 20 mm with
+  the replica two fingers: undershoot 160.19 mV at ss_hot, 130.44 at tt; PSR
+  35.55 and 41.91 dB; phase margin 50.4 and 53.2 deg at 20 mA (ss_hot,
+  ss_cold), 62.0 and 59.1 deg at 0.1 mA. 30 mm would put the gate
+  capacitance near passcap's 18 pF.
+- Fix: 20 mm, twenty rows of 104 fingers (layout/pass.tcl), forty sense
+  fingers, two a row, common-centroid, so K stays 50 (40 of 2040) and imon
+  is unchanged; the replica M13 two fingers (K1 = 1000). Drawn (runs MG-36,
+  MG-35): passcap 12.81, 12.82, 13.25 and 13.01 pF at tt, ss_cold, ss_hot
+  and ff_hot (was 6.51 to 7.13); IMON 2.0037 and 20.01 uA at 2 and 20 mA.
+
+### 9.3 F42. The buffer's pull-up sat at the edge of triode at ss_hot
+- Seen: the buffer's own loop gain at ss_hot and 20 mA 11.75 dB against
+  21.8 at ff_hot (run MG-7): MPO (W/L 16) at Vsg 1.60 V with VG at 2.16 V and
+  AUX 3.0 V, Vsd 0.84 V, at the edge of triode; VG's impedance at 1 MHz,
+  and with it Cgd's share of the ripple, rose.
+- Attempts (run MG-11, scratch, on the 20 mm pass device, PSR at ss_hot):
+  the load-scaled tails MNTB and MPTB doubled: 21.80 dB, the main loop's
+  gain at DC 57.6 dB against 67 and its crossing at 1.72 MHz; MNTB alone
+  doubled 21.67 dB; MPTB alone 35.61 dB (+0.06); MPO and DPS doubled,
+  the 4:1 ratio kept, 37.21 dB (+1.66); tripled 37.45 dB; doubled with
+  MNTB doubled 30.02 dB. Why a doubled MNTB costs the loop its gain was
+  not traced.
+- Fix: MPO W/L 32 and DPS W/L 8, the same currents: DPS's Vsg 1.29 V at
+  ss_hot and 20 mA (run MG-14). No quiescent cost. PSR at ss_hot
+  36.85 dB with the kept design (run MG-32).
+
+### 9.4 F43. The pull-up for the 20 mm device's gate charge
+- Seen: with the 20 mm pass device VG dips about as far (62 mV at ss_hot,
+  scratch) for twice the gate charge; the undershoot 160.19 mV at ss_hot,
+  against the plan's 155 mV.
+- Attempts (run MG-10, scratch, ss_hot, each on the 20 mm device): MPT2
+  doubled with MDT doubled, the same idle current: 159.97 mV; CFT 63 to
+  77 um square: 157.40 mV; MDTN 0.6 to 0.8 um (MPT2's idle current up by
+  a third): 154.83 mV, quiescent 110.69 uA (+2.75); with RT 12.7 to 19 um
+  as well 154.08 mV; MDTN 0.9 um with CFT 77 um and MPO doubled: 149.53 mV,
+  quiescent 112.14 uA, past the 4 uA left for this work.
+- Drawn (extracted core and pass device): CFT 77 um, MDTN 0.8 um: 153.93 mV
+  at ss_hot, 125.33 at tt (run MG-13); CFT 89 um: 152.40 and 123.86 mV (run
+  MG-15); MDTN 0.85 um: 151.21 mV, quiescent 111.47 uA (run MG-16). CFT
+  89 um square failed DRC, MIM.g, 5625 um2 at most a device (run MG-24):
+  CFT 74 um square and RT 19 um, 152.66 mV (run MG-25); RT 25 um 152.34 mV
+  (run MG-26), not kept, its row taller.
+- Kept: MDTN 0.85 um, CFT 74 um square (8.2 pF), RT 19 um (10 kOhm), the
+  high-pass corner near 1.9 MHz. Quiescent 111.47 uA (run MG-34), 3.53 uA
+  of the 4 uA left. The stretch row (120 mV) stays missed: VG still dips
+  53.6 mV at ss_hot.
+
+### 9.5 F44. bufloop read 456 deg of phase margin
+- Seen: the core's sign-off with the kept design (run MG-27): bufloop at
+  ss_hot and 20 mA printed pm_deg 456.14 (phugf 276.14 deg), a pass that
+  says nothing; the loop's phase at its 11.1 MHz crossing is -83.9 deg.
+- Cause: the buffer's loop has a sharp resonance near 15 kHz (the
+  replica's boosts moving AMPOUT, held only by the EA's output resistance
+  since the bench grounds FBE at AC), where its phase turns by more than
+  180 deg between two points; cph's unwrapping then carries a whole turn to
+  the crossing.
+- Fix: benches/middlebrook.inc takes the phase at the crossing into
+  (-360, 0] before the margin: 96.14 deg there (run MG-28), every other
+  case of loop and bufloop unchanged (its phase at the crossing already in
+  that range).
