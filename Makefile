@@ -159,8 +159,8 @@ datasheet: netlists layout extract model
 	@echo "$(DATASHEET)/electrical.md from $(VALUES)"
 
 # what the TBC contributes (design review, R15): load_step at tt and ss_hot,
-# schematic core, as designed, both plates on AMPOUT and four times the area,
-# each a copy in build/tbc; writes doc/tbc.md (run C-rec). Not run by CI.
+# schematic cells, as designed, both plates on AMPOUT and four times the area,
+# each a copy in build/tbc; writes doc/tbc.md (run MG-42). Not run by CI.
 TBC := build/tbc
 TBC_FLAGS ?= -j 2
 tbc-record: netlists model

@@ -14,7 +14,7 @@ CONFIG = "signoff/scirail.toml"
 NETLISTS = "build/xschem"
 WORK = "build/tbc"
 DOC = ROOT / "doc/tbc.md"
-RUN = "C-rec"
+RUN = "MG-42"
 TARGET = "make tbc-record"
 CORNERS = ["tt", "ss_hot"]
 # load_step's edges: the step and the release (s)
@@ -176,10 +176,11 @@ def record():
         "## 1. Conditions",
         "",
         "Bench load_step: 2 to 20 mA at 20 us and back at 35 us, 10 ns edges,",
-        "200 pF cap_cmim load, IMON into 20 kOhm and 1 pF, trim code 1000. The core",
-        "(ea, varbias, buf) is simulated as its schematic, the other cells as in the",
-        "sign-off; corners tt and ss_hot. The TBC is the 26 um x 26 um cap_cmim",
-        "(1.0 pF) of core from AMPOUT to VBN_BOOST, the gate of the NMOS bias stage",
+        "200 pF cap_cmim load, IMON into 20 kOhm and 1 pF, trim code 1000. Every",
+        "cell, the core (ea, varbias, buf) and the drawn pass device too, is",
+        "simulated as its schematic (--schematic); corners tt and ss_hot. The TBC",
+        "is the 26 um x 26 um cap_cmim (1.0 pF) of core from AMPOUT to VBN_BOOST,",
+        "the gate of the NMOS bias stage",
         "(M9/M10 in ea, MNTB in buf). Each case is a copy of core's schematic",
         "netlist in which the TBC line alone differs:",
         "",
