@@ -558,7 +558,9 @@ with the netlist edited as each attempt says; MG-8 to MG-12 are such runs.
   the noise issue's CFF, with its own wake-up rule (design review R21).
 - Not fixed: the share stays below 10 mV after three attempts; the TBC
   stays as drawn, AMPOUT to VBN_BOOST. With the kept design (F41 to F43)
-  `make tbc-record` gives its share (run MG-42, doc/tbc.md).
+  `make tbc-record` (run MG-42, doc/tbc.md, every cell as its schematic)
+  gives its share as 0.15 mV at ss_hot (156.27 against 156.12 mV) and
+  0.31 mV at tt (126.67 against 126.36 mV).
 
 ### 9.2 F41. The pass device at 10 mm: Vgs step and VIN feedthrough
 - Seen: the undershoot at ss_hot is the follower's Vgs step plus VG's dip,
