@@ -72,7 +72,7 @@ set rowB {n VSS {
     {MBNB  sg13_hv_nmos 2 2 1     {VBNB VSS} VBNB}
     {MNT   sg13_hv_nmos 2 2 1     {TN VSS} VBNB}
     {MNTB  sg13_hv_nmos 13.3 2.5 2 {VSS TN VSS} VBN_BOOST}
-    {MNS   sg13_hv_nmos 2 2 3     {TNS VSS} VBNB}
+    {MNS   sg13_hv_nmos 2 2 6     {TNS VSS} VBNB}
     {MNSW  sg13_hv_nmos 2 0.45 1  {TN TNS} BOOST}
     {MN1   sg13_hv_nmos 10 1 1    {DPS TN} AMPOUT}
     {MN2   sg13_hv_nmos 10 1 1    {DP2 TN} FB}

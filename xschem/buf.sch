@@ -69,12 +69,12 @@ C {lab_pin.sym} 20 1230 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=VSS}
 T {load-scaled NMOS tail, 1x MNB (60 uA at 20 mA); the TBC kicks it on a step} 40 1240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MNS l=2u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MNS l=2u w=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l29 lab=TNS}
 C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=VBNB}
 C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=VSS}
-T {start-up tail boost 15 uA (R2)} 40 1440 0 0 0.2 0.2 {}
+T {start-up tail boost 30 uA (R2); 15 uA let the start-up ring with the 20 mm pass device's gate, seq_ibias_late 1.2455 V at tt (F45)} 40 1440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MNSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l33 lab=TN}

@@ -635,3 +635,21 @@ with the netlist edited as each attempt says; MG-8 to MG-12 are such runs.
   (-360, 0] before the margin: 96.14 deg there (run MG-28), every other
   case of loop and bufloop unchanged (its phase at the crossing already in
   that range).
+
+### 9.6 F45. The 20 mm pass device's start-up rang when IBIAS came late
+- Seen: seq_ibias_late (IBIAS arriving 5 us after the supplies, EN high,
+  0.1 mA) with the 20 mm pass device: peak VOUT 1.2455 V at tt, 1.2439 at
+  ss_cold, 1.2211 at ss_hot, 1.2310 at ff_hot (run MG-45; W17 1.2049 to
+  1.2056, limit 1.26). VOUT jumped to 0.57 V 0.4 us after IBIAS while the
+  ramp stood at 0.27 V, rang (0.86, 0.78, 1.17 V) and passed VREF_I's level
+  by 45 mV at the ramp's end.
+- Cause: with the start-up boosts on (BOOST high) the EA runs at its
+  boosted tail while the buffer kept its 15 uA start-up tail, now against
+  twice the gate capacitance; the loop rings at 0.1 mA. The pass device at
+  10 mm again (its rows and the replica halved, scratch, run MG-46's deck):
+  1.2067 V; MDTN, CFT and RT, or MPO and DPS, back as before: 1.2456 to
+  1.2486 V, no change.
+- Fix: the buffer's start-up tail boost MNS doubled, 30 uA, on only while
+  BOOST is high, so no quiescent cost (scratch 1.2087 V; 1.2081 V with three
+  times). Drawn: 1.2078 to 1.2147 V over the four corners, worst ss_hot
+  (run MG-46).
