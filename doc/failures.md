@@ -653,3 +653,18 @@ with the netlist edited as each attempt says; MG-8 to MG-12 are such runs.
   BOOST is high, so no quiescent cost (scratch 1.2087 V; 1.2081 V with three
   times). Drawn: 1.2078 to 1.2147 V over the four corners, worst ss_hot
   (run MG-46).
+
+### 9.7 F46. The model's step row no longer catches the pull-up slip
+- Seen: the planted slip pullup_gate_on_bias (MPT2's gate on GB), applied
+  to a copy of the kept design: the transistors' undershoot row still fails
+  it, 189.28 mV at ss_hot and 184.43 at ff_hot (161.86 at tt, 147.22 at
+  ss_cold; run MG-57), but the model's own step row, at tt, reads
+  171.80 mV (run MG-58), under its 180 mV, where W13's design read 190.83
+  (150.20 without the slip). The fault pullup_gate_on_bias_model_step is
+  therefore not caught.
+- Cause: at tt the 20 mm pass device's Vgs step is 103 mV against 122 mV;
+  with the pull-up's gate on AUX, the pull-up dead, the transistors
+  undershoot 167.29 mV at tt and the model 174.09 mV (scratch copy, run
+  MG-58). No slip of the pull-up takes the step past 180 mV at tt.
+- Not fixed here: the row and its fault are the plan's (design review
+  R14); the design is not made weaker for them.
