@@ -664,7 +664,7 @@ with the netlist edited as each attempt says; MG-8 to MG-12 are such runs.
   therefore not caught.
 - Cause: at tt the 20 mm pass device's Vgs step is 103 mV against 122 mV;
   with the pull-up's gate on AUX, the pull-up dead, the transistors
-  undershoot 167.29 mV at tt and the model 174.09 mV (scratch copy, run
-  MG-58). No slip of the pull-up takes the step past 180 mV at tt.
+  undershoot 167.29 mV at tt and the model 174.09 mV (a copy with that
+  slip, run MG-59). No slip of the pull-up takes the step past 180 mV at tt.
 - Not fixed here: the row and its fault are the plan's (design review
   R14); the design is not made weaker for them.
