@@ -8,7 +8,7 @@ T {pass: sg13_hv NMOS source follower, drain VIN, gate VG, source VOUT. Drawn (l
 in twenty rows of 104 fingers in one diffusion each: dummy, pass, sense pair, pass, dummy. W = 20 mm in 2000 fingers of 10 um, L = 0.45 um:
 at ss_hot, VIN 1.4 V, 105 C it carries 20 mA with VG 2.16 V, Vgs 2->20 mA = 126 mV (149 mV at 10 mm; tt 103 mV), gm/gds 17 at 20 mA
 (11 at 10 mm: Vds - Vdsat grows at VIN 1.4 V, so VIN's feedthrough falls from 0.073 to 0.050 of the ripple), and VG stays below AUX - 0.35 V at ss_cold.
-Twice the first cut's 10 mm (design failures, F41): the undershoot's Vgs step and PSR at ss_hot; gate capacitance about 14 pF at 12 MHz, within passcap's 18 pF.
+Twice the first cut's 10 mm (design failures, F41): the undershoot's Vgs step and PSR at ss_hot; gate capacitance 12.8 to 13.2 pF at 12 MHz (passcap, run MG-36), within its 18 pF.
 MS, the IMON sense device, shares gate and source; its drain SD is held at VIN by imon.
 Rows of 100 fingers, as the array is drawn: the kit draws one L offset (sigma 3 nm, not scaled by area) per instance,
 and one instance of 1000 fingers against one of 10 gave IMON a sigma of 11 % at 2 mA (design failures, F25).} -40 -300 0 0 0.3 0.3 {}
