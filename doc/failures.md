@@ -508,3 +508,104 @@ around it; not a bench of the project, not kept.
   none cold, but the part took 195 and 197 s at ss_hot and ss_cold against
   212 and 230 s, the failed operating point itself costing most of it
   (95 s in ngspice alone, run S-op).
+
+## 10. Trim error over mismatch
+
+Runs of this section. TE-1, TE-2, TE-3: `signoff sim signoff/scirail.toml
+trim --corner tt --samples 40 -j 3` in a clean tree of the commit named
+(core extracted). TE-6, TE-7, TE-10: the same at a6163f6 with the core's
+[[cell]] entry taken out of a copy of signoff/scirail.toml (core schematic,
+pass extracted), TE-7 and TE-10 with ea's M7/M8 resized in the copy; op
+hints regenerated in the copy for TE-10 (TE-6 and TE-7 ran with the
+extracted core's hints and started some of their transients cold, the
+bench's fallback). TE-11: `signoff sim signoff/scirail.toml trim --corner
+tt` at 6fb322f (main after the margins merge; the 40 samples ran as
+configured). TE-8 and TE-9: loop at tt and at ss_hot (`--at iload=1e-4,2e-2
+-j 2`), wakeup and iq at tt, one corner a command, in that copy after
+`signoff sim signoff/scirail.toml op_state --corner tt,ss_cold,ff_hot -j 3`
+and benches/op_hints.py; TE-8 with M7/M8 at 19.2/8 um, TE-9 as built, and
+the same rows at 16.8/8 um with TE-10. W20's trim folder was read, not
+rerun. Means and sigmas (n - 1) over the 40 samples, read from each sample's
+command.log; the error after trim is split into the trim's residual at 2 mA,
+the load terms (VOUT at 0.1 and at 20 mA against 2 mA, 27 C, supplies
+averaged), and the largest move with temperature and with supply.
+
+TE-4 and TE-5 are scratch DC decks: the trim bench's own netlist (a run
+folder's cells.spice and the top level) at the trim condition, code 8, read
+at 0.1, 2 and 20 mA for seeds 1 to 40, with the kit's hv MOS mismatch
+library copied and each draw multiplied by an instance parameter (1, or 0
+for the devices under test), so that a group's mismatch goes to zero and
+no other device's draw moves (the kit's own mm_ok = 0 skips the draw and
+shifts every later one). Their pre-trim error equals the bench's within
+0.0004 % at every seed. TE-4 on W20's netlist (ecd6c8c, core extracted)
+and on TE-11's (6fb322f); TE-5 on the schematic core of a6163f6.
+
+### 10.1 F50. The trimmed error over 40 samples rose from 0.746 % to 1.052 % with no change of its spread
+- Seen: the row vout_trimmed_mismatch at 0.746 % (sample 29) in W2
+  (b61c27d), 1.052 % in W13 (a0e56c0), 1.036 % in W17 and W20 (sample 26).
+- Runs (error after trim: mean / sigma / worst; pre-trim error: mean /
+  sigma; trim code: mean / sigma; load term at 0.1 mA: sigma; all in %):
+  - TE-1, b61c27d (W2's commit): 0.338 / 0.173 / 0.746 (sample 29);
+    -0.002 / 0.279; 8.08 / 0.35; 0.191.
+  - TE-3, 5c2f28d (IMON and MS added, bias as before): 0.332 / 0.168 /
+    0.720 (sample 29); -0.001 / 0.283; 8.03 / 0.42; 0.191.
+  - TE-2, 50998c1 (BOOST = CMPB alone): 0.342 / 0.200 / 1.072 (sample 26);
+    0.023 / 0.277; 8.00 / 0.39; 0.214.
+  - W20, ecd6c8c (read): 0.348 / 0.192 / 1.036 (sample 26); 0.017 / 0.276;
+    8.03 / 0.36; 0.213.
+  - TE-11, 6fb322f: 0.353 / 0.181 / 0.802 (sample 32); -0.005 / 0.271;
+    7.95 / 0.39; 0.223.
+- Cause: 50998c1 took MPBB and MNBB out of bias, which the top level
+  instantiates before the core. Each MOS instance draws four numbers (w, l,
+  threshold, mobility) from the seed's one stream, so every draw of the core
+  moved eight places and each sample got another error amplifier. Sample by
+  sample, TE-2's load terms equal W20's within 0.01 % and TE-3's TE-1's
+  within 0.001 %: IMON's cell, MS and the pass device's split (a0e56c0) come
+  after the core and move only the draws of pass, imon and fbtrim (pre-trim
+  error within 0.12 % a sample). The spread did not move (above; a sigma
+  from 40 samples is known to about 11 %). Sample 26 at 1.036 % is a
+  residual of -0.362 % at 2 mA (code 9 reads +0.488 %, so code 8 is kept), a
+  load term of -0.591 % at 0.1 mA (2.8 sigma) and 0.08 % of temperature, all
+  of one sign. TE-11 shows the same: the margins merge moved the draws again
+  and the worst is 0.802 %.
+- Fix: none for the shift; a sample is one draw of the whole netlist, and
+  the row is judged on 40 of them. The spread itself: F51.
+
+### 10.2 F51. The EA's fixed sinks M7/M8 carry the load term
+- Seen: over the 40 samples of TE-1, TE-2, TE-3 and W20 the trim's
+  residual has a sigma of 0.22 % (within half a step, 0.475 %), the load
+  term 0.19 to 0.21 % at 0.1 mA and 0.12 % at 20 mA, temperature at most
+  0.08 % and supply at most 0.06 %. The plan's budget gives the load
+  0.15 % (scirail architecture, Budgets); its 3-sigma here is 0.64 %.
+- Cause (TE-4, W20's netlist, sigma of the load term at 0.1 mA / 20 mA
+  carried by each group): ea 0.214 / 0.123, with ea's mismatch at zero
+  0.0015 / 0.0006 and the pre-trim sigma 0.276 to 0.039; buf, varbias,
+  pass, imon, bias and clamp each at most 0.005. Within ea: M7/M8 0.205 /
+  0.117 (sample 26: -0.593 to -0.004 %), M9/M10 0.066 / 0.024, M1/M2
+  0.027 / 0.018, the input pair 0.010 / 0.031, M15 0.0005. At 6fb322f
+  (TE-4 on TE-11's netlist) M7/M8 0.205 of 0.224. M7/M8 are 4.8/2 um,
+  9.6 um2 each, about 3.2 mV of threshold sigma between them; their
+  current error reaches the input through gm7 / gm of one side of the
+  pair, 0.77 at 0.1 mA, 0.37 at 2 mA and 0.14 at 20 mA (nominal part, tt),
+  as the replica's tail boost M15 lifts the pair from 3.6 to 10.8 and
+  57 uA a side. The trim nulls the 2 mA value only: 3.2 mV x (0.77 -
+  0.37) x 2 is 0.21 % of 1.20 V at 0.1 mA, as measured.
+- Fix (in ea, the core: handed to the lead, not made on this branch): M7
+  and M8 at 16.8/8 um, 134 um2 each, 6.19 uA as now (19.2/8 um carried
+  7.09 uA and added 1.75 uA of quiescent current, TE-8). TE-5 (DC, schematic
+  core): load term sigma 0.201 / 0.148 % as built, 0.079 / 0.087 % at
+  16.8/8, 0.083 / 0.089 at 19.2/8, 0.118 / 0.106 at 9.6/4 um. Trim bench on
+  the schematic core: as built (TE-6) 0.374 / 0.165 / 0.803 (sample 6);
+  19.2/8 (TE-7) 0.257 / 0.114 / 0.521 (sample 4); 16.8/8 (TE-10) 0.249 /
+  0.114 / 0.526 (sample 4), pre-trim sigma 0.288 to 0.210, load term sigma
+  0.079 / 0.088, IMON's 40-sample gain 7.99 % in all three. Other rows at
+  16.8/8 against as built, schematic core (TE-10, TE-9): quiescent 107.95
+  against 108.00 uA; phase margin at tt 64.35 / 58.61 against 64.40 /
+  58.72 deg, at ss_hot 65.39 / 57.05 against 65.44 / 57.17 deg (0.1 / 20
+  mA); wake-up at tt 1.102 against 1.103 us; loop gain at 0.1 mA 3.6 dB
+  (tt) and 4.9 dB (ss_hot) higher. Left after it (TE-5 at 19.2/8): M9/M10
+  0.061, M7/M8 0.051, M1/M2 0.033 % at 0.1 mA; the input pair 0.068 % at
+  20 mA.
+- Not run at 16.8/8: the core's layout (M7/M8 are to be redrawn, 14 times
+  their area on XA, XB and VBN), the extracted core, load_step, psr,
+  wakeup at ss_cold, trimcurve, the other corners.
