@@ -52,7 +52,7 @@ set rowA {n VSS {
     {DA1   sg13_hv_nmos 10 4 1  {VSS VSS} VSS}
     {M9M10 sg13_hv_nmos 10 4 8  {XA VSS XB VSS XA VSS XB VSS XA} VBN_BOOST}
     {DA2   sg13_hv_nmos 10 4 1  {VSS VSS} VSS}
-    {M7M8  sg13_hv_nmos 4.8 2 2 {XA VSS XB} VBN}
+    {M7M8  sg13_hv_nmos 8.4 8 4 {XA VSS XB VSS XA} VBN}
     {M5    sg13_hv_nmos 4 1 1   {AMPOUT XA} VCN}
     {M6    sg13_hv_nmos 4 1 1   {XD XB} VCN}
     {M7B   sg13_hv_nmos 4.8 2 6 {XA S7B} VBN}
@@ -61,7 +61,7 @@ set rowA {n VSS {
     {MS8B  sg13_hv_nmos 4 0.45 1 {S8B VSS} BOOST}
 }}
 # M9M10: drains XA, XB, XA, XB, XA on one gate: fingers ABBAABBA (R8)
-# M7M8:  one gate, drains XA and XB either side of the shared source
+# M7M8:  drains XA, XB, XA on one gate: fingers ABBA (design failures, F51)
 
 # row B, NMOS: bias diodes, buffer sinks, replica, RT
 set rowB {n VSS {

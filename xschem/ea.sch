@@ -130,14 +130,14 @@ C {lab_pin.sym} 1220 430 0 1 {name=l63 lab=XB}
 C {lab_pin.sym} 1220 400 0 1 {name=l64 lab=AUX}
 T {second + input: the ramp; off once VRAMP is well above VREF_I} 1240 440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M7 l=2u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M7 l=8u w=16.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l65 lab=XA}
 C {lab_pin.sym} 1180 600 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 1220 630 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l68 lab=VSS}
-T {fixed sink 6 uA, equal to the fixed tail} 1240 640 0 0 0.2 0.2 {}
+T {fixed sink 6 uA, equal to the fixed tail; 16.8u/8u (134 um2, two fingers ABBA with M8): its offset reaches the input\nthrough gm7 / gm of a pair side, 0.77 at 0.1 mA against 0.37 at 2 mA where trim nulls it; at 4.8u/2u it gave the\nload term a 0.21 % sigma, now 0.08 % (design failures, F51)} 1240 640 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M8 l=2u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M8 l=8u w=16.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l69 lab=XB}
 C {lab_pin.sym} 1180 800 0 0 {name=l70 lab=VBN}
 C {lab_pin.sym} 1220 830 0 1 {name=l71 lab=VSS}
