@@ -34,7 +34,7 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 Vls ls 0 PWL(0 0 20u 0 20.01u 1 35u 1 35.01u 0)
 Bload vout 0 I=({iload}+{istep}*v(ls))*tanh(max(v(vout),0)/50m)
 
-.save v(vout) v(xldo.xldo.vg)
+.save v(vout) v(xldo.xldo.vg) @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
 
 .control
 tran 1n 50u 0 10n
@@ -54,6 +54,15 @@ let overshoot = (vmax - vhigh) * 1000
 let vgdip = (vgpre - vgmin) * 1000
 let vgrise = (vghigh - vgpre) * 1000
 let vreg = (vpre - vhigh) * 1000
+* the sink's current (its device MSK; the sink is a schematic cell): in
+* regulation at 2 and 20 mA, and its peak on the release
+let isk = @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
+meas tran isk2 avg isk from=19u to=20u
+meas tran isk20 avg isk from=34u to=35u
+meas tran iskpk max isk from=35u to=50u
+let isk2ua = isk2 * 1e6
+let isk20ua = isk20 * 1e6
+let iskpkma = iskpk * 1000
 * settling: the first sample after the last one outside +-0.5 %
 let t = time
 let vo = v(vout)
@@ -72,6 +81,9 @@ echo "vg_rise_mv = $&vgrise"
 echo "load_regulation_mv = $&vreg"
 echo "settle_up_us = $&settleup"
 echo "settle_down_us = $&settledown"
+echo "sink_2ma_ua = $&isk2ua"
+echo "sink_20ma_ua = $&isk20ua"
+echo "sink_peak_ma = $&iskpkma"
 .endc
 
 .end

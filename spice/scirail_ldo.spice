@@ -22,6 +22,11 @@ xpw VIN VG VOUT VSS SD pass_wired
 ximon AUX VSS VIN SD SDA IMON IB_VB OFFB imon
 * rppd string and 4-level trim tree
 xfb VOUT FBT VSS T3 T3B T2 T2B T1 T1B T0 T0B fbtrim
+* release sink (scirail architecture, Release sink and margins): NMOS from
+* VOUT to VSS past a threshold of FBT/29 above VREF_I, VOUT coupled for fast
+* edges; biased from VBN_BOOST, held; fully on while OFF (OFFB low). Not
+* drawn: its wires are short against the pass device's estimated straps
+xsink AUX VSS VOUT FBT VREF_I VBN_BOOST IB_VB OFFB sink
 .ends scirail_ldo_open
 
 .subckt pass_wired VIN VG VOUT VSS SD
