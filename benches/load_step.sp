@@ -34,7 +34,7 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 Vls ls 0 PWL(0 0 20u 0 20.01u 1 35u 1 35.01u 0)
 Bload vout 0 I=({iload}+{istep}*v(ls))*tanh(max(v(vout),0)/50m)
 
-.save v(vout) v(xldo.xldo.vg) @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
+.save v(vout) v(xldo.xldo.vg) v(xldo.xldo.vbn_boost) @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
 
 .control
 tran 1n 50u 0 10n
@@ -60,6 +60,8 @@ let isk = @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
 meas tran isk2 avg isk from=19u to=20u
 meas tran isk20 avg isk from=34u to=35u
 meas tran iskpk max isk from=35u to=50u
+* the sink's bias source at 20 mA (the sinkdelay bench sets 40 % of it)
+meas tran vbn20 avg v(xldo.xldo.vbn_boost) from=34u to=35u
 let isk2ua = isk2 * 1e6
 let isk20ua = isk20 * 1e6
 let iskpkma = iskpk * 1000
@@ -84,6 +86,7 @@ echo "settle_down_us = $&settledown"
 echo "sink_2ma_ua = $&isk2ua"
 echo "sink_20ma_ua = $&isk20ua"
 echo "sink_peak_ma = $&iskpkma"
+echo "vbn_boost_20ma_v = $&vbn20"
 .endc
 
 .end
