@@ -32,7 +32,7 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 Vml vout vl 0
 Bload vl 0 I={iload}*tanh(max(v(vl),0)/50m)
 
-.save v(vout) i(vvin) i(vaux) i(vdvdd) i(vml)
+.save v(vout) i(vvin) i(vaux) i(vdvdd) i(vml) @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
 
 .control
 tran 5n 30u 0 10n
@@ -48,10 +48,15 @@ let iqvin = (-ivin - iload_meas) * 1e6
 let iqaux = -iaux * 1e6
 let iqdvdd = -idvdd * 1e6
 let il = iload_meas * 1e6
+* the release sink's current (its device MSK; the sink is a schematic cell)
+let isk = @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
+meas tran iskq avg isk from=25u to=30u
+let iskua = iskq * 1e6
 echo "iq_vin_ua = $&iqvin"
 echo "iq_aux_ua = $&iqaux"
 echo "i_dvdd_ua = $&iqdvdd"
 echo "load_ua = $&il"
+echo "sink_ua = $&iskua"
 echo "iq_ua = $&iq"
 .endc
 

@@ -35,7 +35,7 @@ XCL vout 0 cap_cmim w=36.5u l=36.5u m=100
 * load with compliance: {iload} near 1.2 V, zero at 0 V (design review R5)
 Bload vout 0 I={iload}*tanh(max(v(vout),0)/50m)
 
-.save v(vout)
+.save v(vout) @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
 
 .control
 tran 5n 90u 0 100n
@@ -56,6 +56,27 @@ meas tran vout_code12_v avg v(vout) from=74u to=75u
 meas tran vout_code13_v avg v(vout) from=79u to=80u
 meas tran vout_code14_v avg v(vout) from=84u to=85u
 meas tran vout_code15_v avg v(vout) from=89u to=90u
+* the release sink's largest current in each code's window (its device
+* MSK; the sink is a schematic cell), and the largest of all codes
+let isk = @n.xldo.xldo.xsink.xmsk.nsg13_hv_nmos[ids]
+meas tran isk_code0 max isk from=14u to=15u
+meas tran isk_code1 max isk from=19u to=20u
+meas tran isk_code2 max isk from=24u to=25u
+meas tran isk_code3 max isk from=29u to=30u
+meas tran isk_code4 max isk from=34u to=35u
+meas tran isk_code5 max isk from=39u to=40u
+meas tran isk_code6 max isk from=44u to=45u
+meas tran isk_code7 max isk from=49u to=50u
+meas tran isk_code8 max isk from=54u to=55u
+meas tran isk_code9 max isk from=59u to=60u
+meas tran isk_code10 max isk from=64u to=65u
+meas tran isk_code11 max isk from=69u to=70u
+meas tran isk_code12 max isk from=74u to=75u
+meas tran isk_code13 max isk from=79u to=80u
+meas tran isk_code14 max isk from=84u to=85u
+meas tran isk_code15 max isk from=89u to=90u
+compose iskc values $&isk_code0 $&isk_code1 $&isk_code2 $&isk_code3 $&isk_code4 $&isk_code5 $&isk_code6 $&isk_code7 $&isk_code8 $&isk_code9 $&isk_code10 $&isk_code11 $&isk_code12 $&isk_code13 $&isk_code14 $&isk_code15
+let iskmax = vecmax(iskc) * 1e6
 compose vcode values $&vout_code0_v $&vout_code1_v $&vout_code2_v $&vout_code3_v $&vout_code4_v $&vout_code5_v $&vout_code6_v $&vout_code7_v $&vout_code8_v $&vout_code9_v $&vout_code10_v $&vout_code11_v $&vout_code12_v $&vout_code13_v $&vout_code14_v $&vout_code15_v
 let rdown = (vout_code8_v - vout_code0_v) / vout_code8_v * 100
 let rup = (vout_code15_v - vout_code8_v) / vout_code8_v * 100
@@ -63,6 +84,7 @@ let smax = vecmax(abs(vcode[1,15] - vcode[0,14])) / vout_code8_v * 100
 echo "range_down_pct = $&rdown"
 echo "range_up_pct = $&rup"
 echo "step_max_pct = $&smax"
+echo "sink_max_ua = $&iskmax"
 .endc
 
 .end
