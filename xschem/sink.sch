@@ -40,7 +40,7 @@ l=15u
 m=1
 spiceprefix=X
 }
-T {CC: 350 fF, about 1.7 x the rest of FBF (RG end,\npair gate): FBF gains 0.6 x VOUT on fast edges} 250 -90 0 0 0.2 0.2 {}
+T {CC: 350 fF, about 1.4 x the rest of FBF (RG end,\npair gate): FBF gains 0.59 x VOUT on fast edges} 250 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 480 0 0 {name=RH
 w=0.5u
 l=62.5u
@@ -93,7 +93,7 @@ m=20
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {MPTL: cap of the tail, 64 x IB_VB, about 300 uA:\nkeeps ff_hot near tt} 1040 -470 0 0 0.2 0.2 {}
+T {MPTL: cap of the tail, W/L 80 x the IB_VB unit; with MPT\nit holds the tail to 314 uA at ff_hot, 258 uA at tt} 1040 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -250 0 0 {name=MPT
 l=1u
 w=4u
@@ -260,7 +260,7 @@ m=6
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {MSK: 60 um, 10 mA at Vgs 2 V (ss_hot);\n35 x MD} 2340 90 0 0 0.2 0.2 {}
+T {MSK: 60 um, 9.3 mA at Vgs 2 V, VOUT 1.25 V (ss_hot);\n35 x MD} 2340 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 260 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 590 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l3 sig_type=std_logic lab=VSS}

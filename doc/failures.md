@@ -508,3 +508,81 @@ around it; not a bench of the project, not kept.
   none cold, but the part took 195 and 197 s at ss_hot and ss_cold against
   212 and 230 s, the failed operating point itself costing most of it
   (95 s in ngspice alone, run S-op).
+
+## 8. Release sink
+
+Runs SK-pN: prototype decks, ngspice on the netlist of run SK-1 (tt) and
+the same at the other corners, with the sink as a behavioural source or as
+a SPICE subcircuit before its schematic; not benches of the project, not
+kept. Runs SK-N are sign-off runs (`signoff sim`), listed in the sink's
+record.
+
+### 8.1 F30. FBT answers a release some 15 ns late
+- Seen: a behavioural sink on FBT (1 S, two 1 ns poles, threshold 25 mV)
+  left load_step's release overshoot at 142.16 mV at tt, the sink-less
+  figure (run SK-p1): while VOUT rose 95 mV in 8.5 ns, FBT fell 4.4 mV,
+  and it crossed +25 mV only 21 ns after the release's start (run SK-p2).
+- Cause: the tap sits in a distributed rppd string loaded by the error
+  amplifier's input pair; its response to VOUT starts only after the
+  release's 10 ns edge.
+- Fix: the detector reads FBF, which follows FBT through RF at DC and
+  VOUT through CC on fast edges. The same behavioural sink on FBF gave
+  67.0, 77.6, 77.9 and 69.4 mV (1 S and 2 ns, 1 S and 4 ns, 0.5 S and
+  2 ns, 2 S and 4 ns; runs SK-p3 to SK-p6).
+
+### 8.2 F31. A comparator sink rang and held VOUT at its regulated value
+- Seen: a comparator driving a current-limited gate (v3, 35 mA peak)
+  switched the sink between 0 and 30 mA every 8 to 10 ns for 300 ns,
+  VOUT swinging 75 mV below and 90 mV above its value (run SK-p7); VG did
+  not come down, since the amplifier saw VOUT at its regulated value on
+  average.
+- Cause: a sink turned fully on against the follower's low output
+  impedance, with 2 to 4 ns of delay, is a relaxation oscillator.
+- Fix: a proportional chain (rectifier MXD, mirrors MNY, MPZD/MPD, the
+  sink as MD's mirror), its gain set so that VOUT holds some 40 mV above
+  its value while the loop brings VG down: load_step's release 71.9 to
+  90.6 mV over the corners (runs SK-3 to SK-6).
+
+### 8.3 F32. The sink's threshold from a current ratio moved with its bias
+- Seen: an input pair with a 2:1 mirror as the threshold read 37 mV at
+  40 % of its 20 mA bias and never tripped below 70 mV at 100 % (run
+  SK-p9).
+- Cause: the ratio gives n UT ln 2 only in weak inversion; a bias that
+  follows the load 100-fold takes the pair into strong inversion.
+- Fix: the threshold as a resistor ratio, RG = 28 RF, FBF = 28/29 FBT:
+  22.2 to 25.2 mV at FBT over the corners at 40 % bias (runs SK-7 to
+  SK-10), bias-independent, and it follows the trim code.
+
+### 8.4 F33. imon's sense diode as the bias failed with imon's start-up
+- Seen: with MDN (imon's sense diode) as the detector's bias, the sink
+  stayed off in a prototype that woke with 2 mA and stepped to 20 mA 2 us
+  after EN: IMON read 0.1 mV and MDN carried no current 5 us after EN.
+  The project's load_step deck (2 mA) alone showed IMON at 0.4 mV and SD
+  at VOUT 4 to 5 us after EN, IMON up only between 5 and 7 us after EN,
+  and with 20 mA at EN's rise 11 mV, SD at 1.206 V, 6 to 7 us after EN
+  (run SK-p8).
+- Cause: imon's own start-up (outside the sink); a sink biased from it
+  inherits it.
+- Fix: the bias from VBN_BOOST, varbias' boost diode, a port of the core
+  already at the top level, held by RH and CH; no change to imon.
+
+### 8.5 F34. The sink conducted in regulation at ff_hot
+- Seen: with the tail at about 460 uA at 20 mA (ff_hot), the sink drew
+  10.4 mA in regulation (run SK-p10): the pair's rest difference I1 - I2
+  was 6.1 uA of 464 uA at FBF 20.7 mV below VREF_I.
+- Cause: MP2's drain sits at X (0.55 V), MP1's at D1 (1.0 V); the pair's
+  channel-length modulation gave MP2 the current that the threshold had
+  taken from it, and X rose into MXD's conduction.
+- Fix: MN2 3 % wider than MND1 (the same correction at every corner, since
+  both errors scale with the tail), the tail capped by MPTL (64 x IB_VB),
+  X's rest held by the replica floor MFL/MFLR/MXDR, and MNGD holding G
+  low against the rest current: the sink draws 1.7 pA to 3.5 nA in
+  regulation over the corners (runs SK-3 to SK-6).
+
+### 8.6 F35. Eight-fold gain into G rang; twelve-fold rang more
+- Seen: with MPD twelve times MPZD, VOUT rang between +6 and +76 mV for
+  100 ns after the release at tt, the highest peak the ring's, 76.5 mV
+  (run SK-p11).
+- Cause: gain too high for the chain's 3 ns delay.
+- Fix: MPD eight times MPZD: VOUT held between 35 and 60 mV, peak
+  72.3 mV at tt (run SK-p12); 71.9 mV in load_step (run SK-3).
