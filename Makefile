@@ -151,6 +151,7 @@ datasheet: netlists layout extract model
 	signoff sim $(CONFIG) ds_psr --corner tt,ss_hot --at iload=1e-4,2e-3,2e-2 $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_psr
 	signoff sim $(CONFIG) ds_loop --corner tt --at iload=1e-4,2e-2 $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_loop
 	signoff sim $(CONFIG) ds_wakeup --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_wakeup
+	signoff sim $(CONFIG) ds_sink --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_sink
 	signoff sim $(CONFIG) ds_trimcurve --corner tt,ss_cold,ss_hot,ff_hot $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_trimcurve
 	signoff sim $(CONFIG) ds_imon --corner tt,ss_cold,ss_hot,ff_hot $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_imon
 	signoff sim $(CONFIG) ds_imon_step --corner tt $(DATASHEET_FLAGS) --out $(DATASHEET)/ds_imon_step

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 RUNS = "build/datasheet"
 LIMITS = ROOT / "signoff/scirail.limits.toml"
+CONFIG = ROOT / "signoff/scirail.toml"
 PIN = DOC / "requirements.txt"
 
 # 700 x 450 px
@@ -80,7 +81,12 @@ def corner_words(name):
 
 
 def limit(row):
-    rows = {r["name"]: r for r in tomllib.loads(LIMITS.read_text())["spec"]}
+    """A row of the locked limits, or a project row of the configuration."""
+    rows = {}
+    for path in (LIMITS, CONFIG):
+        rows.update({r["name"]: r for r in tomllib.loads(path.read_text()).get("spec", [])})
+    if row not in rows:
+        fail(f"row {row} in neither {LIMITS.relative_to(ROOT)} nor {CONFIG.relative_to(ROOT)}")
     return rows[row]
 
 
@@ -235,6 +241,28 @@ def wakeup():
     fig.suptitle(f"Wake-up, 2 mA, 200 pF; {corner_words('tt')}", fontsize=9)
     save(fig, "wakeup.png", f"{RUNS}/ds_wakeup, tt")
 
+
+def sink():
+    w = wave("ds_sink", "tt", "sink.txt", ["time", "en", "vo", "isk"])
+    t = w["time"] * 1e6
+    fig, ax = plt.subplots(2, 2, sharex="col", figsize=SIZE_IN,
+                           constrained_layout=True)
+    for col, (t0, what) in enumerate([(20.0, "release, 20 to 2 mA, EN high"),
+                                      (35.0, "power-down: EN falls, 20 to 2 mA")]):
+        keep = (t >= t0 - 0.05) & (t <= t0 + 0.3)
+        ax[0, col].plot(t[keep] - t0, w["vo"][keep], color="C0")
+        ax[1, col].plot(t[keep] - t0, w["isk"][keep] * 1e3, color="C3")
+        ax[0, col].set_title(what)
+        ax[1, col].set_xlabel("time from the edge, us")
+    for col, part in enumerate(["release", "powerdown"]):
+        over = figure("ds_sink", "tt", f"{part}_overshoot_mv")
+        peak = figure("ds_sink", "tt", f"sink_peak_{part}_ma")
+        note(ax[0, col], f"overshoot {over:.1f} mV (limit {limit(f'{part}_overshoot')['max']:g})")
+        note(ax[1, col], f"sink peak {peak:.1f} mA")
+    ax[0, 0].set_ylabel("VOUT, V")
+    ax[1, 0].set_ylabel("sink current, mA")
+    fig.suptitle(f"Release sink, 200 pF; {corner_words('tt')}", fontsize=9)
+    save(fig, "sink.png", f"{RUNS}/ds_sink, tt")
 
 def trimcurve():
     fig, ax = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN,
@@ -412,6 +440,7 @@ if __name__ == "__main__":
     psr()
     loop()
     wakeup()
+    sink()
     trimcurve()
     imon()
     imon_step()
