@@ -587,6 +587,28 @@ record.
 - Fix: MPD eight times MPZD: VOUT held between 35 and 60 mV, peak
   72.3 mV at tt (run SK-p12); 71.9 mV in load_step (run SK-3).
 
+### 8.7 F36. The sink's divider moves VOUT up 0.31 % before trim
+- Seen: with the sink in place, the trim bench at the four corners (run
+  LD-5) reads VOUT at code 8 before trim 0.311 % high at tt (1.203729 V;
+  code 7 reads -0.532 %, so code 8 is kept), and the held error after trim
+  0.439 / 0.380 / 0.380 / 0.534 % at tt / ss_cold / ss_hot / ff_hot,
+  against 0.039 to 0.057 % without the sink (W20). Over the 40 samples at
+  tt: mean 0.387 %, sigma 0.110 %, worst 0.581 % (sample 22), against
+  0.250 / 0.134 / 0.549 % with ea's M7/M8 resized and no sink (run LD-1).
+- Cause: RF + RG (14.5 MOhm of rhigh) take about 21 nA from FBT, which
+  the tap's Thevenin resistance in the string and the tree's switches turn
+  into some 1.9 mV at FBT; the loop puts it on VOUT twice. It moves with
+  temperature (0.27 % at -40 C, 0.43 % at 105 C, tt), since rhigh and
+  rppd do not track, and breaks the string's rule that no current flows in
+  the tree (design review R7).
+- Not fixed: every row holds (vout_trimmed at most 1.5 %, the 40-sample
+  worst under the 0.8 % of design failures F51). A threshold without a DC
+  path from FBT needs an offset in the pair, which moved with the sink's
+  load-scaled bias (F32); recentring the string by one Rtop tile would
+  take 0.424 % off and leave -0.11 %, masking the load rather than
+  removing it. Left for the drawn sink (the scirail architecture, Drawn
+  blocks), listed in signoff/pending.
+
 ## 9. Margins at ss_hot
 
 Runs MG-1 to MG-7 are the design at commit a6163f6 (W17's circuit), one
