@@ -188,17 +188,62 @@ design_review.rst: the review table
     green, the three sign-offs' tables identical to W17's, 75.1
     core-minutes (4472.8 s user, 36.7 s sys), 12 min 47 s; the cost
     against which this issue's commit is set.
+54. **SK-1 to SK-34**: the release sink's runs, ``signoff sim
+    signoff/scirail.toml BENCH --corner C`` one bench at one corner on the
+    sink's branch (from commit a6163f6, the 10 mm pass device), listed with
+    their figures in design failures, section 8, and the sink's record;
+    SK-pN are scratch decks, not kept, 2026-12-25.
+55. **MG-1 to MG-60**: the margins' runs at ss_hot, one bench at one
+    corner (bufloop and the cells' own sign-offs with signoff/core.toml and
+    signoff/pass.toml, the TBC record with ``make tbc-record``) on the
+    margins' branch from a6163f6, listed in design failures, section 9,
+    2026-12-25. MG-49 is load_step, MG-50 psr and MG-48 loop at the four
+    corners on the kept design (commit dc8c3a3).
+56. **TE-1 to TE-11**: the trim error's runs, ``signoff sim
+    signoff/scirail.toml trim --corner tt --samples 40 -j 3`` at commits
+    b61c27d, 50998c1, 5c2f28d and on copies of a6163f6 and 6fb322f, and
+    scratch DC decks (TE-4, TE-5), listed in design failures, section 10,
+    2026-12-25.
+57. **LD-1**: ``signoff sim signoff/scirail.toml trim --corner tt -j 4``
+    (its 40 samples) at commit 01566b2 (ea's M7/M8 at 16.8u/8u, the core
+    redrawn and extracted, the 20 mm pass device, no sink), 2026-12-25.
+58. **LD-2, LD-3**: loop at tt and ss_hot (0.1 and 20 mA), load_step and
+    psr at ss_hot, wakeup at ss_cold, iq at tt, one corner a command, same
+    commit, 2026-12-25.
+59. **LD-4**: load_step and powerdown at the four corners, one corner a
+    command, on a trial merge of the sink's branch at c3e72c2 into
+    commit 01566b2, its op hints regenerated, 2026-12-25.
+60. **LD-5**: ``signoff sim signoff/scirail.toml trim --corner
+    tt,ss_cold,ss_hot,ff_hot -j 6`` at commit 6590de9 (the sink merged,
+    op hints regenerated): the four corners' parts and the 40
+    samples at tt read; the samples at the other three corners, which the
+    corner list also started, were stopped unread, 2026-12-25.
+61. **LD-6**: sinkdelay at the four corners, one corner a command, same
+    tree, 2026-12-25.
+62. **W21**: ``signoff run signoff/core.toml -j 8``, ``signoff run
+    signoff/pass.toml -j 8`` and ``signoff run signoff/scirail.toml
+    --release -j 8`` in the working tree at commit d8ff22a (the sink, the
+    margins and ea's M7/M8 merged), 2026-12-25.
+63. **D-sink**: ``make datasheet VALUES=build/signoff/scirail/spec/values.csv
+    DATASHEET_FLAGS="-j 6"`` in the same tree after W21 (its values.csv):
+    the ds_ benches ran, the curves step stopped on a venv without
+    KLayout's module and was repeated with ``python3 doc/curves.py`` and
+    doc/datasheet_tables.py in one that has it (doc/requirements.txt over
+    the system's packages), 2026-12-25.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2
-simulate the core and the pass device extracted.
+simulate the core and the pass device extracted. From SK-1 on, the core and the pass device are extracted
+in every run unless it says otherwise.
 
 2. Findings
 ===========
 
 1. Rows: the design review of the plan, findings R1 to R8 (first round),
-   R9 to R13 (second round) and R14 to R20 (third round); the second
-   review of the plan, case 1.
+   R9 to R13 (second round), R14 to R20 (third round) and R21 to R28
+   (review 4); the second review of the plan, case 1. R21, R24, R25 and
+   R28 are open: the issues on noise and start-up (R21, R24, R28) and on
+   the drawn blocks (R25) bring them.
 2. Failing case: as the review gave it, by reading; its figures are the
    review's estimates, not runs.
 3. Severity: high where the failing case breaks a locked row or the
@@ -539,6 +584,104 @@ simulate the core and the pass device extracted.
        at 20 mA at most 0.0183 % (ff_hot), at any load 0.057 % (W17;
        limit 1.5 %), against the 0.45 % of the failing case
      - W17, P-2
+   * - R21 CFF puts a slow pole into the reference path
+     - with CFF at a 300 kHz corner, wake-up near 4.7 us against 2 us
+     - high
+     - open: CFF is not built; the noise issue brings it, with its time
+       constant at most 0.1 us or joined after the ramp
+     - the wakeup row and the trim bench with CFF in place
+     - none yet (signoff/pending, output_noise)
+     - none
+   * - R22 the sink's detector loses its bias during the release
+     - ss_hot, 20 to 2 mA: a detector biased from the load-scaled mirror
+       slews in 12 to 20 ns, after the peak
+     - high
+     - the detector's bias from VBN_BOOST held by RH and CH (about
+       1.4 us), expanded and capped; the detector reads FBF, FBT through
+       RF at DC and VOUT through CC on fast edges, since FBT lags VOUT by
+       about 15 ns (design failures, F30, F33); threshold RG = 28 RF
+     - a. release_overshoot (load_step's release), every corner
+
+       b. the sink alone at 40 % bias, 20 mV over its threshold (bench
+          sinkdelay, no row yet)
+     - a. 67.15 / 64.90 / 85.94 / 68.45 mV (limit 100), against 142.13 /
+          132.73 / 158.19 / 163.80 mV without the sink (W20)
+
+       b. 4.04 / 3.47 / 7.36 / 5.26 ns against the 5 ns target, missed at
+          ss_hot and ff_hot (signoff/pending, sink_delay)
+     - a. W21, W20
+
+       b. LD-6
+   * - R23 the lane's power-down is a release, with the sink held off
+     - tt, wake-up B: EN falls as the burst ends and VOUT reaches 1.32 V
+     - high
+     - while OFF, OFFB drives the sink's gate to AUX (MPO) and cuts its
+       driver MD (MNSW): VOUT discharged, no AUX current
+     - a. powerdown_overshoot (bench powerdown), every corner
+
+       b. ipd at 105 C
+
+       c. VOUT under 10 mV after EN falls
+     - a. 67.21 / 64.96 / 85.98 / 68.52 mV (limit 100)
+
+       b. at most 0.665 uA (ff_hot; limit 2), 0.447 uA with the sink on
+          the 10 mm pass device (SK-25): the rise is the 20 mm device's
+
+       c. 38 / 46 / 52 / 37 ns
+     - a. W21
+
+       b. W21, SK-25
+
+       c. W21
+   * - R24 a fall row read from EN's rise cannot be met on a re-enable
+     - every corner, wake-up B: VOUT still 0.33 to 0.51 V and falling at
+       EN's rise
+     - medium
+     - VOUT discharged while OFF (R23), so B starts from 0 V; the three
+       start-up rows are open (the noise and start-up issue)
+     - wakeup's vout_fall_b at tt and ss_cold
+     - 65.9 and 88.8 mV with the sink (412.6 mV at tt without); the rows
+       themselves not built (signoff/pending, startup_rows)
+     - SK-23, SK-24, SK-32
+   * - R25 two drawn blocks' planned rows cannot be spoiled by a drawing
+     - extraction carries capacitance only; LVS holds sizes to 1 %
+     - medium
+     - open: fbtrim, imon and sink are not drawn yet; the drawn-blocks
+       issue brings their rows (phase lag to FBT, the IMON loop, the
+       sink's delay) and the tile test
+     - none yet
+     - none (signoff/pending, fbtrim_layout, imon_layout, sink_layout)
+     - none
+   * - R26 the out-of-reach records are prose, read as paths
+     - the whole run at ecd6c8c printed "there is no file" for each record
+     - medium
+     - the three attempts as files, doc/attempts/model_worst_undershoot-1.md
+       to -3.md, named in out_of_reach
+     - the whole run's line for the row, and a --release run
+     - "model_worst_undershoot is unmet and recorded as out of reach" with
+       the three files; the --release run ends SIGNOFF FAIL, not OPEN, on
+       the listed-miss fault pullup_gate_on_bias_model_step (design
+       failures, F46), its spec group OPEN
+     - W21 (W20 before: "there is no file")
+   * - R27 the TBC carries 0.2 mV of the undershoot
+     - ss_hot, load_step: 169.01 / 169.20 / 168.92 mV with the TBC as
+       drawn, shorted and four times larger
+     - medium
+     - none kept after three attempts (design failures, F40): AMPOUT
+       rises 8 to 13 mV by VOUT's minimum, so no gate it couples onto moves
+       the current; the undershoot was brought to 152.68 mV at ss_hot by
+       the 20 mm pass device and the pull-up instead (F41 to F43)
+     - make tbc-record at tt and ss_hot
+     - share 0.15 mV at ss_hot, 0.31 mV at tt, against 10 mV (signoff/
+       pending, tbc_share)
+     - MG-42, MG-8
+   * - R28 the output noise has no row
+     - .noise at 20 mA: 161 to 224 uVrms
+     - medium
+     - open: the noise issue brings the deck, the row and CFF
+     - none yet
+     - none (signoff/pending, output_noise)
+     - none
 
 3. The loop by injection and by a broken loop
 =============================================

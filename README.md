@@ -10,9 +10,12 @@ The pass device is an sg13_hv NMOS source follower from VIN; everything else
 runs on AUX. A folded-cascode error amplifier drives the pass gate through a
 unity-gain buffer; a replica of the pass device raises the amplifier and
 buffer bias with load, and a transient-boost capacitor couples the amplifier
-output onto the gate of the NMOS bias stage. Twenty sense fingers inside the
+output onto the gate of the NMOS bias stage. Forty sense fingers inside the
 pass device's array feed a load-current monitor, IMON = ILOAD / 1000, for the
-lane's telemetry.
+lane's telemetry. A release sink pulls VOUT down while it stands more than
+its threshold above its regulated value after a load release, and holds it
+at 0 V while the regulator is off, so that the lane's 1.2 V devices never
+see more than 1.32 V.
 
 Every block is a transistor schematic. The core (error amplifier, variable
 bias with its replica and boost capacitor, and the VG buffer) is also drawn
@@ -40,140 +43,175 @@ below).
  FBT <--[fbtrim] rppd unit tiles VOUT..VSS, 16 taps, 4-level hv NMOS tree <----- VOUT
  EN, TRIM[3:0] (DVDD) ->[lshift]-> ENA/ENAB, T/TB at AUX levels; DVDD absent => ENAB high
  [clamp] OFF = not(ENA and BIAS_OK and VIN_OK): VG, AMPOUT, VBN_BOOST to VSS, ramp reset
- [pass] MS: twenty fingers of the pass unit (gate VG, source VOUT), drain SD, 20/1020 of the load
+ [pass] 20 mm in twenty rows; MS: forty fingers of the pass unit (gate VG, source VOUT),
+        drain SD, 40/2040 of the load
  [imon] OTA on AUX holds SD at VIN through cascode MC (limited to ~800 uA); 196:10 mirror
         -> IMON = ILOAD / 1000, into the lane's telemetry input; off (IMON 0) while OFF
+ [sink] MSK, hv NMOS VOUT -> VSS, a 35:1 mirror of its driver MD; detector on FBF (FBT x 28/29
+        at DC through RF, VOUT x 0.59 on fast edges through CC) against VREF_I, threshold
+        22 to 25 mV at FBT; bias from VBN_BOOST held about 1.4 us; fully on while OFF (OFFB)
 ```
 
 Pins of `scirail_ldo`, in order: VIN AUX DVDD VSS VOUT VREF IBIAS EN TRIM3
-TRIM2 TRIM1 TRIM0 IMON. `scirail_ldo_open` has FBT and FBE apart, for the
+TRIM2 TRIM1 TRIM0 IMON. VOUT is discharged by the sink to under 10 mV within
+37 to 52 ns of EN falling (run W21) and rests at 0 V while the regulator is
+off; every wake-up starts from 0 V. `scirail_ldo_open` has FBT and FBE apart, for the
 loop bench, and SD (MS's drain) and SDA (the IMON amplifier's input) apart,
 for the IMON loop bench.
 
 ## Results
 
-From run W17: CI (`.ci/run`, empty HOME) on a clean clone at commit 53e4d71,
-2026-12-25, 8 cores: `make check`, whose sign-offs are `signoff run
-signoff/core.toml -j 8`, `signoff run signoff/pass.toml -j 8` and `signoff
-run signoff/scirail.toml -j 8`, each table its spec/table.md as written.
+From run W21 (review table, section 1): `signoff run signoff/core.toml -j 8`,
+`signoff run signoff/pass.toml -j 8` and `signoff run signoff/scirail.toml
+--release -j 8` in the working tree of commit d8ff22a, 2026-12-25, 8 cores,
+each table its spec/table.md as written. CI on a clean clone of the final
+commit (run W22, below) ran the same sign-offs without --release.
 The core's and the pass device's sign-offs ended SIGNOFF PASS (DRC, LVS,
 extraction, LEF, each its own row, and the core's planted layout fault
-caught by LVS); the whole regulator's ended SIGNOFF OPEN: the model's record
-(design review R11, out of reach) and the planted fault aimed at it stand in
+caught by LVS). The whole regulator's spec group ended OPEN, its only
+unmet row the model's record, printed as
+
+    fail model_worst_undershoot: 282.493 mV (at most 180) at tt [open: out of reach, ...]
+    note: model_worst_undershoot is unmet and recorded as out of reach: doc/attempts/model_worst_undershoot-1.md, doc/attempts/model_worst_undershoot-2.md, doc/attempts/model_worst_undershoot-3.md
+
+with its three attempts as record files (design review R26). The release
+run's last line was
+
+    SIGNOFF FAIL scirail (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+not OPEN: the faults group fails at a release on the listed miss
+pullup_gate_on_bias_model_step, which the 20 mm pass device left uncaught
+(design failures, F46; below); the other listed miss, aimed at the
+out-of-reach row, may stand at a release. Without --release (W22) the whole
+regulator's sign-off ends SIGNOFF OPEN, everything that failed standing in
 signoff/pending. The datasheet (doc/datasheet.md) gives each row's least,
-typical and worst value from the same run.
+typical and worst value from W21.
 
 In every row the core and the pass device are simulated drawn and extracted
 (capacitance only, the netlists of `make extract`; each run's cells.spice
 reads "core, extracted by Magic" and "pass, extracted by Magic", the pass
 device's fingers grouped as its schematic's instances, design failures
-F27), the other blocks from their schematics, and the wires between the
-blocks estimated in the top level. The sign-off writes "met on the
-schematic" where any block of a deck is a schematic. The stretch rows are
-printed and gate nothing. IMON is loaded (20 kOhm and 1 pF) in every bench.
+F27), the other blocks, the release sink among them, from their
+schematics, and the wires between the blocks estimated in the top level.
+The sign-off writes "met on the schematic" where any block of a deck is a
+schematic. The stretch rows are printed and gate nothing. IMON is loaded
+(20 kOhm and 1 pF) in every bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.057266 | % | ff_hot | 0.03861 | 0.057266 | met on the schematic |
-| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 1.0359 | % | tt sample 26 | 0.040283 | 1.0359 | met on the schematic |
-| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.348 | % | ff_hot | 6.348 | 6.3485 | met on the schematic |
-| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.305 | % | ff_hot | 6.305 | 6.3056 | met on the schematic |
-| largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94911 | % | ss_cold | 0.94895 | 0.94911 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 170.8 | mV | ss_hot | 116.25 | 170.8 | met on the schematic |
-| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 170.8 | mV | ss_hot | 116.25 | 170.8 | missed on the schematic (stretch) |
-| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 32.949 | dB | ss_hot | 32.949 | 42.406 | met on the schematic |
-| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 32.949 | dB | ss_hot | 32.949 | 42.406 | missed on the schematic (stretch) |
-| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 56.29 | deg | ss_hot iload=0.02 | 56.29 | 64.147 | met on the schematic |
-| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.1981 | us | ss_cold | 1.0759 | 1.1981 | met on the schematic |
-| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 107.94 | uA | tt | 107.94 | 107.94 | met on the schematic |
-| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.43529 | uA | ff_hot temp=105 | 0.10159 | 0.43529 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 10.866 | % | tt | 10.866 | 10.866 | met on the schematic |
-| phase margin of the IMON amplifier's loop by Middlebrook injection at the sense drain, 0.1 and 20 mA | at least 45 | 72.431 | deg | ff_hot iload=0.0001 | 72.431 | 83.783 | met on the schematic |
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.53435 | % | ff_hot | 0.37993 | 0.53435 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.58072 | % | tt sample 22 | 0.13636 | 0.58072 | met on the schematic |
+| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.3495 | % | ss_hot | 6.3495 | 6.3498 | met on the schematic |
+| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.3037 | % | ff_hot | 6.3037 | 6.3052 | met on the schematic |
+| largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94916 | % | ss_hot | 0.94799 | 0.94916 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.68 | mV | ss_hot | 107.18 | 152.68 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.68 | mV | ss_hot | 107.18 | 152.68 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.059 | dB | ss_hot | 37.059 | 42.464 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.059 | dB | ss_hot | 37.059 | 42.464 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 52.465 | deg | ss_hot iload=0.02 | 52.465 | 59.154 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2446 | us | ss_cold | 1.0838 | 1.2446 | met on the schematic |
+| current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 112.57 | uA | tt | 112.57 | 112.57 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.66517 | uA | ff_hot temp=105 | 0.11973 | 0.66517 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 11.535 | % | tt | 11.535 | 11.535 | met on the schematic |
+| phase margin of the IMON amplifier's loop by Middlebrook injection at the sense drain, 0.1 and 20 mA | at least 45 | 70.634 | deg | ff_hot iload=0.0001 | 70.634 | 82.82 | met on the schematic |
+| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 85.936 | mV | ss_hot | 64.904 | 85.936 | met on the schematic |
+| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 85.978 | mV | ss_hot | 64.961 | 85.978 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
-| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.64079 | V | ss_hot | 0.11858 | 0.64079 | met on the schematic |
-| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.4484 | V | ff_hot | 0.11861 | 0.4484 | met on the schematic |
-| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2056 | V | ff_hot | 1.2049 | 1.2056 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2056 | V | ff_hot | 1.2049 | 1.2056 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.227 | V | ff_hot | 1.2153 | 1.227 | met on the schematic |
-| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2055 | V | ff_hot | 1.2049 | 1.2055 | met on the schematic |
-| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.0013253 | V | ss_hot | 0.00034004 | 0.0013253 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00088891 | V | ff_hot | 0.00033984 | 0.00088891 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0065768 | V | ff_hot | 0.0022247 | 0.0065768 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0031666 | V | ff_hot | 0.0022224 | 0.0031666 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.002246 | V | ss_cold | 0.0021511 | 0.002246 | met on the schematic |
-| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0073072 | V | ff_hot | 0.0023646 | 0.0073072 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA, pin held at 0 V | at most 10 | 0.2745 | % | ff_hot | 0.13165 | 0.2745 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA, pin held at 1.0 V | at most 10 | 0.2416 | % | ff_hot | 0.13075 | 0.2416 | met on the schematic |
-| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.0086116 | uA | ff_hot | 0.0070163 | 0.0086116 | met on the schematic |
-| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.46577 | us | ss_hot | 0.23302 | 0.46577 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA, trimmed part, code held over supply and temperature | at most 10 | 0.24042 | % | ff_hot | 0.16025 | 0.24042 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 8.6565 | % | tt sample 11 | 0.20487 | 8.6565 | met on the schematic |
-| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 296.97 | mV | tt | 296.97 | 296.97 | missed on the schematic |
-| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 150.2 | mV | tt | 150.2 | 150.2 | met on the schematic |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.41494 | V | ff_hot | 0.13715 | 0.41494 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.49798 | V | ff_hot | 0.13656 | 0.49798 | met on the schematic |
+| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2136 | V | ff_hot | 1.2092 | 1.2136 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2132 | V | ff_hot | 1.2092 | 1.2132 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2334 | V | ff_hot | 1.2169 | 1.2334 | met on the schematic |
+| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2158 | V | ff_hot | 1.2092 | 1.2158 | met on the schematic |
+| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00088543 | V | ss_hot | 0.00035254 | 0.00088543 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00082136 | V | ff_hot | 0.00031682 | 0.00082136 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0036256 | V | ff_hot | 0.0022229 | 0.0036256 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024268 | V | ff_hot | 0.0022231 | 0.0024268 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0023234 | V | ss_cold | 0.002185 | 0.0023234 | met on the schematic |
+| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.016142 | V | ff_hot | 0.0024162 | 0.016142 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA, pin held at 0 V | at most 10 | 0.26445 | % | ff_hot | 0.11825 | 0.26445 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA, pin held at 1.0 V | at most 10 | 0.2318 | % | ff_hot | 0.11665 | 0.2318 | met on the schematic |
+| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.057211 | uA | ss_cold | 0.0070574 | 0.057211 | met on the schematic |
+| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45815 | us | ss_hot | 0.22876 | 0.45815 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA, trimmed part, code held over supply and temperature | at most 10 | 0.22825 | % | ff_hot | 0.14778 | 0.22825 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 7.3982 | % | tt sample 7 | 0.16684 | 7.3982 | met on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 282.49 | mV | tt | 282.49 | 282.49 | missed on the schematic |
+| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 138.53 | mV | tt | 138.53 | 138.53 | met on the schematic |
 
-Against W13 (commit a0e56c0: the pass device as schematic with estimated
-loads, ten sense fingers), the rows that moved by more than 1 %: IMON's
-gain over the 40 mismatch samples, 10.67 % (sample 10) before, 8.66 %
-(sample 11) now, met, with twenty sense fingers (K = 50, design failures
-F26); the VOUT error of those samples after trim, 1.052 % before, 1.036 %
-now; IMON's phase margin, 64.95 deg before, 72.43 deg now (the RHP zero
-twice as high); IMON's settling, 0.405 us before, 0.466 us now (ss_hot);
-the model's step against the transistors, 11.73 % before, 10.87 % now; the
-peak VOUT with DVDD absent, 0.622 V before, 0.641 V now (ss_hot), and with
-IBIAS open 0.470 V before, 0.448 V now (ff_hot); the peak IMON pin voltage
-in the sequencing benches, 8.60 mV before, 7.31 mV now.
+Against W20 (CI at ecd6c8c, the design of W17), what this issue changed:
 
-The planted faults (the same run), each a patch that the sign-off applies
-to a copy, rebuilt and rerun on its row at the row's corners:
+- The release sink (design failures, section 8): the new rows
+  release_overshoot and powerdown_overshoot, 64.90 to 85.94 mV and 64.96
+  to 85.98 mV over the corners (limit 100 mV), where the release alone
+  rose 132.7 to 163.8 mV (W20's load_step). It idles at 1.3 uA at 0.1 mA
+  (quiescent 109.27 against 107.94 uA on the 10 mm design, run SK-22),
+  draws at most 3.9 nA in regulation over the corners (load_step at 20 mA, LD-4)
+  and at most 2.09 pA over codes 0 to 15 and 40 mismatch samples at tt
+  (trimcurve, run SK-33). Its divider moves VOUT up 0.31 % before trim, so
+  the held error after trim reads 0.38 to 0.53 % where it read 0.04 to
+  0.06 % (F36, listed in signoff/pending). The sink alone (bench
+  sinkdelay, no row yet), FBT 20 mV over its threshold at 40 % of its
+  20 mA bias, to 10 mA of sink current: 4.04 / 3.47 / 7.36 / 5.26 ns at tt
+  / ss_cold / ss_hot / ff_hot (run LD-6) against the 5 ns target, its
+  threshold 23.1 / 23.4 / 25.2 / 22.2 mV at FBT.
+- Margins at ss_hot (section 9): the pass device 20 mm (twenty rows of
+  104 fingers, forty sense fingers, K = 50 kept), the buffer's output
+  PMOS twice as wide, a stronger transient pull-up; undershoot 170.80 to
+  152.68 mV and PSR at 1 MHz 32.95 to 37.06 dB at ss_hot, the plan's
+  targets (155 mV, 35 dB) met and the stretch rows (120 mV, 40 dB) not;
+  phase margin at 20 mA 56.29 to 52.47 deg; quiescent 107.94 to
+  112.57 uA; power-down at 105 C 0.435 to 0.665 uA (the wider device's
+  leakage); the buffer's own loop 67.13 to 87.89 deg (its phase now read
+  in one turn, F44). The TBC's share of the undershoot is 0.15 mV at
+  ss_hot against the 10 mV of design review R27, after three recorded
+  attempts (F40; run MG-42), and stands in signoff/pending.
+- The trim error over mismatch (section 10): the rise from 0.746 % (W2)
+  to 1.052 % (W13) was commit 50998c1, which took two devices out of bias
+  ahead of the core in the netlist, so that every core mismatch draw
+  shifted; the spread did not move (mean 0.34 %, sigma 0.17 to 0.20 %,
+  runs TE-1 to TE-3). Its largest term is the load term at 0.1 mA, sigma
+  0.21 %, from the EA's fixed sinks M7/M8 (F51): at 16.8u/8u they give
+  0.250 / 0.134 / 0.549 % (mean, sigma, worst) with the core extracted
+  (run LD-1, no sink), and 0.387 / 0.110 / 0.581 % with the sink (W21),
+  against 0.348 / 0.192 / 1.036 % in W20; the plan's 0.8 % is met.
+- IMON's gain over the 40 samples 8.66 to 7.40 %; its offset at 0.1 mA
+  0.0086 to 0.0572 uA (ss_cold; limit 0.5 uA); the peak IMON pin voltage
+  with AUX last 7.3 to 16.1 mV (ff_hot); the peak VOUT with VIN last over
+  100 us 1.227 to 1.233 V (limit 1.26 V).
+
+The planted faults (W21), each a patch that the sign-off applies to a
+copy, rebuilt and rerun on its row at the row's corners:
 
 | fault | slip | row | with the slip | caught |
 |---|---|---|---|---|
 | aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
-| clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.398 to 1.502 V, four corners of four past | yes |
-| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 171.61 to 220.59 mV, three corners of four past | yes |
-| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 374.23 mV at tt (run S-mf2) | no: the row is unmet without it too (296.97 mV), a listed miss in signoff/pending |
-| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 190.83 mV at tt (150.20 without) | yes |
+| clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.384 to 1.528 V, four corners of four past | yes |
+| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 147.27 to 189.29 mV, two corners of four past | yes |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 374.23 mV at tt (run S-mf2) | no: the row is unmet without it too (282.49 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 171.81 mV at tt (138.53 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
+| sink_gate_to_vss | the release sink's gate tied to VSS | release_overshoot, at most 100 mV | 119.42 to 149.04 mV, four corners of four past | yes |
 
-The drawn core alone (signoff/core.toml, the same run):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 67.131 | deg | ff_hot iload=0.02 | 67.131 | 86.771 | met |
-
-The drawn pass device alone (signoff/pass.toml, the same run; design review
-R19): its effective gate capacitance at 12 MHz (three times the loop's
-crossing, where the buffer's budget puts the VG pole), 20 mA into 200 pF:
+The drawn core alone (signoff/core.toml, W21; 247.7 x 201.1 um since ea's
+M7/M8 grew, F51):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| effective gate capacitance of the pass device at 12 MHz, 20 mA into 200 pF | at most 18 | 7.1299 | pF | ss_hot iload=0.02 | 6.5143 | 7.1299 | met |
+| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.893 | deg | ff_hot iload=0.02 | 87.893 | 116.67 | met |
 
-by corner 6.51 / 6.69 / 7.13 / 6.58 pF at tt / ss_cold / ss_hot / ff_hot;
-the pass schematic gives 6.05 / 6.21 / 6.65 / 6.12 pF (run P-3), so the
-drawn gate comb and its wiring add about 0.47 pF.
+The drawn pass device alone (signoff/pass.toml, W21; design review R19):
+its effective gate capacitance at 12 MHz (three times the loop's crossing,
+where the buffer's budget puts the VG pole), 20 mA into 200 pF, now 20 mm
+in 95.7 x 453.0 um:
 
-Drawn against schematic, the rows with the thinnest margins at ss_hot (run
-P-2: the same benches with signoff/scirail.toml and with a copy of it
-without the pass device's layout key, the core extracted in both):
-
-| figure | pass schematic | pass drawn |
-|---|---|---|
-| undershoot, 2 to 20 mA in 10 ns (limit 180 mV) | 173.61 mV | 170.80 mV |
-| PSR at 1 MHz, 20 mA (limit 30 dB) | 32.943 dB | 32.949 dB |
-| phase margin at 20 mA (limit 45 deg) | 56.82 deg | 56.29 deg |
-| trim's held error at 20 mA (design review R20) | 0.0105 % | 0.0105 % |
-
-The held error is the same to four digits: the extraction carries no
-resistance, and the drop of the strap to the VOUT pin (estimated, 0.2 Ohm)
-lies inside the loop, the divider's tap being on the pin. The undershoot's
-2.8 mV is not traced. W13's figures, the pass device then schematic with its
-estimated loads inside its outline and ten sense fingers: 169.88 mV, 32.886
-dB, 56.87 deg.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| effective gate capacitance of the pass device at 12 MHz, 20 mA into 200 pF | at most 18 | 13.249 | pF | ss_hot iload=0.02 | 12.805 | 13.249 | met |
 
 The drawn cells, their matching and their measured rules, the trim
 procedure with its pre-trim spread and code histogram, the model's figures,
-IMON, what the transient-boost capacitor contributes and the typical
-curves: doc/datasheet.md, sections 4 to 7, from W17, D-pass and C-rec.
+IMON, the release sink, what the transient-boost capacitor contributes and
+the typical curves: doc/datasheet.md, sections 4 to 7, from W21, D-sink
+and MG-42.
 
 Cost, measured with bash's `time` on this project's CI machine (8 cores,
 a processor that reads as a 2.45 GHz AMD EPYC):
@@ -288,25 +326,27 @@ the run that made it.
 
 | path | what |
 |---|---|
-| `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass (with the sense fingers MS), fbtrim, clamp, lshift, imon |
+| `xschem/` | leaf cells, one block a file: bias, core (ea, varbias, buf), pass (with the sense fingers MS), fbtrim, clamp, lshift, imon, sink (the release sink) |
 | `layout/` | core.tcl (the drawn core), pass.tcl (the drawn pass device with its sense fingers), extblock.py (EXTBlock over RT), fingers.py (the extracted pass fingers grouped as the schematic's instances), measure_rules.py (LU.b and wide-line spacing) |
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `models/` | scirail_ldo.va, the Verilog-A model; `modelfit/` its fit from block results, `benches/model_bench.py` the model bench |
 | `spice/scirail_ldo.spice` | the top level, hand-written, with the estimated wires between the blocks |
-| `benches/` | ngspice decks, one per row, and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
+| `benches/` | ngspice decks, one per row (powerdown for the power-down's overshoot; sinkdelay, the sink alone, printed and no row yet), and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
 | `trim/` | the trim procedure; `tests/` its pytest tests |
-| `signoff/` | scirail.toml (the whole regulator), core.toml (the drawn core) and pass.toml (the drawn pass device), the locked limits of each (equal copies), crossings.toml (corner crossings, run once outside CI) and the pending list |
+| `signoff/` | scirail.toml (the whole regulator), core.toml (the drawn core) and pass.toml (the drawn pass device), the locked limits of each (equal copies), crossings.toml (corner crossings, run once outside CI), the locked corner files of fbtrim, imon and sink (equal copies, for their later configurations) and the pending list |
 | `doc/datasheet.md` | the datasheet, its curves (doc/*.png) drawn by doc/curves.py and its table by doc/datasheet_tables.py; `benches/datasheet/` the curves' decks |
-| `doc/design_review.rst` | the review table: each design-review finding (R1 to R20) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
+| `doc/design_review.rst` | the review table: each design-review finding (R1 to R28) and the second review's case 1, with its failing case, severity, fix, and the test, figure and run that show it |
 | `doc/tbc.md` | what the transient-boost capacitor contributes: load_step with it as designed, uncoupled and four times larger, written by doc/tbc_record.py (`make tbc-record`, not run by CI) |
 | `doc/failures.md` | design failures met on the way, with cause and fix |
+| `doc/attempts/` | the record files of the out-of-reach row model_worst_undershoot, one an attempt (design review R26) |
 | `doc/corners.md` | the corner crossings, run once outside CI, with their figures |
 
 ## Not built yet
 
-Bias, fbtrim, clamp, lshift and imon are not drawn, and no floorplan of the
-macro joins the drawn core and pass device: the wires between the blocks
+Bias, fbtrim, clamp, lshift, imon and the sink are not drawn, and no
+floorplan of the macro joins the drawn core and pass device: the wires between the blocks
 are estimated in spice/scirail_ldo.spice, each with its reason. The macro
 holds no logic: EN and TRIM[3:0] come from
-the lane's own registers on DVDD. Each stands in `signoff/pending` with its
-reason, beside the rows not met.
+the lane's own registers on DVDD. The output-noise and start-up rows and
+the current limit (later issues) are not built either. Each stands in
+`signoff/pending` with its reason, beside the rows not met.

@@ -609,6 +609,23 @@ record.
   removing it. Left for the drawn sink (the scirail architecture, Drawn
   blocks), listed in signoff/pending.
 
+### 8.8 F37. The sink doubled the trim bench's time
+- Seen: the trim bench's parts at tt took 90 s each with the sink (40
+  samples, -j 6, run LD-5; 93 s in W21 at -j 8) against 46 s without it
+  (run LD-1, -j 4), and 10 of the 40 samples (12 of 44 parts in W21)
+  found no operating point at -40 C ('timestep too small' in the
+  transient operating point) and started cold, 120 s each; without the
+  sink none did (LD-1). The whole regulator's sign-off then cost 130.6
+  core-minutes (W21, with five faults), the trim bench's parts about 4500
+  s of it, against 75.1 for all of CI before the sink (W20).
+- Cause: not traced. The sink's chain (rectifier MXD held just off by its
+  replica floor, then gain into G) sits at high gain on nodes that move
+  with every reading, which would hold ngspice's steps short; at -40 C its
+  operating point does not settle from the nodesets.
+- Not fixed in this issue: every row holds; the cost stands in
+  signoff/pending (ci_cost), and its fix is the cost section of the noise
+  and start-up issue (the trim bench's operating point, F29).
+
 ## 9. Margins at ss_hot
 
 Runs MG-1 to MG-7 are the design at commit a6163f6 (W17's circuit), one
