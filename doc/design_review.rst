@@ -226,10 +226,17 @@ design_review.rst: the review table
     margins and ea's M7/M8 merged), 2026-12-25.
 63. **D-sink**: ``make datasheet VALUES=build/signoff/scirail/spec/values.csv
     DATASHEET_FLAGS="-j 6"`` in the same tree after W21 (its values.csv):
-    the ds_ benches ran, the curves step stopped on a venv without
+    the ``ds_`` benches ran, the curves step stopped on a venv without
     KLayout's module and was repeated with ``python3 doc/curves.py`` and
     doc/datasheet_tables.py in one that has it (doc/requirements.txt over
     the system's packages), 2026-12-25.
+64. **W22**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    96e1242 (W21's circuit with its documents), beside the shared lock
+    (lock check 2 of 2), timed with nothing else on the machine,
+    2026-12-25: green, pytest 161 passed, core and pass SIGNOFF PASS, the
+    whole regulator SIGNOFF OPEN (the model's record and the two listed-miss
+    faults in signoff/pending), the three tables equal to W21's; 139.1
+    core-minutes (8296.9 s user, 48.3 s sys), 21 min 22 s.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2

@@ -64,8 +64,9 @@ for the IMON loop bench.
 From run W21 (review table, section 1): `signoff run signoff/core.toml -j 8`,
 `signoff run signoff/pass.toml -j 8` and `signoff run signoff/scirail.toml
 --release -j 8` in the working tree of commit d8ff22a, 2026-12-25, 8 cores,
-each table its spec/table.md as written. CI on a clean clone of the final
-commit (run W22, below) ran the same sign-offs without --release.
+each table its spec/table.md as written. CI on a clean clone of commit
+96e1242 (run W22, below; the commit after it changes documents only) ran
+the same sign-offs without --release and printed the same three tables.
 The core's and the pass device's sign-offs ended SIGNOFF PASS (DRC, LVS,
 extraction, LEF, each its own row, and the core's planted layout fault
 caught by LVS). The whole regulator's spec group ended OPEN, its only
@@ -223,6 +224,20 @@ a processor that reads as a 2.45 GHz AMD EPYC):
 | W17 | 53e4d71 (pass device drawn) | `.ci/run`, the machine shared (below) | 4602.7 + 35.1 s | 77.3 | 22 min 9 s |
 | W18 | ae0cbb1 (W17's circuit, these documents) | `.ci/run` | 4267.9 + 31.3 s | 71.7 | 11 min 44 s |
 | W19 | 0e9a9e4 (W18's circuit and layout) | `.ci/run` | 5362.3 + 38.2 s | 90.0 | 14 min 39 s |
+| W20 | ecd6c8c (before the sink) | `.ci/run` | 4472.8 + 36.7 s | 75.1 | 12 min 47 s |
+| W21 | d8ff22a (the sink, 20 mm pass device) | `signoff run` core, pass, and scirail with --release (not CI) | 101.7 + 143.9 + 7838.3 s | 135.4 | 20 min 34 s |
+| W22 | 96e1242 (W21's circuit, these documents) | `.ci/run` | 8296.9 + 48.3 s | 139.1 | 21 min 22 s |
+
+W20 and W22 are CI on clean clones of the commit before this issue's work
+and of its last circuit, on this machine the same day, each with nothing
+else running: the sink, the 20 mm pass device and ea's M7/M8
+raise the cost from 75.1 to 139.1 core-minutes, past the 80 of the cost
+budget (ci_cost in signoff/pending). Most of it is the trim bench: its
+parts at tt took 93 s each in W21 (W21's user CPU is sign-off time alone,
+with the five faults, as in CI) against 46 s in LD-1 (the 20 mm device
+and M7/M8 without the sink), and 12 of its 44 parts found no operating
+point at -40 C and started cold, where only ss_cold and ss_hot had before
+(design failures, F37, F29). W22's three tables equal W21's to the digit.
 
 W13 and W14 ran one after the other with nothing else on the machine; W13
 costs 0.81 of W14. W18, with nothing else on the machine, gave W17's
