@@ -264,6 +264,7 @@ def sink():
     fig.suptitle(f"Release sink, 200 pF; {corner_words('tt')}", fontsize=9)
     save(fig, "sink.png", f"{RUNS}/ds_sink, tt")
 
+
 def trimcurve():
     fig, ax = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN,
                            constrained_layout=True,
