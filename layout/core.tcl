@@ -65,6 +65,10 @@ set rowA {n VSS {
 
 # row B, NMOS: bias diodes, buffer sinks, replica, RT
 set rowB {n VSS {
+    {MW1N  sg13_hv_nmos 0.5 1 1   {WIN VSS} VRAMP}
+    {MW2N  sg13_hv_nmos 0.5 0.45 1 {WINB VSS} WIN}
+    {MW3N  sg13_hv_nmos 0.5 0.45 1 {WN VSS} WINB}
+    {MW4N  sg13_hv_nmos 0.5 0.45 1 {WP VSS} WN}
     {MBN   sg13_hv_nmos 2 2 1     {VBN VSS} VBN}
     {MBN2  sg13_hv_nmos 2 2 1     {VCP VSS} VBN}
     {MCN   sg13_hv_nmos 0.5 9 1   {VCN VSS} VCN}
@@ -81,12 +85,17 @@ set rowB {n VSS {
     {MN2M  sg13_hv_nmos 2 1 1     {DPS VSS} DN2}
     {MNO   sg13_hv_nmos 8 1 1     {VG VSS} DNS}
     {MDTN  sg13_hv_nmos 0.85 4 1  {GB VSS} VBNB}
+    {MDTN2 sg13_hv_nmos 4.25 4 3 {YW VSS YW VSS} VBNB}
+    {MSWN  sg13_hv_nmos 2 0.45 1  {GB YW} WN}
     {MIBN  sg13_hv_nmos 0.5 0.45 1 {BOOSTN VSS} BOOST}
     {M13   sg13_hv_nmos 10 0.45 2 {RD VOUT RD} VG}
     {MNB   sg13_hv_nmos 13.3 2.5 2 {VSS VBN_BOOST VSS} VBN_BOOST}
     {RT    rppd 0.5 19 0 GT GB}
 }}
 # RT: bottom end GT, top end GB, straight, bar 0 (R13)
+# MDTN2: three 4.25 um fingers, MDTN's length, beside it
+# MW1N-MW4N, MW1P-MW4P: the window's inverters at the rows' lane ends, so
+# that VRAMP's new tracks stay short (the ramp's slope is I / C at VRAMP)
 
 # rows C and D, PMOS: input pair as a cross-quad with dummies, then the
 # tail and the load mirror.  M17 = M17a + M17b, M18 = M18a + M18b.
@@ -142,10 +151,17 @@ set rowE {p AUX {
 
 # row F, PMOS: output stage and transient pull-up, at the VG edge
 set rowF {p AUX {
+    {MW1P  sg13_hv_pmos 1.5 1 1   {WIN AUX} VRAMP}
+    {MW2P  sg13_hv_pmos 1 0.45 1  {WINB AUX} WIN}
+    {MW3P  sg13_hv_pmos 1 0.45 1  {WN AUX} WINB}
+    {MW4P  sg13_hv_pmos 1 0.45 1  {WP AUX} WN}
     {MPO   sg13_hv_pmos 8 1 4     {VG AUX VG AUX VG} DPS}
     {MPT2  sg13_hv_pmos 20 0.45 40 {VG AUX} GT}
     {MPTS  sg13_hv_pmos 2 0.45 1  {GT AUX} BOOSTN}
+    {MDT2  sg13_hv_pmos 20 0.45 30 {XW AUX} GB}
+    {MSWP  sg13_hv_pmos 4 0.45 1  {XW GB} WP}
 }}
+# MDT2: MPT2's 20 um fingers, beside it
 set ROWS [list $rowA $rowB $rowC $rowD $rowE $rowF]
 
 # MIM column: name w top-plate net bottom-plate net
@@ -160,7 +176,7 @@ set CAPS {
 set PORTS {AUX VSS VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB FB}
 # lanes: ports, nets in more than one channel, and the MIM nets
 set LANES {VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB FB
-           XA XB XD VBN VCN VCP TAIL RS RD TP TN DPS DNS DP2 DN2 VBNB GB GT BOOSTN BOOSTB YA YB}
+           XA XB XD VBN VCN VCP TAIL RS RD TP TN DPS DNS DP2 DN2 VBNB GB GT BOOSTN BOOSTB YA YB WIN WINB WN WP}
 
 # ------------------------------------------------------------------ build
 # a generated cell: its box and labels, in its own coordinates

@@ -8,7 +8,8 @@ T {buf: unity-gain OTA from AMPOUT to VG (the pass gate), complementary input (N
 PMOS pair MP1/MP2 for VG down to 0.4 V after a re-enable, design review R3), mirrored output branches MPO/MNO into VG.
 Fixed tails from IB_BUF plus load-scaled tails (MPTB from the replica mirror, MNTB from VBN_BOOST: design review R1);
 start-up tail boost while BOOST is high, when MPTS also holds MPT2 off. Transient pull-up MPT2: VOUT falling couples GT down through CFT and MPT2 sources
-the gate charge the pass device needs in a 10 ns load step; RT and CGB make the path a high-pass above about 4 MHz, so the loop does not see it.} -40 -520 0 0 0.3 0.3 {}
+the gate charge the pass device needs in a 10 ns load step; RT and CGB make the path a high-pass above about 4 MHz, so the loop does not see it.
+Settling window WIN (VRAMP below about half AUX): MDT and MDTN sixteen-fold at the same density, so GT comes down from AUX after the soft start in about 0.5 us.} -40 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=AUX}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=AMPOUT}
@@ -20,6 +21,7 @@ C {ipin.sym} -400 -190 0 0 {name=p8 lab=RD}
 C {ipin.sym} -400 -160 0 0 {name=p9 lab=VBN_BOOST}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=BOOST}
 C {ipin.sym} -400 -100 0 0 {name=p11 lab=FB}
+C {ipin.sym} -400 -70 0 0 {name=p12 lab=VRAMP}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=AUX}
@@ -217,3 +219,88 @@ C {lab_pin.sym} 2620 870 0 1 {name=l111 lab=BOOSTN}
 C {lab_pin.sym} 2580 900 0 0 {name=l112 lab=BOOST}
 C {lab_pin.sym} 2620 930 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 2620 900 0 1 {name=l114 lab=VSS}
+
+T {settling window: MDT2 and MDTN2 join MDT and MDTN while VRAMP is below about half AUX (the soft start and about 1 us after it)} 3000 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MW1P l=1u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l115 lab=AUX}
+C {lab_pin.sym} 2980 0 0 0 {name=l116 lab=VRAMP}
+C {lab_pin.sym} 3020 30 0 1 {name=l117 lab=WIN}
+C {lab_pin.sym} 3020 0 0 1 {name=l118 lab=AUX}
+T {WIN = not VRAMP, its threshold near half AUX (1.5 V at AUX 3.0, 1.8 V at 3.6): the ramp runs on 0.7 to 0.9 V/us past VREF, so the window ends
+0.9 to 1.6 us after BOOST falls; L 1 um for a small crowbar current while VRAMP crosses} 3040 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MW1N l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 1 {name=l119 lab=WIN}
+C {lab_pin.sym} 2980 200 0 0 {name=l120 lab=VRAMP}
+C {lab_pin.sym} 3020 230 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 3020 200 0 1 {name=l122 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MW2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=l123 lab=AUX}
+C {lab_pin.sym} 2980 400 0 0 {name=l124 lab=WIN}
+C {lab_pin.sym} 3020 430 0 1 {name=l125 lab=WINB}
+C {lab_pin.sym} 3020 400 0 1 {name=l126 lab=AUX}
+T {WINB = not WIN, minimum inverter} 3040 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 600 0 0 {name=MW2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=l127 lab=WINB}
+C {lab_pin.sym} 2980 600 0 0 {name=l128 lab=WIN}
+C {lab_pin.sym} 3020 630 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 3020 600 0 1 {name=l130 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 800 0 0 {name=MW3P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 1 {name=l147 lab=AUX}
+C {lab_pin.sym} 2980 800 0 0 {name=l148 lab=WINB}
+C {lab_pin.sym} 3020 830 0 1 {name=l149 lab=WN}
+C {lab_pin.sym} 3020 800 0 1 {name=l150 lab=AUX}
+T {WN = not WINB, MSWN's gate, minimum inverter} 3040 840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1000 0 0 {name=MW3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=l151 lab=WN}
+C {lab_pin.sym} 2980 1000 0 0 {name=l152 lab=WINB}
+C {lab_pin.sym} 3020 1030 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 3020 1000 0 1 {name=l154 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1200 0 0 {name=MW4P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 1 {name=l155 lab=AUX}
+C {lab_pin.sym} 2980 1200 0 0 {name=l156 lab=WN}
+C {lab_pin.sym} 3020 1230 0 1 {name=l157 lab=WP}
+C {lab_pin.sym} 3020 1200 0 1 {name=l158 lab=AUX}
+T {WP = not WN, MSWP's gate: one gate later, so the sink lets go of GB before the diode does; with both on WIN and WINB
+the diode let go some 50 ns first and the sink pulled GB 76 mV below its bias, VOUT 9 mV up (ss_hot)} 3040 1240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1400 0 0 {name=MW4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1370 0 1 {name=l159 lab=WP}
+C {lab_pin.sym} 2980 1400 0 0 {name=l160 lab=WN}
+C {lab_pin.sym} 3020 1430 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 3020 1400 0 1 {name=l162 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 0 0 0 {name=MDT2 l=0.45u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -30 0 1 {name=l131 lab=AUX}
+C {lab_pin.sym} 3380 0 0 0 {name=l132 lab=GB}
+C {lab_pin.sym} 3420 30 0 1 {name=l133 lab=XW}
+C {lab_pin.sym} 3420 0 0 1 {name=l134 lab=AUX}
+T {fifteen MDT (600 um): with MDTN2 the bias diode runs sixteen-fold at MDT's own density, so GB keeps its bias and MPT2 its idle current,
+while GB and GT sink 16 MDTN currents (about 20 uA at ss_hot, 9 pF from AUX to 2.52 V in 0.3 us); eight-fold left GT 60 mV high at ss_cold 2 us after EN} 3440 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 200 0 0 {name=MSWP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 170 0 1 {name=l135 lab=XW}
+C {lab_pin.sym} 3380 200 0 0 {name=l136 lab=WP}
+C {lab_pin.sym} 3420 230 0 1 {name=l137 lab=GB}
+C {lab_pin.sym} 3420 200 0 1 {name=l138 lab=AUX}
+T {MDT2's drain switch: its drop leaves MDT2 saturated, so the density holds} 3440 240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 400 0 0 {name=MSWN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 1 {name=l139 lab=GB}
+C {lab_pin.sym} 3380 400 0 0 {name=l140 lab=WN}
+C {lab_pin.sym} 3420 430 0 1 {name=l141 lab=YW}
+C {lab_pin.sym} 3420 400 0 1 {name=l142 lab=VSS}
+T {MDTN2's drain switch} 3440 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 600 0 0 {name=MDTN2 l=4u w=12.75u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 570 0 1 {name=l143 lab=YW}
+C {lab_pin.sym} 3380 600 0 0 {name=l144 lab=VBNB}
+C {lab_pin.sym} 3420 630 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 3420 600 0 1 {name=l146 lab=VSS}
+T {fifteen MDTN (12.75 um at MDTN's 4 um length), in three 4.25 um fingers: fifteen 0.85 um fingers would have lengthened the core's longest row by 75 um;
+no current while OFF, when VBNB is cut} 3440 640 0 0 0.2 0.2 {}

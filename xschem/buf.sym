@@ -22,6 +22,7 @@ B 5 97.5 -62.5 102.5 -57.5 {name=RD dir=in}
 B 5 97.5 77.5 102.5 82.5 {name=VBN_BOOST dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=BOOST dir=in}
 B 5 97.5 17.5 102.5 22.5 {name=FB dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=VRAMP dir=in}
 T {@symname} -40 -10 0 0 0.3 0.3 {}
 T {@name} 20 -170 0 0 0.2 0.2 {}
 T {AUX} 5 -135 0 0 0.15 0.15 {}
@@ -35,3 +36,4 @@ T {RD} 75 -70 0 0 0.15 0.15 {}
 T {VBN_BOOST} 30 70 0 0 0.15 0.15 {}
 T {BOOST} -95 90 0 0 0.15 0.15 {}
 T {FB} 80 10 0 0 0.15 0.15 {}
+T {VRAMP} -95 50 0 0 0.15 0.15 {}

@@ -57,6 +57,7 @@ C {lab_pin.sym} 1300 -60 0 1 {name=l27 lab=RD}
 C {lab_pin.sym} 1300 80 0 1 {name=l28 lab=VBN_BOOST}
 C {lab_pin.sym} 1100 100 0 0 {name=l29 lab=BOOST}
 C {lab_pin.sym} 1300 20 0 1 {name=l34 lab=FB}
+C {lab_pin.sym} 1100 60 0 0 {name=l35 lab=VRAMP}
 
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CC model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l30 lab=AMPOUT}
