@@ -237,6 +237,30 @@ design_review.rst: the review table
     whole regulator SIGNOFF OPEN (the model's record and the two listed-miss
     faults in signoff/pending), the three tables equal to W21's; 139.1
     core-minutes (8296.9 s user, 48.3 s sys), 21 min 22 s.
+65. **WS-1 to WS-12**: the pull-up after enable (the finding "Undershoot
+    over 180 mV when the load steps within about 5 us of enable"), one
+    bench at the corners named with ``signoff sim signoff/scirail.toml``,
+    from commit 5c117f0 (the bench wake_step, no mend) to 8176918 (the
+    settling window), and scratch copies of their run folders; each listed
+    in design failures, section 11, 2026-12-26. WS-8 is the kept design at
+    the four corners: wake_step, wakeup, load_step, powerdown, loop, psr,
+    ipd, the six sequencing benches, iq at tt and the core's own sign-off.
+66. **WS-13**: ``signoff sim signoff/scirail.toml trim --corner tt
+    --samples 0 --schematic`` side by side in clean trees of 8176918, of
+    8176918 with the window's inverter fed from AUX, and of 5c117f0
+    (289.4, 258.5 and 258.5 s of user CPU), then the same at 5c117f0 with
+    the core and pass device extracted, with nothing else running
+    (119.3 s), 2026-12-26.
+67. **W23**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    664c5f5 (the settling window), beside the shared lock (lock check 2 of
+    2), timed with nothing else on the machine, 2026-12-26: green, pytest
+    161 passed, core and pass SIGNOFF PASS, the whole regulator SIGNOFF
+    OPEN (the model's record and the two listed-miss faults in
+    signoff/pending); 231.7 core-minutes (13836.1 s user, 65.1 s sys),
+    33 min 39 s. Its tables are the README's results.
+68. **D-ws**: ``make datasheet VALUES=`` W23's spec/values.csv
+    ``DATASHEET_FLAGS="-j 6"`` at 664c5f5, with doc/requirements.txt in a
+    venv over the system's packages (KLayout's module), 2026-12-26.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2
@@ -248,9 +272,10 @@ in every run unless it says otherwise.
 
 1. Rows: the design review of the plan, findings R1 to R8 (first round),
    R9 to R13 (second round), R14 to R20 (third round) and R21 to R28
-   (review 4); the second review of the plan, case 1. R21, R24, R25 and
-   R28 are open: the issues on noise and start-up (R21, R24, R28) and on
-   the drawn blocks (R25) bring them.
+   (review 4); the second review of the plan, case 1; the finding on the
+   step 2 us after enable. R21, R24, R25 and R28 are open: the issues on
+   noise and start-up (R21, R24, R28) and on the drawn blocks (R25) bring
+   them.
 2. Failing case: as the review gave it, by reading; its figures are the
    review's estimates, not runs.
 3. Severity: high where the failing case breaks a locked row or the
@@ -407,6 +432,32 @@ in every run unless it says otherwise.
      - peak VOUT, worst corner: 1.2053 V (1 us ramp) and 1.2267 V (100 us
        ramp), both ff_hot
      - W1
+   * - the step 2 us after enable (undershoot over 180 mV within about
+       5 us of enable)
+     - 2 to 20 mA in 10 ns, 2 us after EN from a discharged output at
+       2 mA: buf's transient pull-up is still off, its gate GT at or above
+       AUX after the soft start and returning on MDTN's current alone;
+       undershoot 193.7 mV at ss_hot, 188.9 mV at ff_hot
+     - high
+     - a settling window in buf: while VRAMP is below about half AUX, a
+       second bias diode MDT2 and sink MDTN2 join GB at MDT's own density,
+       so GT returns to its bias within about 0.6 us of the soft start's
+       end; MPTS unchanged (design failures, F52 to F55). Side effect at
+       0.1 mA, no row: VOUT rises 20 to 33 mV after the soft start and
+       settles to 1 % in up to 2.23 us (F56, signoff/pending,
+       light_load_startup)
+     - a. wake_step, every corner, the project's row
+       undershoot_after_enable (180 mV)
+
+       b. the planted slip window_sink_off (MSWN's gate on VSS) against
+       that row
+     - a. 165.99 / 151.88 / 193.81 / 189.07 mV before, 122.43 / 106.26 /
+          152.36 / 146.11 mV after
+
+       b. 194.04 mV at ss_hot, 189.29 mV at ff_hot
+     - a. WS-1, WS-8
+
+       b. WS-12
    * - R9 the buffer's loop cannot be broken in the extracted core
      - buf's feedback input joined to VG inside core leaves one VG net
        after extraction: injecting at VG measures the whole VG-pass-VOUT

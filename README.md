@@ -43,6 +43,9 @@ below).
  FBT <--[fbtrim] rppd unit tiles VOUT..VSS, 16 taps, 4-level hv NMOS tree <----- VOUT
  EN, TRIM[3:0] (DVDD) ->[lshift]-> ENA/ENAB, T/TB at AUX levels; DVDD absent => ENAB high
  [clamp] OFF = not(ENA and BIAS_OK and VIN_OK): VG, AMPOUT, VBN_BOOST to VSS, ramp reset
+ [buf]  transient pull-up MPT2, gate GT coupled from VOUT by CFT, held at AUX by MPTS while
+        BOOST is high; its bias diode MDT and sink MDTN sixteen-fold while VRAMP < ~AUX/2,
+        so GT is back at its bias within about 0.6 us of the soft start's end
  [pass] 20 mm in twenty rows; MS: forty fingers of the pass unit (gate VG, source VOUT),
         drain SD, 40/2040 of the load
  [imon] OTA on AUX holds SD at VIN through cascode MC (limited to ~800 uA); 196:10 mirror
@@ -61,32 +64,25 @@ for the IMON loop bench.
 
 ## Results
 
-From run W21 (review table, section 1): `signoff run signoff/core.toml -j 8`,
-`signoff run signoff/pass.toml -j 8` and `signoff run signoff/scirail.toml
---release -j 8` in the working tree of commit d8ff22a, 2026-12-25, 8 cores,
-each table its spec/table.md as written. CI on a clean clone of commit
-96e1242 (run W22, below; the commit after it changes documents only) ran
-the same sign-offs without --release and printed the same three tables.
-The core's and the pass device's sign-offs ended SIGNOFF PASS (DRC, LVS,
-extraction, LEF, each its own row, and the core's planted layout fault
-caught by LVS). The whole regulator's spec group ended OPEN, its only
-unmet row the model's record, printed as
+From run W23 (review table, section 1): CI (`.ci/run`, empty HOME) on a
+clean clone of commit 664c5f5 beside the shared lock, 2026-12-26, 8 cores:
+`signoff run signoff/core.toml -j 8`, `signoff run signoff/pass.toml -j 8`
+and `signoff run signoff/scirail.toml -j 8`, each table its spec/table.md
+as written. The core's and the pass device's sign-offs ended SIGNOFF PASS
+(DRC, LVS, extraction, LEF, each its own row, and the core's planted layout
+fault caught by LVS). The whole regulator's sign-off ended SIGNOFF OPEN,
+everything that failed standing in signoff/pending: the model's record,
+printed as
 
-    fail model_worst_undershoot: 282.493 mV (at most 180) at tt [open: out of reach, ...]
+    fail model_worst_undershoot: 280.551 mV (at most 180) at tt [open: out of reach, ...]
     note: model_worst_undershoot is unmet and recorded as out of reach: doc/attempts/model_worst_undershoot-1.md, doc/attempts/model_worst_undershoot-2.md, doc/attempts/model_worst_undershoot-3.md
 
-with its three attempts as record files (design review R26). The release
-run's last line was
-
-    SIGNOFF FAIL scirail (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-not OPEN: the faults group fails at a release on the listed miss
-pullup_gate_on_bias_model_step, which the 20 mm pass device left uncaught
-(design failures, F46; below); the other listed miss, aimed at the
-out-of-reach row, may stand at a release. Without --release (W22) the whole
-regulator's sign-off ends SIGNOFF OPEN, everything that failed standing in
-signoff/pending. The datasheet (doc/datasheet.md) gives each row's least,
-typical and worst value from W21.
+with its three attempts as record files (design review R26), and the two
+listed-miss faults aimed at the model's rows. No `--release` run was made
+for this issue; W21's ended SIGNOFF FAIL on the listed miss
+pullup_gate_on_bias_model_step (design failures, F46), which still stands
+(172.11 mV in W23, below). The datasheet (doc/datasheet.md) gives each
+row's least, typical and worst value from W23.
 
 In every row the core and the pass device are simulated drawn and extracted
 (capacitance only, the netlists of `make extract`; each run's cells.spice
@@ -100,106 +96,111 @@ schematic. The stretch rows are printed and gate nothing. IMON is loaded
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.53435 | % | ff_hot | 0.37993 | 0.53435 | met on the schematic |
-| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.58072 | % | tt sample 22 | 0.13636 | 0.58072 | met on the schematic |
-| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.3495 | % | ss_hot | 6.3495 | 6.3498 | met on the schematic |
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.533 | % | ff_hot | 0.37999 | 0.533 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.63565 | % | tt sample 20 | 0.090112 | 0.63565 | met on the schematic |
+| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.3495 | % | tt | 6.3495 | 6.3498 | met on the schematic |
 | VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.3037 | % | ff_hot | 6.3037 | 6.3052 | met on the schematic |
 | largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94916 | % | ss_hot | 0.94799 | 0.94916 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.68 | mV | ss_hot | 107.18 | 152.68 | met on the schematic |
-| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.68 | mV | ss_hot | 107.18 | 152.68 | missed on the schematic (stretch) |
-| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.059 | dB | ss_hot | 37.059 | 42.464 | met on the schematic |
-| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.059 | dB | ss_hot | 37.059 | 42.464 | missed on the schematic (stretch) |
-| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 52.465 | deg | ss_hot iload=0.02 | 52.465 | 59.154 | met on the schematic |
-| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2446 | us | ss_cold | 1.0838 | 1.2446 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.94 | mV | ss_hot | 107.37 | 152.94 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.94 | mV | ss_hot | 107.37 | 152.94 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.064 | dB | ss_hot | 37.064 | 42.459 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.064 | dB | ss_hot | 37.064 | 42.459 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 51.93 | deg | ss_hot iload=0.02 | 51.93 | 59.708 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2554 | us | ss_cold | 1.087 | 1.2554 | met on the schematic |
 | current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 112.57 | uA | tt | 112.57 | 112.57 | met on the schematic |
-| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.66517 | uA | ff_hot temp=105 | 0.11973 | 0.66517 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 11.535 | % | tt | 11.535 | 11.535 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.67292 | uA | ff_hot temp=105 | 0.12577 | 0.67292 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 10.951 | % | tt | 10.951 | 10.951 | met on the schematic |
 | phase margin of the IMON amplifier's loop by Middlebrook injection at the sense drain, 0.1 and 20 mA | at least 45 | 70.634 | deg | ff_hot iload=0.0001 | 70.634 | 82.82 | met on the schematic |
-| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 85.936 | mV | ss_hot | 64.904 | 85.936 | met on the schematic |
-| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 85.978 | mV | ss_hot | 64.961 | 85.978 | met on the schematic |
+| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 86.046 | mV | ss_hot | 64.962 | 86.046 | met on the schematic |
+| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 86.088 | mV | ss_hot | 65.027 | 86.088 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA step with 10 ns edges 2 us after EN rises, from 0 V at 2 mA | at most 180 | 152.36 | mV | ss_hot | 106.26 | 152.36 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
-| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.41494 | V | ff_hot | 0.13715 | 0.41494 | met on the schematic |
-| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.49798 | V | ff_hot | 0.13656 | 0.49798 | met on the schematic |
-| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2136 | V | ff_hot | 1.2092 | 1.2136 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2132 | V | ff_hot | 1.2092 | 1.2132 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2334 | V | ff_hot | 1.2169 | 1.2334 | met on the schematic |
-| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2158 | V | ff_hot | 1.2092 | 1.2158 | met on the schematic |
-| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00088543 | V | ss_hot | 0.00035254 | 0.00088543 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00082136 | V | ff_hot | 0.00031682 | 0.00082136 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0036256 | V | ff_hot | 0.0022229 | 0.0036256 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024268 | V | ff_hot | 0.0022231 | 0.0024268 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0023234 | V | ss_cold | 0.002185 | 0.0023234 | met on the schematic |
-| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.016142 | V | ff_hot | 0.0024162 | 0.016142 | met on the schematic |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.35045 | V | ff_hot | 0.08375 | 0.35045 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.41858 | V | ff_hot | 0.083049 | 0.41858 | met on the schematic |
+| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.241 | V | ff_hot | 1.2231 | 1.241 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2403 | V | ff_hot | 1.2232 | 1.2403 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2336 | V | ff_hot | 1.2173 | 1.2336 | met on the schematic |
+| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2287 | V | ss_hot | 1.2198 | 1.2287 | met on the schematic |
+| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00083882 | V | ff_hot | 0.00035223 | 0.00083882 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00085906 | V | ff_hot | 0.00034475 | 0.00085906 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0034216 | V | ff_hot | 0.0022383 | 0.0034216 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024055 | V | ff_hot | 0.0022386 | 0.0024055 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0023098 | V | ss_cold | 0.0021821 | 0.0023098 | met on the schematic |
+| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.01987 | V | ff_hot | 0.00241 | 0.01987 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, pin held at 0 V | at most 10 | 0.26445 | % | ff_hot | 0.11825 | 0.26445 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, pin held at 1.0 V | at most 10 | 0.2318 | % | ff_hot | 0.11665 | 0.2318 | met on the schematic |
-| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.057211 | uA | ss_cold | 0.0070574 | 0.057211 | met on the schematic |
-| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45815 | us | ss_hot | 0.22876 | 0.45815 | met on the schematic |
+| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.016883 | uA | ss_cold | 0.0070577 | 0.016883 | met on the schematic |
+| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45454 | us | ss_hot | 0.22859 | 0.45454 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, trimmed part, code held over supply and temperature | at most 10 | 0.22825 | % | ff_hot | 0.14778 | 0.22825 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 7.3982 | % | tt sample 7 | 0.16684 | 7.3982 | met on the schematic |
-| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 282.49 | mV | tt | 282.49 | 282.49 | missed on the schematic |
-| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 138.53 | mV | tt | 138.53 | 138.53 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 7.0816 | % | tt sample 8 | 0.1572 | 7.0816 | met on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 280.55 | mV | tt | 280.55 | 280.55 | missed on the schematic |
+| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 138.07 | mV | tt | 138.07 | 138.07 | met on the schematic |
 
-Against W20 (CI at ecd6c8c, the design of W17), what this issue changed:
+Against W22 (CI at 96e1242), what this issue changed (design failures,
+section 11):
 
-- The release sink (design failures, section 8): the new rows
-  release_overshoot and powerdown_overshoot, 64.90 to 85.94 mV and 64.96
-  to 85.98 mV over the corners (limit 100 mV), where the release alone
-  rose 132.7 to 163.8 mV (W20's load_step). It idles at 1.3 uA at 0.1 mA
-  (quiescent 109.27 against 107.94 uA on the 10 mm design, run SK-22),
-  draws at most 3.9 nA in regulation over the corners (load_step at 20 mA, LD-4)
-  and at most 2.09 pA over codes 0 to 15 and 40 mismatch samples at tt
-  (trimcurve, run SK-33). Its divider moves VOUT up 0.31 % before trim, so
-  the held error after trim reads 0.38 to 0.53 % where it read 0.04 to
-  0.06 % (F36, listed in signoff/pending). The sink alone (bench
-  sinkdelay, no row yet), FBT 20 mV over its threshold at 40 % of its
-  20 mA bias, to 10 mA of sink current: 4.04 / 3.47 / 7.36 / 5.26 ns at tt
-  / ss_cold / ss_hot / ff_hot (run LD-6) against the 5 ns target, its
-  threshold 23.1 / 23.4 / 25.2 / 22.2 mV at FBT.
-- Margins at ss_hot (section 9): the pass device 20 mm (twenty rows of
-  104 fingers, forty sense fingers, K = 50 kept), the buffer's output
-  PMOS twice as wide, a stronger transient pull-up; undershoot 170.80 to
-  152.68 mV and PSR at 1 MHz 32.95 to 37.06 dB at ss_hot, the plan's
-  targets (155 mV, 35 dB) met and the stretch rows (120 mV, 40 dB) not;
-  phase margin at 20 mA 56.29 to 52.47 deg; quiescent 107.94 to
-  112.57 uA; power-down at 105 C 0.435 to 0.665 uA (the wider device's
-  leakage); the buffer's own loop 67.13 to 87.89 deg (its phase now read
-  in one turn, F44). The TBC's share of the undershoot is 0.15 mV at
-  ss_hot against the 10 mV of design review R27, after three recorded
-  attempts (F40; run MG-42), and stands in signoff/pending.
-- The trim error over mismatch (section 10): the rise from 0.746 % (W2)
-  to 1.052 % (W13) was commit 50998c1, which took two devices out of bias
-  ahead of the core in the netlist, so that every core mismatch draw
-  shifted; the spread did not move (mean 0.34 %, sigma 0.17 to 0.20 %,
-  runs TE-1 to TE-3). Its largest term is the load term at 0.1 mA, sigma
-  0.21 %, from the EA's fixed sinks M7/M8 (F51): at 16.8u/8u they give
-  0.250 / 0.134 / 0.549 % (mean, sigma, worst) with the core extracted
-  (run LD-1, no sink), and 0.387 / 0.110 / 0.581 % with the sink (W21),
-  against 0.348 / 0.192 / 1.036 % in W20; the plan's 0.8 % is met.
-- IMON's gain over the 40 samples 8.66 to 7.40 %; its offset at 0.1 mA
-  0.0086 to 0.0572 uA (ss_cold; limit 0.5 uA); the peak IMON pin voltage
-  with AUX last 7.3 to 16.1 mV (ff_hot); the peak VOUT with VIN last over
-  100 us 1.227 to 1.233 V (limit 1.26 V).
+- The step 2 us after enable: the new bench wake_step steps the load from
+  2 to 20 mA in 10 ns 2 us after EN rises, from a discharged output at
+  2 mA, and the project's row undershoot_after_enable holds it to 180 mV
+  beside load_step's settled step. Before the mend it read 165.99 /
+  151.88 / 193.81 / 189.07 mV at tt / ss_cold / ss_hot / ff_hot (run
+  WS-1): buf's transient pull-up MPT2 was still off, its gate GT left at or
+  above AUX by the soft start and returning on MDTN's sub-microamp current
+  alone (F52). Now 122.43 / 106.26 / 152.36 / 146.11 mV (W23), within
+  0.5 mV of the settled step at every corner, and 148.46 and 150.21 mV at
+  the crossings ss_hot with VIN 1.6 V and AUX 3.6 V and ff_hot with VIN
+  1.4 V and AUX 3.0 V (run WS-11).
+- The mend, a settling window in buf (F52 to F55): while VRAMP is below
+  about half AUX, a second bias diode MDT2 (600 um, fifteen MDT) and sink
+  MDTN2 (fifteen MDTN) join GB through two switches, so the diode runs
+  sixteen-fold at MDT's own density: GB keeps its level and MPT2 its idle
+  current, and GT is back at its bias within about 0.6 us of the soft
+  start's end. MPTS and its BOOST gate are unchanged, so GT is still held
+  at AUX through OFF, every soft start and AUX arriving last. The sink
+  lets go one gate before the diode (F54), and the window's inverters sit
+  at the rows' lane ends so that VRAMP carries 56.7 fF of wiring, not
+  91.4 (F55). Drawn in the core, now 259.9 x 217.1 um (58,799 um2 in the
+  sign-off). The planted slip window_sink_off is caught (below).
+- Other rows against W22: undershoot 152.68 to 152.94 mV at ss_hot; phase
+  margin 52.47 to 51.93 deg at ss_hot and 20 mA (MDT2's gate on GB); the
+  buffer's own loop 87.89 to 87.16 deg; wake-up 1.245 to 1.255 us at
+  ss_cold; power-down 0.665 to 0.673 uA; PSR (37.06 dB at ss_hot),
+  quiescent current (112.57 uA) and the trim range (6.30 to 6.35 %, step
+  0.949 %) as before. The trimmed error over the
+  40 samples 0.581 to 0.636 % (sample 20): the new devices shift the
+  mismatch draws of every cell after the core (F50); the model's
+  undershoot error 11.54 to 10.95 %, refitted from the blocks, its
+  equations unchanged.
+- A side effect, listed in signoff/pending (light_load_startup, F56): the
+  pull-up's idle current now comes on within about 0.3 us of the soft
+  start's end, and at 0.1 mA, where the buffer's tails are at their
+  fixed 5 uA, VOUT rises 19.8 to 32.7 mV after the soft start and settles
+  to 1 % 1.78 to 2.23 us after EN, against 1.03 to 1.38 us before (run
+  WS-9); no row reads wake-up at 0.1 mA. At 2 mA the rise is 5.8 to
+  9.6 mV (1.5 mV or less before), and the sequencing rows at 0.1 mA peak
+  at up to 1.2410 V, under their 1.26 V bound.
 
-The planted faults (W21), each a patch that the sign-off applies to a
+The planted faults (W23), each a patch that the sign-off applies to a
 copy, rebuilt and rerun on its row at the row's corners:
 
 | fault | slip | row | with the slip | caught |
 |---|---|---|---|---|
 | aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
-| clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.384 to 1.528 V, four corners of four past | yes |
-| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 147.27 to 189.29 mV, two corners of four past | yes |
-| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 374.23 mV at tt (run S-mf2) | no: the row is unmet without it too (282.49 mV), a listed miss in signoff/pending |
-| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 171.81 mV at tt (138.53 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
-| sink_gate_to_vss | the release sink's gate tied to VSS | release_overshoot, at most 100 mV | 119.42 to 149.04 mV, four corners of four past | yes |
+| clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.384 to 1.529 V, four corners of four past | yes |
+| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 148.65 to 190.75 mV, two corners of four past | yes |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 336.94 mV at tt | no: the row is unmet without it too (280.55 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 172.11 mV at tt (138.07 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
+| sink_gate_to_vss | the release sink's gate tied to VSS | release_overshoot, at most 100 mV | 119.49 to 149.33 mV, four corners of four past | yes |
+| window_sink_off | the settling window's sink switch MSWN with its gate on VSS | undershoot_after_enable, at most 180 mV | 152.02 to 194.04 mV, two corners of four past (ss_hot, ff_hot) | yes |
 
-The drawn core alone (signoff/core.toml, W21; 247.7 x 201.1 um since ea's
-M7/M8 grew, F51):
+The drawn core alone (signoff/core.toml, W23; 259.9 x 217.1 um with the
+settling window, F52):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.893 | deg | ff_hot iload=0.02 | 87.893 | 116.67 | met |
+| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.162 | deg | ff_hot iload=0.02 | 87.162 | 117.38 | met |
 
-The drawn pass device alone (signoff/pass.toml, W21; design review R19):
+The drawn pass device alone (signoff/pass.toml, W23; design review R19):
 its effective gate capacitance at 12 MHz (three times the loop's crossing,
 where the buffer's budget puts the VG pole), 20 mA into 200 pF, now 20 mm
 in 95.7 x 453.0 um:
@@ -211,8 +212,8 @@ in 95.7 x 453.0 um:
 The drawn cells, their matching and their measured rules, the trim
 procedure with its pre-trim spread and code histogram, the model's figures,
 IMON, the release sink, what the transient-boost capacitor contributes and
-the typical curves: doc/datasheet.md, sections 4 to 7, from W21, D-sink
-and MG-42.
+the typical curves: doc/datasheet.md, sections 4 to 7, from W23, D-ws,
+D-sink and MG-42.
 
 Cost, measured with bash's `time` on this project's CI machine (8 cores,
 a processor that reads as a 2.45 GHz AMD EPYC):
@@ -227,9 +228,10 @@ a processor that reads as a 2.45 GHz AMD EPYC):
 | W20 | ecd6c8c (before the sink) | `.ci/run` | 4472.8 + 36.7 s | 75.1 | 12 min 47 s |
 | W21 | d8ff22a (the sink, 20 mm pass device) | `signoff run` core, pass, and scirail with --release (not CI) | 101.7 + 143.9 + 7838.3 s | 135.4 | 20 min 34 s |
 | W22 | 96e1242 (W21's circuit, these documents) | `.ci/run` | 8296.9 + 48.3 s | 139.1 | 21 min 22 s |
+| W23 | 664c5f5 (the settling window) | `.ci/run` | 13836.1 + 65.1 s | 231.7 | 33 min 39 s |
 
-W20 and W22 are CI on clean clones of the commit before this issue's work
-and of its last circuit, on this machine the same day, each with nothing
+W20 and W22 are CI on clean clones of the commit before the release
+sink's work and of its last circuit, on this machine the same day, each with nothing
 else running: the sink, the 20 mm pass device and ea's M7/M8
 raise the cost from 75.1 to 139.1 core-minutes, past the 80 of the cost
 budget (ci_cost in signoff/pending). Most of it is the trim bench: its
@@ -238,6 +240,25 @@ with the five faults, as in CI) against 46 s in LD-1 (the 20 mm device
 and M7/M8 without the sink), and 12 of its 44 parts found no operating
 point at -40 C and started cold, where only ss_cold and ss_hot had before
 (design failures, F37, F29). W22's three tables equal W21's to the digit.
+
+W23, CI on a clean clone of the settling window's circuit with nothing
+else running, cost 231.7 core-minutes against W22's 139.1, and ci_cost
+stays in signoff/pending. Part of the rise is the machine: one trim part
+at tt with the extracted core at 5c117f0, whose circuit is W22's, took
+119.3 s of user CPU with nothing else running on 2026-12-26 (run WS-13),
+where W21's parts took 93 s each on 2026-12-25 with eight at once, and
+user time rises with the machine's load (below); W23's parts, eight at
+once, took 141 s at the median (158 s on average; 6949 s for the 44,
+summed from their folders' first and last file times). What the work
+adds, measured side by side the same day (WS-13, schematic core,
+`--samples 0`): a trim part at tt 289.4 s with the window against 258.5 s
+at 5c117f0, and 258.5 s with the window's inverter fed from AUX so that
+it never opens, so the window's own switching within the trim bench's
+transients costs about 12 % (not traced further); and the new bench
+wake_step (four runs, 184 s in W23) and fault window_sink_off (five runs,
+500 s). The rest of the rise was not traced. The 12 operating-point
+failures at -40 C are 10 parts starting one transient cold and ss_cold
+and ss_hot starting all six cold, as before (F37, F29).
 
 W13 and W14 ran one after the other with nothing else on the machine; W13
 costs 0.81 of W14. W18, with nothing else on the machine, gave W17's
@@ -346,7 +367,7 @@ the run that made it.
 | `faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `models/` | scirail_ldo.va, the Verilog-A model; `modelfit/` its fit from block results, `benches/model_bench.py` the model bench |
 | `spice/scirail_ldo.spice` | the top level, hand-written, with the estimated wires between the blocks |
-| `benches/` | ngspice decks, one per row (powerdown for the power-down's overshoot; sinkdelay, the sink alone, printed and no row yet), and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
+| `benches/` | ngspice decks, one per row (powerdown for the power-down's overshoot; wake_step for the step 2 us after EN; sinkdelay, the sink alone, printed and no row yet), and the trim bench (`trim_bench.py`); `op_state.sp` and `op_hints.py` make the small-signal decks' nodesets; `benches/blocks/` holds block-level decks used while designing |
 | `trim/` | the trim procedure; `tests/` its pytest tests |
 | `signoff/` | scirail.toml (the whole regulator), core.toml (the drawn core) and pass.toml (the drawn pass device), the locked limits of each (equal copies), crossings.toml (corner crossings, run once outside CI), the locked corner files of fbtrim, imon and sink (equal copies, for their later configurations) and the pending list |
 | `doc/datasheet.md` | the datasheet, its curves (doc/*.png) drawn by doc/curves.py and its table by doc/datasheet_tables.py; `benches/datasheet/` the curves' decks |

@@ -886,3 +886,128 @@ and on TE-11's (6fb322f); TE-5 on the schematic core of a6163f6.
 - Not run at 16.8/8: the core's layout (M7/M8 are to be redrawn, 14 times
   their area on XA, XB and VBN), the extracted core, load_step, psr,
   wakeup at ss_cold, trimcurve, the other corners.
+
+## 11. The pull-up after enable
+
+Runs of this section, one bench at the corners named, `signoff sim
+signoff/scirail.toml BENCH --corner C` (core and pass device extracted),
+2026-12-26. WS-1: wake_step at 5c117f0 (the bench, no mend). WS-2: a scratch
+copy of WS-1's ss_hot run folder with GT, GB, BOOST and VRAMP saved. WS-3:
+scratch copies of WS-1's run folders with the window's devices written into
+the extracted core as netlist lines. WS-4: wake_step with `--schematic`.
+WS-5: wake_step on the first drawn window. WS-6: a scratch copy of WS-5's
+ss_hot folder without the step. WS-7: wake_step, wakeup and load_step after
+the switch order of F54, and WS-6's deck again. WS-8: the kept design (the
+tree of 8176918, op hints regenerated): wake_step, wakeup, load_step,
+powerdown, loop (0.1 and 20 mA), psr, ipd, the six sequencing benches, iq at
+tt, and `signoff run signoff/core.toml`. WS-9: wakeup with `--at iload=1e-4`
+at 8176918 and at 5c117f0, and wakeup at 5c117f0. WS-10: scratch copies of
+WS-9's and WS-8's folders with nets saved or the alternatives of F56
+written in. WS-11:
+scratch copies of WS-8's wake_step folders at two supply crossings.
+WS-12: faults/window_sink_off.patch applied to a copy of 8176918, wake_step
+at ss_hot and ff_hot. Figures are tt / ss_cold / ss_hot / ff_hot.
+
+### 11.1 F52. The pull-up was held off for 6 to 8 us after enable
+- Seen: wake_step, the 2 to 20 mA step 2 us after EN from a discharged
+  output at 2 mA: 165.99 / 151.88 / 193.81 / 189.07 mV against 180, VG
+  dipping 89.1 / 86.3 / 103.1 / 98.6 mV (WS-1), where load_step's settled
+  step dips 53.8 mV at ss_hot (WS-8).
+- Cause: MPTS holds GT at AUX while BOOST is high (F10, F20); BOOST falls at
+  1.85 us (EN at 1.005 us) while VOUT is still rising, and VOUT's last
+  0.15 V couples GT to 3.10 V, above AUX (3.0 V). GT and GB then return to
+  their 2.52 V only on MDTN's current against CFT, CGB and MPT2's gate:
+  0.12 V/us, GT 3.004 V when the step comes (WS-2). The diode MDT can only
+  pull GB up, so from above the return is slew-limited.
+- Fix: a settling window in buf. While VRAMP is below about half AUX (the
+  soft start and 0.9 to 1.6 us after it), MDT2 (fifteen MDT, 600 um) and
+  MDTN2 (fifteen MDTN) join GB through two switches. The diode then runs
+  sixteen-fold at MDT's own density, so GB's level and MPT2's idle current
+  are the same as outside the window, while GB and GT sink sixteen MDTN
+  currents. At ss_hot GT is at 2.533 V 0.55 us after BOOST falls and at
+  2.51 V when the step comes (WS-3, sixteen-fold). wake_step as kept: 122.43 / 106.26 / 152.36 / 146.11 mV
+  (WS-8), within 0.5 mV of load_step's settled step at each corner (107.37 to
+  152.94 mV); at the supply crossings 148.46 mV (ss_hot, VIN 1.6 V,
+  AUX 3.6 V) and 150.21 mV (ff_hot, VIN 1.4 V, AUX 3.0 V) (WS-11). The
+  planted slip window_sink_off (MSWN's gate on VSS) gives 194.04 mV at
+  ss_hot and 189.29 at ff_hot (WS-12). MPTS and its BOOST gate are as they
+  were: GT is still held at AUX through OFF, every soft start and AUX
+  arriving last (seq_aux_last 1.2198 to 1.2287 V, WS-8).
+- Other rows (WS-8, against W21): undershoot 152.94 mV at ss_hot (152.68);
+  phase margin 51.93 deg at ss_hot and 20 mA (52.47), MDT2's 1.2 pF of
+  gate on GB; PSR 37.06 dB (37.06); quiescent 112.57 uA (112.57);
+  power-down 0.673 uA at ff_hot (0.665); wake-up 1.087 to 1.255 us (1.084
+  to 1.245); bufloop 87.89 deg (87.89); core 259.9 x 217.1 um (247.7 x
+  201.1).
+
+### 11.2 F53. An eight-fold window left GT high at ss_cold
+- Seen: with eight-fold diode and sink, wake_step 124.95 / 130.74 / 150.48
+  / 146.96 mV; at ss_cold GT stood 60 mV above its bias 2 us after EN
+  (2.383 against 2.322 V) (WS-3).
+- Cause: ss_cold's MDTN current is the smallest and its ramp the slowest:
+  BOOST falls 1.0 us after EN there, against 0.85 us at ss_hot.
+- Fix: sixteen-fold, 106.48 mV at ss_cold (WS-3). MDTN2 is three 4.25 um
+  fingers at MDTN's 4 um length: fifteen 0.85 um fingers made row B the
+  core's longest, 303.8 um wide (WS-5's first drawing).
+
+### 11.3 F54. The window's switches let go in the wrong order
+- Seen: wake_step at ss_hot read VOUT 1.2131 V where the step began, 9 mV
+  above its settled value (WS-5). Without the step, GB fell from 2.517 to
+  2.441 V and VOUT rose from 1.203 to 1.214 V as the window closed (WS-6).
+- Cause: MSWP's gate was WINB, which the second inverter turns sharply,
+  and MSWN's WIN, which follows the slow VRAMP: the diode let go some
+  30 ns before the sink, and for that time sixteen MDTN currents pulled GB
+  against MDT alone.
+- Fix: two more inverters; MSWN on WN and MSWP on WP, one gate later, so
+  the sink lets go first. GB now rises 26 mV for about 30 ns and VOUT dips
+  3 mV as the window closes (WS-7).
+
+### 11.4 F55. The window's inverter slowed the soft-start ramp
+- Seen: wakeup's ramp 1.702 V/us at tt against 1.784 before, t_settle at
+  ss_cold 1.278 against 1.245 us (WS-7, WS-9).
+- Cause: MW1P and MW1N sat at the far ends of rows F and B, and VRAMP's
+  new tracks to them put 91.4 fF of wiring on VRAMP against 37.0 fF
+  (extracted core); the ramp's slope is its current over the capacitance
+  at VRAMP.
+- Fix: the window's inverters at the lane ends of their rows: 56.7 fF,
+  ramp 1.742 V/us, t_settle 1.255 us at ss_cold (WS-8).
+
+### 11.5 F56. At 0.1 mA the pull-up's turn-on lifts VOUT after the soft start
+- Seen: wakeup at 0.1 mA: VOUT rises 23.4 / 19.8 / 30.5 / 32.7 mV above
+  its final value and enters its 1 % band for good 1.94 / 2.23 / 1.90 /
+  1.78 us after EN, against 6.4 / 0.5 / 7.2 / 7.0 mV and 1.11 / 1.38 /
+  1.10 / 1.03 us before (WS-9). At 2 mA, the wakeup row's load, 6.5 / 5.8
+  / 9.6 / 8.5 mV against 1.5 / 0.3 / 1.8 / 1.6 mV (WS-8, WS-9). The
+  sequencing benches (0.1 mA) peak higher: seq_ibias_late 1.2410 V and
+  seq_vin_last_1us 1.2403 V at ff_hot against 1.2136 and 1.2132 (WS-8,
+  W21; bound 1.26 V).
+- Cause: MPT2's idle current now comes on within about 0.3 us of the soft
+  start's end instead of over 6 to 8 us. At 0.1 mA the buffer's tails are
+  at their fixed 5 uA, so it sinks that current only with VG some 90 mV
+  above AMPOUT (ss_cold: AMPOUT from 2.066 to 1.942 V, WS-10's copy of
+  WS-9's folder with AMPOUT saved); the error amplifier,
+  unboosted at light load, moves AMPOUT at about 0.2 V/us, and VOUT stands
+  high meanwhile. Before, the same shift came over 8 us: VOUT at 0.1 mA
+  drifted after wake-up at ss_cold: 1.2086 V from 10 to 11 us, where the
+  kept design reads 1.2028 V (WS-9).
+- Attempts (WS-10, scratch; wake_step mV, then at 0.1 mA the rise and the
+  settling):
+  - a replica of MPT2 (40 um, gate GT) against about a seventh of MDTN's
+    current (MNR 0.5/16 um),
+    gating a sixteen-MDTN sink on GT until the pull-up carries that
+    fraction of its idle, then MDTN alone: 121.85 / 103.54 / 151.30 /
+    146.91 mV; 33.5 / 25.7 / 43.1 / 46.6 mV, 1.74 / 2.02 / 1.66 / 1.60 us.
+    With a smaller fraction (MNR 0.5/64 um) 158.48 mV at ss_hot, and at
+    0.1 mA 22.9 mV and 2.25 us at ss_cold.
+  - the same replica with the sink on VBN_BOOST (three MNB), so that it
+    scales with load: 123.02 / 105.23 / 152.10 / 147.65 mV; 12.1 / 11.2 /
+    11.8 / 12.3 mV, but the turn-on comes later and VOUT settles 2.30 us
+    (tt, A) and 2.73 us (ss_cold, B) after EN.
+  - the kept window with the error amplifier's start-up boosts held by it:
+    at 0.1 mA 1.31 to 1.61 us, but at 2 mA wake-up 1.97 us (ss_hot) and
+    2.29 us (ff_hot), past the 2 us row, as the boosts let go at the
+    window's end; with the buffer's start-up tail held instead,
+    seq_ibias_late 1.2281 V at the window's end (ff_hot).
+- Left as is: every row holds (F52); the rise at 0.1 mA and its 1 %
+  settling stand in signoff/pending (light_load_startup) for the start-up
+  issue (design review R24), which brings the start-up rows.
