@@ -937,8 +937,11 @@ at ss_hot and ff_hot. Figures are tt / ss_cold / ss_hot / ff_hot.
   phase margin 51.93 deg at ss_hot and 20 mA (52.47), MDT2's 1.2 pF of
   gate on GB; PSR 37.06 dB (37.06); quiescent 112.57 uA (112.57);
   power-down 0.673 uA at ff_hot (0.665); wake-up 1.087 to 1.255 us (1.084
-  to 1.245); bufloop 87.89 deg (87.89); core 259.9 x 217.1 um (247.7 x
-  201.1).
+  to 1.245); core 259.9 x 217.1 um (247.7 x 201.1). In W23 (CI): bufloop
+  87.16 deg (87.89 in W21), the model's undershoot error 10.95 % (11.54).
+  The model is not changed: its pull-up is VOUT high-passed onto a gate at
+  its bias from the first instant, which the window now makes true of the
+  transistors 2 us after EN too; it is refitted from the blocks each run.
 
 ### 11.2 F53. An eight-fold window left GT high at ss_cold
 - Seen: with eight-fold diode and sink, wake_step 124.95 / 130.74 / 150.48
