@@ -9,7 +9,7 @@ PMOS pair MP1/MP2 for VG down to 0.4 V after a re-enable, design review R3), mir
 Fixed tails from IB_BUF plus load-scaled tails (MPTB from the replica mirror, MNTB from VBN_BOOST: design review R1);
 start-up tail boost while BOOST is high, when MPTS also holds MPT2 off. Transient pull-up MPT2: VOUT falling couples GT down through CFT and MPT2 sources
 the gate charge the pass device needs in a 10 ns load step; RT and CGB make the path a high-pass above about 4 MHz, so the loop does not see it.
-Settling window WIN (VRAMP below about half AUX): MDT and MDTN sixteen-fold at the same density, so GT comes down from AUX after the soft start in about 0.5 us.} -40 -520 0 0 0.3 0.3 {}
+Settling window WIN (VRAMP below about half AUX): MDT and MDTN sixteen-fold at the same density, so GT comes down from AUX after the soft start in about 0.6 us.} -40 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=AUX}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=AMPOUT}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 2980 0 0 0 {name=l116 lab=VRAMP}
 C {lab_pin.sym} 3020 30 0 1 {name=l117 lab=WIN}
 C {lab_pin.sym} 3020 0 0 1 {name=l118 lab=AUX}
 T {WIN = not VRAMP, its threshold near half AUX (1.5 V at AUX 3.0, 1.8 V at 3.6): the ramp runs on 0.7 to 0.9 V/us past VREF, so the window ends
-0.9 to 1.6 us after BOOST falls; L 1 um for a small crowbar current while VRAMP crosses} 3040 40 0 0 0.2 0.2 {}
+about 1.1 us after BOOST falls at ss_hot and 1.3 us at tt (WS-7); L 1 um for a small crowbar current while VRAMP crosses} 3040 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MW1N l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 1 {name=l119 lab=WIN}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 2980 1200 0 0 {name=l156 lab=WN}
 C {lab_pin.sym} 3020 1230 0 1 {name=l157 lab=WP}
 C {lab_pin.sym} 3020 1200 0 1 {name=l158 lab=AUX}
 T {WP = not WN, MSWP's gate: one gate later, so the sink lets go of GB before the diode does; with both on WIN and WINB
-the diode let go some 50 ns first and the sink pulled GB 76 mV below its bias, VOUT 9 mV up (ss_hot)} 3040 1240 0 0 0.2 0.2 {}
+the diode let go some 30 ns first and the sink pulled GB 76 mV below its bias, VOUT 9 mV up (ss_hot)} 3040 1240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1400 0 0 {name=MW4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1370 0 1 {name=l159 lab=WP}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 3380 0 0 0 {name=l132 lab=GB}
 C {lab_pin.sym} 3420 30 0 1 {name=l133 lab=XW}
 C {lab_pin.sym} 3420 0 0 1 {name=l134 lab=AUX}
 T {fifteen MDT (600 um): with MDTN2 the bias diode runs sixteen-fold at MDT's own density, so GB keeps its bias and MPT2 its idle current,
-while GB and GT sink 16 MDTN currents (about 20 uA at ss_hot, 9 pF from AUX to 2.52 V in 0.3 us); eight-fold left GT 60 mV high at ss_cold 2 us after EN} 3440 40 0 0 0.2 0.2 {}
+while GB and GT sink 16 MDTN currents (GT at 2.533 V 0.55 us after BOOST falls at ss_hot, its bias 2.52 V, WS-3); eight-fold left GT 60 mV high at ss_cold 2 us after EN} 3440 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 200 0 0 {name=MSWP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 170 0 1 {name=l135 lab=XW}
