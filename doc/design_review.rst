@@ -261,6 +261,12 @@ design_review.rst: the review table
 68. **D-ws**: ``make datasheet VALUES=`` W23's spec/values.csv
     ``DATASHEET_FLAGS="-j 6"`` at 664c5f5, with doc/requirements.txt in a
     venv over the system's packages (KLayout's module), 2026-12-26.
+69. **W24**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    c7bc418 (W23's circuit; comments in buf.sch and scirail.toml), beside
+    the shared lock, with nothing else on the machine, 2026-12-26: green,
+    pytest 161 passed, core and pass SIGNOFF PASS, the whole regulator
+    SIGNOFF OPEN, the three tables equal to W23's; 270.0 core-minutes
+    (16124.9 s user, 73.8 s sys), 39 min 51 s.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2

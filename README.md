@@ -229,6 +229,7 @@ a processor that reads as a 2.45 GHz AMD EPYC):
 | W21 | d8ff22a (the sink, 20 mm pass device) | `signoff run` core, pass, and scirail with --release (not CI) | 101.7 + 143.9 + 7838.3 s | 135.4 | 20 min 34 s |
 | W22 | 96e1242 (W21's circuit, these documents) | `.ci/run` | 8296.9 + 48.3 s | 139.1 | 21 min 22 s |
 | W23 | 664c5f5 (the settling window) | `.ci/run` | 13836.1 + 65.1 s | 231.7 | 33 min 39 s |
+| W24 | c7bc418 (W23's circuit; comments in buf.sch and scirail.toml) | `.ci/run` | 16124.9 + 73.8 s | 270.0 | 39 min 51 s |
 
 W20 and W22 are CI on clean clones of the commit before the release
 sink's work and of its last circuit, on this machine the same day, each with nothing
@@ -243,7 +244,9 @@ point at -40 C and started cold, where only ss_cold and ss_hot had before
 
 W23, CI on a clean clone of the settling window's circuit with nothing
 else running, cost 231.7 core-minutes against W22's 139.1, and ci_cost
-stays in signoff/pending. Part of the rise is the machine: one trim part
+stays in signoff/pending. W24, the same circuit with nothing else running
+an hour later, printed W23's three tables to the digit and cost 270.0.
+Part of the rise is the machine: one trim part
 at tt with the extracted core at 5c117f0, whose circuit is W22's, took
 119.3 s of user CPU with nothing else running on 2026-12-26 (run WS-13),
 where W21's parts took 93 s each on 2026-12-25 with eight at once, and
