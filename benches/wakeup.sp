@@ -1,6 +1,6 @@
-scirail wakeup: EN to VOUT within 1 % of final, 2 mA load
+scirail wakeup: EN to VOUT regulating, 2 mA load (0.1 mA by a row's at)
 * ---------------------------------------------------------------------------
-* wakeup.sp: EN to VOUT within 1 %, two wake-ups
+* wakeup.sp: EN to VOUT regulating, two wake-ups
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/scirail_ldo.spice
@@ -51,6 +51,11 @@ let tset = vecmin(t + (t le tbad) + (t lt 1.005u))
 let tsa = (tset - 1.005u) * 1e6
 let osa = (vecmax(vo * (t ge 1.005u) * (t le 11u)) - vfa) * 1000
 let ipa = vecmax(ivin * (t ge 1.005u) * (t le 11u)) * 1000
+* regulating: VOUT within 1.5 % of 1.20 V (1.182 to 1.218 V) and staying there
+let bada = ((vo lt 1.182) + (vo gt 1.218) gt 0) * (t ge 1.005u) * (t le 11u)
+let tbad = vecmax(t * bada)
+let tbnda = (vecmin(t + (t le tbad) + (t lt 1.005u)) - 1.005u) * 1e6
+meas tran v2us find v(vout) at=3.005u
 * soft-start: mean slope from 20 % to 80 % of final (design review R2)
 let t20 = vecmin(t + (vo lt 0.2 * vfa) + (t lt 1.005u))
 let t80 = vecmin(t + (vo lt 0.8 * vfa) + (t lt 1.005u))
@@ -65,6 +70,9 @@ let tset = vecmin(t + (t le tbad) + (t lt 13.105u))
 let tsb = (tset - 13.105u) * 1e6
 let osb = (vecmax(vo * (t ge 13.105u)) - vfb) * 1000
 let ipb = vecmax(ivin * (t ge 13.105u)) * 1000
+let badb = ((vo lt 1.182) + (vo gt 1.218) gt 0) * (t ge 13.105u)
+let tbad = vecmax(t * badb)
+let tbndb = (vecmin(t + (t le tbad) + (t lt 13.105u)) - 13.105u) * 1e6
 * VOUT fall: the largest drop of VOUT below its running maximum, from EN
 * rising (mid-edge) to VOUT's first sample at or above 95 % of its final
 * value (the run's end if it never gets there); 0 where VOUT only rises
@@ -106,6 +114,10 @@ let ts = tsa
 if tsb > tsa
   let ts = tsb
 end
+let tbnd = tbnda
+if tbndb > tbnda
+  let tbnd = tbndb
+end
 echo "t_settle_a_us = $&tsa"
 echo "t_settle_b_us = $&tsb"
 echo "overshoot_a_mv = $&osa"
@@ -117,6 +129,10 @@ echo "vg_slew_v_per_us = $&vgslew"
 echo "vout_fall_a_mv = $&fallamv"
 echo "vout_fall_b_mv = $&fallbmv"
 echo "t_settle_us = $&ts"
+echo "t_band_a_us = $&tbnda"
+echo "vout_2us_a_v = $&v2us"
+echo "t_band_b_us = $&tbndb"
+echo "t_band_us = $&tbnd"
 .endc
 
 .end
