@@ -267,6 +267,30 @@ design_review.rst: the review table
     pytest 161 passed, core and pass SIGNOFF PASS, the whole regulator
     SIGNOFF OPEN, the three tables equal to W23's; 270.0 core-minutes
     (16124.9 s user, 73.8 s sys), 39 min 51 s.
+70. **LW-1 to LW-6**: wake-up at 0.1 mA (the finding "wake-up at 0.1
+    mA"), one bench at the corners named with ``signoff sim
+    signoff/scirail.toml``, from commit 8d53297 (the row
+    wakeup_light_load, no mend) to 1e7cc43 (the window's sink at five
+    MDTN), scratch copies of their run folders, and ``signoff run
+    signoff/core.toml``; each listed in design failures, section 12,
+    2026-12-26. LW-5 is the kept design at the four corners, LW-6 its
+    supply crossings.
+71. **W25**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    1e7cc43 (the window's sink at five MDTN), beside the shared lock,
+    timed with nothing else on the machine, 2026-12-26: red. pytest 161
+    passed, core and pass SIGNOFF PASS, every row of the whole regulator
+    as in W26 (spec OPEN, the model's record), but SIGNOFF FAIL: the
+    planted fault window_sink_off's patch no longer applied (its context
+    held MDTN2's old line), so that fault did not run; 171.6 core-minutes
+    (10240.6 s user, 53.3 s sys), 25 min 24 s.
+72. **W26**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    0d88919 (W25's circuit, the two fault patches regenerated), beside the
+    shared lock, timed with nothing else on the machine, 2026-12-26:
+    green, pytest 161 passed, core and pass SIGNOFF PASS, the whole
+    regulator SIGNOFF OPEN (the model's record and the two listed-miss
+    faults in signoff/pending), its three tables equal to W25's; 187.7
+    core-minutes (11200.3 s user, 58.7 s sys), 28 min 17 s. Its tables are
+    the README's results.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2
@@ -278,9 +302,9 @@ in every run unless it says otherwise.
 
 1. Rows: the design review of the plan, findings R1 to R8 (first round),
    R9 to R13 (second round), R14 to R20 (third round) and R21 to R28
-   (review 4); the second review of the plan, case 1; the finding on the
-   step 2 us after enable. R21, R24, R25 and R28 are open: the issues on
-   noise and start-up (R21, R24, R28) and on the drawn blocks (R25) bring
+   (review 4); the second review of the plan, case 1; the findings on the
+   step 2 us after enable and on wake-up at 0.1 mA. R21, R24, R25 and R28
+   are open: the issues on noise and start-up (R21, R24, R28) and on the drawn blocks (R25) bring
    them.
 2. Failing case: as the review gave it, by reading; its figures are the
    review's estimates, not runs.
@@ -446,24 +470,28 @@ in every run unless it says otherwise.
        undershoot 193.7 mV at ss_hot, 188.9 mV at ff_hot
      - high
      - a settling window in buf: while VRAMP is below about half AUX, a
-       second bias diode MDT2 and sink MDTN2 join GB at MDT's own density,
-       so GT returns to its bias within about 0.6 us of the soft start's
-       end; MPTS unchanged (design failures, F52 to F55). Side effect at
-       0.1 mA, no row: VOUT rises 20 to 33 mV after the soft start and
-       settles to 1 % in up to 2.23 us (F56, signoff/pending,
-       light_load_startup)
+       second bias diode MDT2 (fifteen MDT) and sink MDTN2 (five MDTN)
+       join GB, so GT comes down from AUX within about 1 us of the soft
+       start's end; MPTS unchanged (design failures, F52 to F56)
      - a. wake_step, every corner, the project's row
        undershoot_after_enable (180 mV)
 
        b. the planted slip window_sink_off (MSWN's gate on VSS) against
        that row
-     - a. 165.99 / 151.88 / 193.81 / 189.07 mV before, 122.43 / 106.26 /
-          152.36 / 146.11 mV after
+     - a. 165.99 / 151.88 / 193.81 / 189.07 mV before, 145.35 / 151.71 /
+          170.75 / 164.04 mV now
 
        b. 194.04 mV at ss_hot, 189.29 mV at ff_hot
-     - a. WS-1, WS-8
+     - a. WS-1, W26
 
        b. WS-12
+   * - wake-up at 0.1 mA
+     - VOUT 20 mV high, 2.186 us at ss_cold
+     - low
+     - window's sink five MDTN (F56)
+     - wakeup_light_load, every corner
+     - 1.113 / 1.320 / 1.093 / 1.036 us
+     - LW-1, W26
    * - R9 the buffer's loop cannot be broken in the extracted core
      - buf's feedback input joined to VG inside core leaves one VG net
        after extraction: injecting at VG measures the whole VG-pass-VOUT

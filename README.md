@@ -44,8 +44,8 @@ below).
  EN, TRIM[3:0] (DVDD) ->[lshift]-> ENA/ENAB, T/TB at AUX levels; DVDD absent => ENAB high
  [clamp] OFF = not(ENA and BIAS_OK and VIN_OK): VG, AMPOUT, VBN_BOOST to VSS, ramp reset
  [buf]  transient pull-up MPT2, gate GT coupled from VOUT by CFT, held at AUX by MPTS while
-        BOOST is high; its bias diode MDT and sink MDTN sixteen-fold while VRAMP < ~AUX/2,
-        so GT is back at its bias within about 0.6 us of the soft start's end
+        BOOST is high; while VRAMP < ~AUX/2 its bias diode MDT sixteen-fold and its sink MDTN
+        six-fold, so GT is within ~40 mV of its bias about 1 us after the soft start's end
  [pass] 20 mm in twenty rows; MS: forty fingers of the pass unit (gate VG, source VOUT),
         drain SD, 40/2040 of the load
  [imon] OTA on AUX holds SD at VIN through cascode MC (limited to ~800 uA); 196:10 mirror
@@ -64,8 +64,8 @@ for the IMON loop bench.
 
 ## Results
 
-From run W23 (review table, section 1): CI (`.ci/run`, empty HOME) on a
-clean clone of commit 664c5f5 beside the shared lock, 2026-12-26, 8 cores:
+From run W26 (review table, section 1): CI (`.ci/run`, empty HOME) on a
+clean clone of commit 0d88919 beside the shared lock, 2026-12-26, 8 cores:
 `signoff run signoff/core.toml -j 8`, `signoff run signoff/pass.toml -j 8`
 and `signoff run signoff/scirail.toml -j 8`, each table its spec/table.md
 as written. The core's and the pass device's sign-offs ended SIGNOFF PASS
@@ -74,15 +74,17 @@ fault caught by LVS). The whole regulator's sign-off ended SIGNOFF OPEN,
 everything that failed standing in signoff/pending: the model's record,
 printed as
 
-    fail model_worst_undershoot: 280.551 mV (at most 180) at tt [open: out of reach, ...]
+    fail model_worst_undershoot: 280.558 mV (at most 180) at tt [open: out of reach, ...]
     note: model_worst_undershoot is unmet and recorded as out of reach: doc/attempts/model_worst_undershoot-1.md, doc/attempts/model_worst_undershoot-2.md, doc/attempts/model_worst_undershoot-3.md
 
 with its three attempts as record files (design review R26), and the two
-listed-miss faults aimed at the model's rows. No `--release` run was made
-for this issue; W21's ended SIGNOFF FAIL on the listed miss
-pullup_gate_on_bias_model_step (design failures, F46), which still stands
-(172.11 mV in W23, below). The datasheet (doc/datasheet.md) gives each
-row's least, typical and worst value from W23.
+listed-miss faults aimed at the model's rows. W25, the same circuit one
+commit earlier, ended SIGNOFF FAIL: the patch of the planted fault
+window_sink_off no longer applied, and it was regenerated (0d88919). No
+`--release` run was made for this issue; W21's ended SIGNOFF FAIL on the
+listed miss pullup_gate_on_bias_model_step (design failures, F46), which
+still stands (172.15 mV in W26, below). The datasheet (doc/datasheet.md) gives each row's
+least, typical and worst value from W26.
 
 In every row the core and the pass device are simulated drawn and extracted
 (capacitance only, the netlists of `make extract`; each run's cells.spice
@@ -96,111 +98,102 @@ schematic. The stretch rows are printed and gate nothing. IMON is loaded
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.533 | % | ff_hot | 0.37999 | 0.533 | met on the schematic |
-| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.63565 | % | tt sample 20 | 0.090112 | 0.63565 | met on the schematic |
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.533 | % | ff_hot | 0.38161 | 0.533 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.63938 | % | tt sample 22 | 0.12039 | 0.63938 | met on the schematic |
 | VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.3495 | % | tt | 6.3495 | 6.3498 | met on the schematic |
 | VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.3037 | % | ff_hot | 6.3037 | 6.3052 | met on the schematic |
 | largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94916 | % | ss_hot | 0.94799 | 0.94916 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.94 | mV | ss_hot | 107.37 | 152.94 | met on the schematic |
-| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.94 | mV | ss_hot | 107.37 | 152.94 | missed on the schematic (stretch) |
-| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.064 | dB | ss_hot | 37.064 | 42.459 | met on the schematic |
-| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.064 | dB | ss_hot | 37.064 | 42.459 | missed on the schematic (stretch) |
-| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 51.93 | deg | ss_hot iload=0.02 | 51.93 | 59.708 | met on the schematic |
-| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2554 | us | ss_cold | 1.087 | 1.2554 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.94 | mV | ss_hot | 107.36 | 152.94 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.94 | mV | ss_hot | 107.36 | 152.94 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.066 | dB | ss_hot | 37.066 | 42.461 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.066 | dB | ss_hot | 37.066 | 42.461 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 51.925 | deg | ss_hot iload=0.02 | 51.925 | 59.705 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2539 | us | ss_cold | 1.1083 | 1.2539 | met on the schematic |
 | current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 112.57 | uA | tt | 112.57 | 112.57 | met on the schematic |
-| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.67292 | uA | ff_hot temp=105 | 0.12577 | 0.67292 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 10.951 | % | tt | 10.951 | 10.951 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.66913 | uA | ff_hot temp=105 | 0.12219 | 0.66913 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 10.948 | % | tt | 10.948 | 10.948 | met on the schematic |
 | phase margin of the IMON amplifier's loop by Middlebrook injection at the sense drain, 0.1 and 20 mA | at least 45 | 70.634 | deg | ff_hot iload=0.0001 | 70.634 | 82.82 | met on the schematic |
-| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 86.046 | mV | ss_hot | 64.962 | 86.046 | met on the schematic |
-| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 86.088 | mV | ss_hot | 65.027 | 86.088 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA step with 10 ns edges 2 us after EN rises, from 0 V at 2 mA | at most 180 | 152.36 | mV | ss_hot | 106.26 | 152.36 | met on the schematic |
+| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 86.048 | mV | ss_hot | 64.914 | 86.048 | met on the schematic |
+| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 86.027 | mV | ss_hot | 65.021 | 86.027 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA step with 10 ns edges 2 us after EN rises, from 0 V at 2 mA | at most 180 | 170.75 | mV | ss_hot | 145.35 | 170.75 | met on the schematic |
+| EN rising to VOUT within 1.5 % of 1.20 V for good, 0.1 mA load | at most 2 | 1.3196 | us | ss_cold iload=0.0001 | 1.0361 | 1.3196 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
-| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.35045 | V | ff_hot | 0.08375 | 0.35045 | met on the schematic |
-| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.41858 | V | ff_hot | 0.083049 | 0.41858 | met on the schematic |
-| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.241 | V | ff_hot | 1.2231 | 1.241 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2403 | V | ff_hot | 1.2232 | 1.2403 | met on the schematic |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.34684 | V | ff_hot | 0.083515 | 0.34684 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.41696 | V | ff_hot | 0.082822 | 0.41696 | met on the schematic |
+| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2153 | V | ff_hot | 1.2089 | 1.2153 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2157 | V | ff_hot | 1.209 | 1.2157 | met on the schematic |
 | peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2336 | V | ff_hot | 1.2173 | 1.2336 | met on the schematic |
-| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2287 | V | ss_hot | 1.2198 | 1.2287 | met on the schematic |
-| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00083882 | V | ff_hot | 0.00035223 | 0.00083882 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00085906 | V | ff_hot | 0.00034475 | 0.00085906 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0034216 | V | ff_hot | 0.0022383 | 0.0034216 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024055 | V | ff_hot | 0.0022386 | 0.0024055 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0023098 | V | ss_cold | 0.0021821 | 0.0023098 | met on the schematic |
-| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.01987 | V | ff_hot | 0.00241 | 0.01987 | met on the schematic |
+| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2156 | V | ff_hot | 1.2089 | 1.2156 | met on the schematic |
+| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00084742 | V | ff_hot | 0.00035215 | 0.00084742 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00085814 | V | ff_hot | 0.00034469 | 0.00085814 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0034382 | V | ff_hot | 0.0022384 | 0.0034382 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024014 | V | ff_hot | 0.002238 | 0.0024014 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0023099 | V | ss_cold | 0.002182 | 0.0023099 | met on the schematic |
+| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.017589 | V | ff_hot | 0.0024054 | 0.017589 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, pin held at 0 V | at most 10 | 0.26445 | % | ff_hot | 0.11825 | 0.26445 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, pin held at 1.0 V | at most 10 | 0.2318 | % | ff_hot | 0.11665 | 0.2318 | met on the schematic |
-| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.016883 | uA | ss_cold | 0.0070577 | 0.016883 | met on the schematic |
-| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45454 | us | ss_hot | 0.22859 | 0.45454 | met on the schematic |
+| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.016898 | uA | ss_cold | 0.0070577 | 0.016898 | met on the schematic |
+| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45291 | us | ss_hot | 0.22884 | 0.45291 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, trimmed part, code held over supply and temperature | at most 10 | 0.22825 | % | ff_hot | 0.14778 | 0.22825 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 7.0816 | % | tt sample 8 | 0.1572 | 7.0816 | met on the schematic |
-| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 280.55 | mV | tt | 280.55 | 280.55 | missed on the schematic |
+| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 6.9736 | % | tt sample 17 | 0.30061 | 6.9736 | met on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 280.56 | mV | tt | 280.56 | 280.56 | missed on the schematic |
 | the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 138.07 | mV | tt | 138.07 | 138.07 | met on the schematic |
 
-Against W22 (CI at 96e1242), what this issue changed (design failures,
-section 11):
+Against W23 (CI at 664c5f5), what this issue changed (design failures,
+F56, F57, section 12):
 
-- The step 2 us after enable: the new bench wake_step steps the load from
-  2 to 20 mA in 10 ns 2 us after EN rises, from a discharged output at
-  2 mA, and the project's row undershoot_after_enable holds it to 180 mV
-  beside load_step's settled step. Before the mend it read 165.99 /
-  151.88 / 193.81 / 189.07 mV at tt / ss_cold / ss_hot / ff_hot (run
-  WS-1): buf's transient pull-up MPT2 was still off, its gate GT left at or
-  above AUX by the soft start and returning on MDTN's sub-microamp current
-  alone (F52). Now 122.43 / 106.26 / 152.36 / 146.11 mV (W23), within
-  0.5 mV of the settled step at every corner, and 148.46 and 150.21 mV at
-  the crossings ss_hot with VIN 1.6 V and AUX 3.6 V and ff_hot with VIN
-  1.4 V and AUX 3.0 V (run WS-11).
-- The mend, a settling window in buf (F52 to F55): while VRAMP is below
-  about half AUX, a second bias diode MDT2 (600 um, fifteen MDT) and sink
-  MDTN2 (fifteen MDTN) join GB through two switches, so the diode runs
-  sixteen-fold at MDT's own density: GB keeps its level and MPT2 its idle
-  current, and GT is back at its bias within about 0.6 us of the soft
-  start's end. MPTS and its BOOST gate are unchanged, so GT is still held
-  at AUX through OFF, every soft start and AUX arriving last. The sink
-  lets go one gate before the diode (F54), and the window's inverters sit
-  at the rows' lane ends so that VRAMP carries 56.7 fF of wiring, not
-  91.4 (F55). Drawn in the core, now 259.9 x 217.1 um (58,799 um2 in the
-  sign-off). The planted slip window_sink_off is caught (below).
-- Other rows against W22: undershoot 152.68 to 152.94 mV at ss_hot; phase
-  margin 52.47 to 51.93 deg at ss_hot and 20 mA (MDT2's gate on GB); the
-  buffer's own loop 87.89 to 87.16 deg; wake-up 1.245 to 1.255 us at
-  ss_cold; power-down 0.665 to 0.673 uA; PSR (37.06 dB at ss_hot),
-  quiescent current (112.57 uA) and the trim range (6.30 to 6.35 %, step
-  0.949 %) as before. The trimmed error over the
-  40 samples 0.581 to 0.636 % (sample 20): the new devices shift the
-  mismatch draws of every cell after the core (F50); the model's
-  undershoot error 11.54 to 10.95 %, refitted from the blocks, its
-  equations unchanged.
-- A side effect, listed in signoff/pending (light_load_startup, F56): the
-  pull-up's idle current now comes on within about 0.3 us of the soft
-  start's end, and at 0.1 mA, where the buffer's tails are at their
-  fixed 5 uA, VOUT rises 19.8 to 32.7 mV after the soft start and settles
-  to 1 % 1.78 to 2.23 us after EN, against 1.03 to 1.38 us before (run
-  WS-9); no row reads wake-up at 0.1 mA. At 2 mA the rise is 5.8 to
-  9.6 mV (1.5 mV or less before), and the sequencing rows at 0.1 mA peak
-  at up to 1.2410 V, under their 1.26 V bound.
+- Wake-up at 0.1 mA: the wakeup bench now also runs at 0.1 mA, and the
+  project's row wakeup_light_load holds EN to VOUT within 1.5 % of 1.20 V
+  for good to 2 us, beside the wakeup row at 2 mA. Before the mend it read
+  1.900 / 2.186 / 1.870 / 1.781 us at tt / ss_cold / ss_hot / ff_hot (run
+  LW-1): the settling window brought MPT2's whole idle current on within
+  0.6 us of the soft start's end, the buffer (tails at 5 uA) sinks it only
+  with VG some 90 mV above AMPOUT, and the unboosted error amplifier moves
+  AMPOUT at about 0.2 V/us while VOUT stood 20 to 33 mV high. Now 1.113 /
+  1.320 / 1.093 / 1.036 us (W26), VOUT peaking 2.3 mV or more under the
+  band's top, and 1.036 to 1.326 us at the supply crossings (run LW-6).
+- The mend: the settling window's sink MDTN2 is five MDTN (4.25 um, one
+  finger) in place of fifteen; its diode MDT2 stays fifteen MDT. GT comes
+  down from AUX within about 1 us, to some 40 mV over its bias, and after
+  the window MDTN alone brings GB to its bias over 1 to 2 us, so the
+  buffer's offset builds at the error amplifier's pace. MPTS and its BOOST
+  gate are unchanged. The core is now 262.6 x 217.1 um (57,008 um2).
+- What it costs: the step 2 us after EN (undershoot_after_enable) reads
+  145.35 / 151.71 / 170.75 / 164.04 mV against 180 (122.43 / 106.26 /
+  152.36 / 146.11 in W23), and 164.04 to 170.75 mV at the supply crossings
+  of ss_hot and ff_hot (LW-6). The settled step (152.94 mV), PSR
+  (37.07 dB), phase margin (51.92 deg) and quiescent current (112.57 uA)
+  are as in W23; wake-up at 2 mA takes 1.108 to 1.254 us (1.087 to 1.255);
+  the sequencing peaks at 0.1 mA fall to 1.2089 to 1.2336 V (up to
+  1.2410 V in W23).
+- Three other ways were tried and recorded (F57): a sink at VG copying
+  MPT2's idle current, held (quiescent 127.38 uA at tt, phase margin
+  40.87 deg) or let go after the window, which drawn took 62 mV on its
+  holding node from the WP lane and lost the operating points of bufloop
+  and loop; the window's sink at three, six and seven MDTN; and the error
+  amplifier's boosts held by the window.
 
-The planted faults (W23), each a patch that the sign-off applies to a
+The planted faults (W26), each a patch that the sign-off applies to a
 copy, rebuilt and rerun on its row at the row's corners:
 
 | fault | slip | row | with the slip | caught |
 |---|---|---|---|---|
 | aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
 | clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.384 to 1.529 V, four corners of four past | yes |
-| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 148.65 to 190.75 mV, two corners of four past | yes |
-| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 336.94 mV at tt | no: the row is unmet without it too (280.55 mV), a listed miss in signoff/pending |
-| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 172.11 mV at tt (138.07 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
+| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 148.64 to 190.73 mV, two corners of four past | yes |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 336.94 mV at tt | no: the row is unmet without it too (280.56 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 172.15 mV at tt (138.07 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
 | sink_gate_to_vss | the release sink's gate tied to VSS | release_overshoot, at most 100 mV | 119.49 to 149.33 mV, four corners of four past | yes |
-| window_sink_off | the settling window's sink switch MSWN with its gate on VSS | undershoot_after_enable, at most 180 mV | 152.02 to 194.04 mV, two corners of four past (ss_hot, ff_hot) | yes |
+| window_sink_off | the settling window's sink switch MSWN with its gate on VSS | undershoot_after_enable, at most 180 mV | 152.02 to 194.05 mV, two corners of four past (ss_hot, ff_hot) | yes |
 
-The drawn core alone (signoff/core.toml, W23; 259.9 x 217.1 um with the
-settling window, F52):
+The drawn core alone (signoff/core.toml, W26; 262.6 x 217.1 um, the LEF's
+size, with the settling window's sink at five MDTN, F56):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.162 | deg | ff_hot iload=0.02 | 87.162 | 117.38 | met |
+| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.161 | deg | ff_hot iload=0.02 | 87.161 | 117.37 | met |
 
-The drawn pass device alone (signoff/pass.toml, W23; design review R19):
+The drawn pass device alone (signoff/pass.toml, W26; design review R19):
 its effective gate capacitance at 12 MHz (three times the loop's crossing,
 where the buffer's budget puts the VG pole), 20 mA into 200 pF, now 20 mm
 in 95.7 x 453.0 um:
@@ -212,8 +205,10 @@ in 95.7 x 453.0 um:
 The drawn cells, their matching and their measured rules, the trim
 procedure with its pre-trim spread and code histogram, the model's figures,
 IMON, the release sink, what the transient-boost capacitor contributes and
-the typical curves: doc/datasheet.md, sections 4 to 7, from W23, D-ws,
-D-sink and MG-42.
+the typical curves: doc/datasheet.md, sections 4 to 7, from W26 (its
+electrical table, the wake-up at 0.1 mA and the step 2 us after EN), and
+from W23, D-ws, D-sink and MG-42, with the window's sink then at fifteen
+MDTN, not re-read.
 
 Cost, measured with bash's `time` on this project's CI machine (8 cores,
 a processor that reads as a 2.45 GHz AMD EPYC):
@@ -230,6 +225,8 @@ a processor that reads as a 2.45 GHz AMD EPYC):
 | W22 | 96e1242 (W21's circuit, these documents) | `.ci/run` | 8296.9 + 48.3 s | 139.1 | 21 min 22 s |
 | W23 | 664c5f5 (the settling window) | `.ci/run` | 13836.1 + 65.1 s | 231.7 | 33 min 39 s |
 | W24 | c7bc418 (W23's circuit; comments in buf.sch and scirail.toml) | `.ci/run` | 16124.9 + 73.8 s | 270.0 | 39 min 51 s |
+| W25 | 1e7cc43 (the window's sink at five MDTN) | `.ci/run`, stopped on a fault's patch (window_sink_off not run) | 10240.6 + 53.3 s | 171.6 | 25 min 24 s |
+| W26 | 0d88919 (W25's circuit, the fault patches regenerated) | `.ci/run` | 11200.3 + 58.7 s | 187.7 | 28 min 17 s |
 
 W20 and W22 are CI on clean clones of the commit before the release
 sink's work and of its last circuit, on this machine the same day, each with nothing
@@ -242,8 +239,12 @@ and M7/M8 without the sink), and 12 of its 44 parts found no operating
 point at -40 C and started cold, where only ss_cold and ss_hot had before
 (design failures, F37, F29). W22's three tables equal W21's to the digit.
 
-W23, CI on a clean clone of the settling window's circuit with nothing
-else running, cost 231.7 core-minutes against W22's 139.1, and ci_cost
+W26, CI on a clean clone of the window with its sink at five MDTN and
+nothing else running, cost 187.7 core-minutes, against W23's 231.7 and
+W24's 270.0 for the window at fifteen; the drop was not traced (the same
+machine, the same benches and faults, the bench wakeup now also at 0.1 mA,
+four more runs), and ci_cost stays in signoff/pending. W23, CI on a clean
+clone of the settling window's circuit with nothing else running, cost 231.7 core-minutes against W22's 139.1, and ci_cost
 stays in signoff/pending. W24, the same circuit with nothing else running
 an hour later, printed W23's three tables to the digit and cost 270.0.
 Part of the rise is the machine: one trim part

@@ -921,8 +921,8 @@ at ss_hot and ff_hot. Figures are tt / ss_cold / ss_hot / ff_hot.
   pull GB up, so from above the return is slew-limited.
 - Fix: a settling window in buf. While VRAMP is below about half AUX (the
   soft start and 0.9 to 1.6 us after it), MDT2 (fifteen MDT, 600 um) and
-  MDTN2 (fifteen MDTN) join GB through two switches. The diode then runs
-  sixteen-fold at MDT's own density, so GB's level and MPT2's idle current
+  MDTN2 (fifteen MDTN; five since F56) join GB through two switches. The
+  diode then runs sixteen-fold at MDT's own density, so GB's level and MPT2's idle current
   are the same as outside the window, while GB and GT sink sixteen MDTN
   currents. At ss_hot GT is at 2.533 V 0.55 us after BOOST falls and at
   2.51 V when the step comes (WS-3, sixteen-fold). wake_step as kept: 122.43 / 106.26 / 152.36 / 146.11 mV
@@ -1011,6 +1011,57 @@ at ss_hot and ff_hot. Figures are tt / ss_cold / ss_hot / ff_hot.
     2.29 us (ff_hot), past the 2 us row, as the boosts let go at the
     window's end; with the buffer's start-up tail held instead,
     seq_ibias_late 1.2281 V at the window's end (ff_hot).
-- Left as is: every row holds (F52); the rise at 0.1 mA and its 1 %
-  settling stand in signoff/pending (light_load_startup) for the start-up
-  issue (design review R24), which brings the start-up rows.
+- Row: wakeup_light_load, the wakeup bench at 0.1 mA, EN to VOUT within
+  1.5 % of 1.20 V for good, at most 2 us: 1.900 / 2.186 / 1.870 /
+  1.781 us (LW-1). The attempts above were judged on 1 % of final; those
+  of section 12 on this row.
+- Fix: MDTN2 from fifteen MDTN to five (4.25 um at 4 um, one finger); MDT2
+  stays fifteen MDT. The window's diode then runs at 6/16 of MDT's
+  density: GT comes down from AUX within about 1 us of BOOST falling, to
+  some 40 mV over its bias, MPT2 at about a third of its idle, and after
+  the window MDTN alone brings GB to its bias over 1 to 2 us, so the
+  buffer's offset builds at a pace the unboosted error amplifier follows.
+  wakeup_light_load 1.113 / 1.320 / 1.093 / 1.036 us, VOUT peaking 5.7 /
+  9.1 / 3.2 / 2.3 mV under the band's top (1.218 V), the higher of
+  wake-ups A and B (LW-5). The step
+  2 us after EN pays: 145.35 / 151.71 / 170.75 / 164.04 mV against 180
+  (LW-5). The sequencing peaks at 0.1 mA fall to 1.2089 to 1.2336 V.
+
+## 12. Wake-up at 0.1 mA
+
+Runs, 2026-12-26. LW-1: wakeup with `--at iload=1e-4` at the four
+corners, bench and row added to 12fad80. LW-2 to LW-4: scratch copies of
+LW-1's folders and of the same commit's wakeup, wake_step, loop and iq
+folders, devices written into the extracted core as netlist lines or
+resized there. LW-5: the kept design (MDTN2 five MDTN, op hints
+regenerated): wakeup at 2 and 0.1 mA, wake_step, loop (0.1 and 20 mA),
+psr, iq, load_step, powerdown, ipd and the six sequencing benches at the
+four corners, and `signoff run signoff/core.toml`. LW-6: wakeup at 0.1 mA
+and wake_step at the supply crossings (VIN 1.4 and 1.6 V, AUX 3.0 and
+3.6 V). Figures are tt / ss_cold / ss_hot / ff_hot.
+
+### 12.1 F57. A sink for the pull-up's idle current, drawn, failed
+- Tried (LW-2): MNI at VG, 20 x MNRD, mirroring a replica MPR of MDT, so
+  that the buffer needs no offset for MPT2's idle current. Held for good
+  (MPR on GB): quiescent 127.38 uA at tt, phase margin 40.87 deg at ss_hot
+  and 20 mA (GB moves with VOUT below a few MHz and the replica feeds
+  that onto VG); at half, 120.69 uA and 46.16 deg; from VBNB, no replica,
+  123.96 uA and still 2.076 us at ss_cold. Let go after the window (MPR
+  on GC, which follows GB through MSG while the window is open, then held
+  by a 1 pF CGC and charged toward AUX by 25 nA): 1.118 / 1.655 / 1.104 /
+  1.088 us in scratch, the step 2 us after EN as before.
+- Seen, drawn: GC rose 62 mV at the window's end (its lane beside WP's),
+  2 mA wake-up 2.331 us at ff_hot and the row 2.351 to 2.713 us; the
+  operating points of bufloop at tt and ss_cold and of loop at tt, 0.1 mA,
+  were no longer found (gmin and source stepping failed; with a 1 GOhm
+  rshunt in the deck, found).
+- Not kept: the window's sink at five MDTN (F56) meets the row with no
+  new node.
+- Also tried (LW-3, LW-4): the window's sink at three, six and seven
+  MDTN: three gave the step 2 us after EN 187.94 mV at ss_hot; six left
+  VOUT 0.9 mV under the band's top at ff_hot and seven 1.1 mV over it;
+  diode and sink together at seven and four MDT: 2.250 and 2.279 us at
+  worst (tt); the error
+  amplifier's boosts held by the window: 2 mA wake-up 2.291 us at ff_hot,
+  and with the window ending earlier the step 184.21 mV at ss_hot.
+
