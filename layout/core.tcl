@@ -85,7 +85,7 @@ set rowB {n VSS {
     {MN2M  sg13_hv_nmos 2 1 1     {DPS VSS} DN2}
     {MNO   sg13_hv_nmos 8 1 1     {VG VSS} DNS}
     {MDTN  sg13_hv_nmos 0.85 4 1  {GB VSS} VBNB}
-    {MDTN2 sg13_hv_nmos 4.25 4 1 {YW VSS} VBNB}
+    {MDTN2 sg13_hv_nmos 4.25 4 3 {YW VSS YW VSS} VBNB}
     {MSWN  sg13_hv_nmos 2 0.45 1  {GB YW} WN}
     {MIBN  sg13_hv_nmos 0.5 0.45 1 {BOOSTN VSS} BOOST}
     {M13   sg13_hv_nmos 10 0.45 2 {RD VOUT RD} VG}
@@ -93,7 +93,7 @@ set rowB {n VSS {
     {RT    rppd 0.5 19 0 GT GB}
 }}
 # RT: bottom end GT, top end GB, straight, bar 0 (R13)
-# MDTN2: one 4.25 um finger (five MDTN), MDTN's length, beside it
+# MDTN2: three 4.25 um fingers, MDTN's length, beside it
 # MW1N-MW4N, MW1P-MW4P: the window's inverters at the rows' lane ends, so
 # that VRAMP's new tracks stay short (the ramp's slope is I / C at VRAMP)
 

@@ -9,8 +9,7 @@ PMOS pair MP1/MP2 for VG down to 0.4 V after a re-enable, design review R3), mir
 Fixed tails from IB_BUF plus load-scaled tails (MPTB from the replica mirror, MNTB from VBN_BOOST: design review R1);
 start-up tail boost while BOOST is high, when MPTS also holds MPT2 off. Transient pull-up MPT2: VOUT falling couples GT down through CFT and MPT2 sources
 the gate charge the pass device needs in a 10 ns load step; RT and CGB make the path a high-pass above about 4 MHz, so the loop does not see it.
-Settling window WIN (VRAMP below about half AUX): MDT sixteen-fold and MDTN six-fold, so GT comes down from AUX after the soft start within about 1 us,
-to some 40 mV over its bias, and MPT2's idle current arrives after the window, at a pace the unboosted error amplifier follows at 0.1 mA.} -40 -520 0 0 0.3 0.3 {}
+Settling window WIN (VRAMP below about half AUX): MDT and MDTN sixteen-fold at the same density, so GT comes down from AUX after the soft start in about 0.6 us.} -40 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=AUX}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=AMPOUT}
@@ -281,10 +280,8 @@ C {lab_pin.sym} 3420 -30 0 1 {name=l131 lab=AUX}
 C {lab_pin.sym} 3380 0 0 0 {name=l132 lab=GB}
 C {lab_pin.sym} 3420 30 0 1 {name=l133 lab=XW}
 C {lab_pin.sym} 3420 0 0 1 {name=l134 lab=AUX}
-T {fifteen MDT (600 um): with MDTN2 (five MDTN) the bias diode runs sixteen-fold at 6/16 of MDT's density while GB and GT sink six MDTN currents:
-GT comes down from AUX within about 1 us of BOOST falling, GB some 40 mV over its bias, MPT2 at about a third of its idle; after the window MDTN alone
-brings GB to its bias over 1 to 2 us, so the buffer's offset for MPT2's idle (about 90 mV at 0.1 mA) builds slowly enough for the unboosted
-error amplifier (design failures, F52, F56)} 3440 40 0 0 0.2 0.2 {}
+T {fifteen MDT (600 um): with MDTN2 the bias diode runs sixteen-fold at MDT's own density, so GB keeps its bias and MPT2 its idle current,
+while GB and GT sink 16 MDTN currents (GT at 2.533 V 0.55 us after BOOST falls at ss_hot, its bias 2.52 V, WS-3); eight-fold left GT 60 mV high at ss_cold 2 us after EN} 3440 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 200 0 0 {name=MSWP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 170 0 1 {name=l135 lab=XW}
@@ -300,10 +297,10 @@ C {lab_pin.sym} 3420 430 0 1 {name=l141 lab=YW}
 C {lab_pin.sym} 3420 400 0 1 {name=l142 lab=VSS}
 T {MDTN2's drain switch} 3440 440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 600 0 0 {name=MDTN2 l=4u w=4.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 600 0 0 {name=MDTN2 l=4u w=12.75u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 570 0 1 {name=l143 lab=YW}
 C {lab_pin.sym} 3380 600 0 0 {name=l144 lab=VBNB}
 C {lab_pin.sym} 3420 630 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 3420 600 0 1 {name=l146 lab=VSS}
-T {five MDTN (4.25 um at MDTN's 4 um length, one finger): fifteen brought MPT2's whole idle within 0.6 us of the soft start's end and lifted VOUT
-20 to 33 mV at 0.1 mA (F56); three left the step 2 us after EN at 187.9 mV at ss_hot; no current while OFF, when VBNB is cut} 3440 640 0 0 0.2 0.2 {}
+T {fifteen MDTN (12.75 um at MDTN's 4 um length), in three 4.25 um fingers: fifteen 0.85 um fingers would have lengthened the core's longest row by 75 um;
+no current while OFF, when VBNB is cut} 3440 640 0 0 0.2 0.2 {}
