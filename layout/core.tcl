@@ -59,9 +59,15 @@ set rowA {n VSS {
     {M8B   sg13_hv_nmos 4.8 2 6 {XB S8B} VBN}
     {MS7B  sg13_hv_nmos 4 0.45 1 {S7B VSS} BOOST}
     {MS8B  sg13_hv_nmos 4 0.45 1 {S8B VSS} BOOST}
+    {MHD   sg13_hv_nmos 2 1 1     {HD VSS} HS}
+    {MHI   sg13_hv_nmos 10 1 2    {VG VSS VG} HS}
+    {MHF2  sg13_hv_nmos 0.3 20 1  {HF VSS} VBNB}
 }}
 # M9M10: drains XA, XB, XA, XB, XA on one gate: fingers ABBAABBA (R8)
 # M7M8:  drains XA, XB, XA on one gate: fingers ABBA (design failures, F51)
+# MHD, MHI: the hand-over sink's mirror at the row's end, HS's gates in
+# the channel above, where WN and WP reach only the window's inverters
+# MHF1 (row B), MHF2 (row A): MHF in two 20 um halves, one at each row's end
 
 # row B, NMOS: bias diodes, buffer sinks, replica, RT
 set rowB {n VSS {
@@ -91,6 +97,8 @@ set rowB {n VSS {
     {M13   sg13_hv_nmos 10 0.45 2 {RD VOUT RD} VG}
     {MNB   sg13_hv_nmos 13.3 2.5 2 {VSS VBN_BOOST VSS} VBN_BOOST}
     {RT    rppd 0.5 19 0 GT GB}
+    {MHS   sg13_hv_nmos 0.5 0.45 1 {HD HS} WN}
+    {MHF1  sg13_hv_nmos 0.3 20 1  {HS HF} VBNB}
 }}
 # RT: bottom end GT, top end GB, straight, bar 0 (R13)
 # MDTN2: three 4.25 um fingers, MDTN's length, beside it
@@ -146,6 +154,7 @@ set rowE {p AUX {
     {MP2M  sg13_hv_pmos 4 1 1     {DNS AUX} DP2}
     {MDT   sg13_hv_pmos 10 0.45 4 {GB AUX} GB}
     {MIBP  sg13_hv_pmos 1 0.45 1  {BOOSTN AUX} BOOST}
+    {MHR   sg13_hv_pmos 10 0.45 8 {HD AUX} GB}
 }}
 # MR, MK2, MPTB (and M15 in row C) sit beside each other, same orientation
 
@@ -170,13 +179,15 @@ set CAPS {
     {CC  44.7 AMPOUT VSS}
     {TBC 26   AMPOUT VBN_BOOST}
     {CGB 26   GB    AUX}
+    {CHS 26   HS    VSS}
 }
 
 # port order of the schematic
 set PORTS {AUX VSS VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB FB}
 # lanes: ports, nets in more than one channel, and the MIM nets
-set LANES {VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF IB_VB FB
-           XA XB XD VBN VCN VCP TAIL RS RD TP TN DPS DNS DP2 DN2 VBNB GB GT BOOSTN BOOSTB YA YB WIN WINB WN WP}
+set LANES {VOUT FBE VREF_I VRAMP BOOST VG AMPOUT VBN_BOOST IB_EA IB_BUF HS IB_VB FB
+           XA XB XD VBN VCN VCP TAIL RS RD TP TN DPS DNS DP2 DN2 VBNB GB GT BOOSTN BOOSTB YA YB WIN WINB WN WP HD HF}
+# HS's lane between two bias lanes, away from WN, WP and HD
 
 # ------------------------------------------------------------------ build
 # a generated cell: its box and labels, in its own coordinates

@@ -304,3 +304,52 @@ C {lab_pin.sym} 3420 630 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 3420 600 0 1 {name=l146 lab=VSS}
 T {fifteen MDTN (12.75 um at MDTN's 4 um length), in three 4.25 um fingers: fifteen 0.85 um fingers would have lengthened the core's longest row by 75 um;
 no current while OFF, when VBNB is cut} 3440 640 0 0 0.2 0.2 {}
+
+T {Hand-over sink at VG (design failures, F58): while the window is open MHI copies MPT2's idle current from GB, so the buffer needs no offset for it;
+after the window CHS holds HS and MHF lets it fall, so MHI fades over a few us and the unboosted error amplifier takes over MPT2's idle at light load} 3800 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 0 0 0 {name=MHR l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -30 0 1 {name=l163 lab=AUX}
+C {lab_pin.sym} 3780 0 0 0 {name=l164 lab=GB}
+C {lab_pin.sym} 3820 30 0 1 {name=l165 lab=HD}
+C {lab_pin.sym} 3820 0 0 1 {name=l166 lab=AUX}
+T {two MDT (80 um): MPT2's idle over ten, about 2.9 uA at tt, so HS follows GB while the window is open; no current after it, HD at AUX} 3840 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 200 0 0 {name=MHD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 170 0 1 {name=l167 lab=HD}
+C {lab_pin.sym} 3780 200 0 0 {name=l168 lab=HS}
+C {lab_pin.sym} 3820 230 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 3820 200 0 1 {name=l170 lab=VSS}
+T {the mirror's diode while the window is open (MHS on); MHI is ten of it} 3840 240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 400 0 0 {name=MHS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 370 0 1 {name=l171 lab=HD}
+C {lab_pin.sym} 3780 400 0 0 {name=l172 lab=WN}
+C {lab_pin.sym} 3820 430 0 1 {name=l173 lab=HS}
+C {lab_pin.sym} 3820 400 0 1 {name=l174 lab=VSS}
+T {least switch: about 0.4 fC into CHS as WN falls, under 1 mV (estimated)} 3840 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 600 0 0 {name=MHI l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 570 0 1 {name=l175 lab=VG}
+C {lab_pin.sym} 3780 600 0 0 {name=l176 lab=HS}
+C {lab_pin.sym} 3820 630 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 3820 600 0 1 {name=l178 lab=VSS}
+T {ten MHD: MPT2's whole idle (twenty MDT) while the window is open; off at DC, HS at VSS} 3840 640 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 800 0 0 {name=MHF1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 770 0 1 {name=l179 lab=HS}
+C {lab_pin.sym} 3780 800 0 0 {name=l180 lab=VBNB}
+C {lab_pin.sym} 3820 830 0 1 {name=l181 lab=HF}
+C {lab_pin.sym} 3820 800 0 1 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 900 0 0 {name=MHF2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 870 0 1 {name=l185 lab=HF}
+C {lab_pin.sym} 3780 900 0 0 {name=l186 lab=VBNB}
+C {lab_pin.sym} 3820 930 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 3820 900 0 1 {name=l188 lab=VSS}
+T {HS's floor, 0.3/40 um in two halves: tens of nA from MDTN's bias; HS falls 20 to 30 mV/us after the window, so MHI halves about each us, and HS rests at VSS,
+its DC defined (F58: a diode 0.3/10 um in its place left HS nearly floating at DC, and loop's operating point at ss_cold, 0.1 mA, was not found;
+0.3/10 um here faded too fast, 3.09 us at ff_hot)} 3940 940 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 3800 1000 0 0 {name=CHS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 3800 970 0 0 {name=l183 lab=HS}
+C {lab_pin.sym} 3800 1030 0 0 {name=l184 lab=VSS}
+T {1 pF: holds HS after the window against coupling from WN and WP (30 fF of either would move HS 90 mV; 0.2 fF each as drawn)} 3840 1040 0 0 0.2 0.2 {}
