@@ -273,8 +273,8 @@ design_review.rst: the review table
     wakeup_light_load, no mend) to 1e7cc43 (the window's sink at five
     MDTN), scratch copies of their run folders, and ``signoff run
     signoff/core.toml``; each listed in design failures, section 12,
-    2026-12-26. LW-5 is the kept design at the four corners, LW-6 its
-    supply crossings.
+    2026-12-26. LW-5 is the design then kept (undone in f776843, design
+    failures, F58) at the four corners, LW-6 its supply crossings.
 71. **W25**: CI (``.ci/run``, empty HOME) on a clean clone at commit
     1e7cc43 (the window's sink at five MDTN), beside the shared lock,
     timed with nothing else on the machine, 2026-12-26: red. pytest 161
@@ -289,7 +289,24 @@ design_review.rst: the review table
     green, pytest 161 passed, core and pass SIGNOFF PASS, the whole
     regulator SIGNOFF OPEN (the model's record and the two listed-miss
     faults in signoff/pending), its three tables equal to W25's; 187.7
-    core-minutes (11200.3 s user, 58.7 s sys), 28 min 17 s. Its tables are
+    core-minutes (11200.3 s user, 58.7 s sys), 28 min 17 s.
+73. **LU-1**: the window's sink back at fifteen MDTN (commit f776843):
+    wakeup at 0.1 mA and wake_step at the four corners, and ``signoff run
+    signoff/core.toml``, 2026-12-26 (design failures, section 13).
+74. **HS-1 to HS-5**: the hand-over sink (the finding "wake-up at 0.1
+    mA"), scratch copies of LU-1's run folders (HS-1), the first drawn
+    sink (HS-2), the kept design at the four corners with ``signoff run
+    signoff/core.toml`` (HS-3, commit cd1acad's tree), at the 24
+    crossings of supply, temperature and process (HS-4), and the small-
+    signal decks' operating points (HS-5), one bench at a time with
+    ``signoff sim signoff/scirail.toml``; each listed in design failures,
+    section 13, 2026-12-26.
+75. **W27**: CI (``.ci/run``, empty HOME) on a clean clone at commit
+    cd1acad (the hand-over sink), beside the shared lock, timed with
+    nothing else on the machine, 2026-12-26: green, pytest 161 passed,
+    core and pass SIGNOFF PASS, the whole regulator SIGNOFF OPEN (the
+    model's record and the two listed-miss faults in signoff/pending);
+    161.6 core-minutes (9652.0 s user, 46.0 s sys), 23 min 48 s. Its tables are
     the README's results.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
@@ -470,28 +487,29 @@ in every run unless it says otherwise.
        undershoot 193.7 mV at ss_hot, 188.9 mV at ff_hot
      - high
      - a settling window in buf: while VRAMP is below about half AUX, a
-       second bias diode MDT2 (fifteen MDT) and sink MDTN2 (five MDTN)
-       join GB, so GT comes down from AUX within about 1 us of the soft
-       start's end; MPTS unchanged (design failures, F52 to F56)
+       second bias diode MDT2 (fifteen MDT) and sink MDTN2 (fifteen
+       MDTN) join GB, so GT is at its bias within about 0.6 us of the soft
+       start's end; MPTS unchanged (design failures, F52 to F55)
      - a. wake_step, every corner, the project's row
        undershoot_after_enable (180 mV)
 
        b. the planted slip window_sink_off (MSWN's gate on VSS) against
        that row
-     - a. 165.99 / 151.88 / 193.81 / 189.07 mV before, 145.35 / 151.71 /
-          170.75 / 164.04 mV now
+     - a. 165.99 / 151.88 / 193.81 / 189.07 mV before, 122.18 / 107.69 /
+          152.59 / 145.72 mV now
 
-       b. 194.04 mV at ss_hot, 189.29 mV at ff_hot
-     - a. WS-1, W26
+       b. 193.91 mV at ss_hot, 189.13 mV at ff_hot
+     - a. WS-1, W27
 
-       b. WS-12
+       b. W27
    * - wake-up at 0.1 mA
-     - VOUT 20 mV high, 2.186 us at ss_cold
+     - 2.186 us at ss_cold; five MDTN (F56) raised the step 2 us after
+       EN to 170.75 mV
      - low
-     - window's sink five MDTN (F56)
+     - hand-over sink at VG (F58)
      - wakeup_light_load, every corner
-     - 1.113 / 1.320 / 1.093 / 1.036 us
-     - LW-1, W26
+     - 1.119 / 1.324 / 1.098 / 1.044 us
+     - LU-1, W27
    * - R9 the buffer's loop cannot be broken in the extracted core
      - buf's feedback input joined to VG inside core leaves one VG net
        after extraction: injecting at VG measures the whole VG-pass-VOUT

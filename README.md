@@ -44,8 +44,9 @@ below).
  EN, TRIM[3:0] (DVDD) ->[lshift]-> ENA/ENAB, T/TB at AUX levels; DVDD absent => ENAB high
  [clamp] OFF = not(ENA and BIAS_OK and VIN_OK): VG, AMPOUT, VBN_BOOST to VSS, ramp reset
  [buf]  transient pull-up MPT2, gate GT coupled from VOUT by CFT, held at AUX by MPTS while
-        BOOST is high; while VRAMP < ~AUX/2 its bias diode MDT sixteen-fold and its sink MDTN
-        six-fold, so GT is within ~40 mV of its bias about 1 us after the soft start's end
+        BOOST is high; while VRAMP < ~AUX/2 its bias diode MDT and sink MDTN sixteen-fold, so GT
+        is at its bias ~0.6 us after the soft start's end; hand-over sink MHI at VG copies MPT2's
+        idle in that window, then fades over a few us (its gate HS held on CHS, let down by MHF)
  [pass] 20 mm in twenty rows; MS: forty fingers of the pass unit (gate VG, source VOUT),
         drain SD, 40/2040 of the load
  [imon] OTA on AUX holds SD at VIN through cascode MC (limited to ~800 uA); 196:10 mirror
@@ -64,8 +65,8 @@ for the IMON loop bench.
 
 ## Results
 
-From run W26 (review table, section 1): CI (`.ci/run`, empty HOME) on a
-clean clone of commit 0d88919 beside the shared lock, 2026-12-26, 8 cores:
+From run W27 (review table, section 1): CI (`.ci/run`, empty HOME) on a
+clean clone of commit cd1acad beside the shared lock, 2026-12-26, 8 cores:
 `signoff run signoff/core.toml -j 8`, `signoff run signoff/pass.toml -j 8`
 and `signoff run signoff/scirail.toml -j 8`, each table its spec/table.md
 as written. The core's and the pass device's sign-offs ended SIGNOFF PASS
@@ -74,17 +75,15 @@ fault caught by LVS). The whole regulator's sign-off ended SIGNOFF OPEN,
 everything that failed standing in signoff/pending: the model's record,
 printed as
 
-    fail model_worst_undershoot: 280.558 mV (at most 180) at tt [open: out of reach, ...]
+    fail model_worst_undershoot: 280.372 mV (at most 180) at tt [open: out of reach, ...]
     note: model_worst_undershoot is unmet and recorded as out of reach: doc/attempts/model_worst_undershoot-1.md, doc/attempts/model_worst_undershoot-2.md, doc/attempts/model_worst_undershoot-3.md
 
 with its three attempts as record files (design review R26), and the two
-listed-miss faults aimed at the model's rows. W25, the same circuit one
-commit earlier, ended SIGNOFF FAIL: the patch of the planted fault
-window_sink_off no longer applied, and it was regenerated (0d88919). No
-`--release` run was made for this issue; W21's ended SIGNOFF FAIL on the
-listed miss pullup_gate_on_bias_model_step (design failures, F46), which
-still stands (172.15 mV in W26, below). The datasheet (doc/datasheet.md) gives each row's
-least, typical and worst value from W26.
+listed-miss faults aimed at the model's rows. No `--release` run was made
+for this issue; W21's ended SIGNOFF FAIL on the listed miss
+pullup_gate_on_bias_model_step (design failures, F46), which still stands
+(172.16 mV in W27, below). The datasheet (doc/datasheet.md) gives each
+row's least, typical and worst value from W27.
 
 In every row the core and the pass device are simulated drawn and extracted
 (capacitance only, the netlists of `make extract`; each run's cells.spice
@@ -98,102 +97,110 @@ schematic. The stretch rows are printed and gate nothing. IMON is loaded
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.533 | % | ff_hot | 0.38161 | 0.533 | met on the schematic |
-| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.63938 | % | tt sample 22 | 0.12039 | 0.63938 | met on the schematic |
-| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.3495 | % | tt | 6.3495 | 6.3498 | met on the schematic |
-| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.3037 | % | ff_hot | 6.3037 | 6.3052 | met on the schematic |
+| VOUT error from 1.20 V after trim, code held from 27 C over supply, temperature and 0.1 to 20 mA | at most 1.5 | 0.53304 | % | ff_hot | 0.37995 | 0.53304 | met on the schematic |
+| VOUT error after trim, 40 mismatch samples at the typical corner | at most 1.5 | 0.7797 | % | tt sample 23 | 0.14323 | 0.7797 | met on the schematic |
+| VOUT at code 0 below VOUT at mid-code (8) | at least 6 | 6.3491 | % | tt | 6.3491 | 6.3495 | met on the schematic |
+| VOUT at code 15 above VOUT at mid-code (8) | at least 6 | 6.3038 | % | ff_hot | 6.3038 | 6.3052 | met on the schematic |
 | largest VOUT step between neighbouring codes, in percent of VOUT at mid-code | at most 1 | 0.94916 | % | ss_hot | 0.94799 | 0.94916 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.94 | mV | ss_hot | 107.36 | 152.94 | met on the schematic |
-| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.94 | mV | ss_hot | 107.36 | 152.94 | missed on the schematic (stretch) |
-| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.066 | dB | ss_hot | 37.066 | 42.461 | met on the schematic |
-| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.066 | dB | ss_hot | 37.066 | 42.461 | missed on the schematic (stretch) |
-| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 51.925 | deg | ss_hot iload=0.02 | 51.925 | 59.705 | met on the schematic |
-| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2539 | us | ss_cold | 1.1083 | 1.2539 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA load step with 10 ns edges | at most 180 | 152.93 | mV | ss_hot | 107.4 | 152.93 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA with 10 ns edges | at most 120 | 152.93 | mV | ss_hot | 107.4 | 152.93 | missed on the schematic (stretch) |
+| rejection of VIN ripple at 1 MHz, 20 mA load | at least 30 | 37.057 | dB | ss_hot | 37.057 | 42.452 | met on the schematic |
+| stretch: rejection of VIN ripple at 1 MHz, 20 mA load | at least 40 | 37.057 | dB | ss_hot | 37.057 | 42.452 | missed on the schematic (stretch) |
+| loop phase margin by Middlebrook injection at the feedback node, 0.1 and 20 mA | at least 45 | 51.777 | deg | ss_hot iload=0.02 | 51.777 | 59.764 | met on the schematic |
+| EN rising to VOUT within 1% of its final value, 2 mA load | at most 2 | 1.2582 | us | ss_cold | 1.1124 | 1.2582 | met on the schematic |
 | current from VIN and AUX together at 0.1 mA load, less the load current | at most 120 | 112.57 | uA | tt | 112.57 | 112.57 | met on the schematic |
-| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.66913 | uA | ff_hot temp=105 | 0.12219 | 0.66913 | met on the schematic |
-| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 10.948 | % | tt | 10.948 | 10.948 | met on the schematic |
+| current from VIN and AUX with EN low, bench bias current excluded, 105 C | at most 2 | 0.67758 | uA | ff_hot temp=105 | 0.12756 | 0.67758 | met on the schematic |
+| Verilog-A model undershoot against the transistors, as \|model / transistors - 1\| | at most 20 | 10.913 | % | tt | 10.913 | 10.913 | met on the schematic |
 | phase margin of the IMON amplifier's loop by Middlebrook injection at the sense drain, 0.1 and 20 mA | at least 45 | 70.634 | deg | ff_hot iload=0.0001 | 70.634 | 82.82 | met on the schematic |
-| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 86.048 | mV | ss_hot | 64.914 | 86.048 | met on the schematic |
-| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 86.027 | mV | ss_hot | 65.021 | 86.027 | met on the schematic |
-| VOUT undershoot, 2 to 20 mA step with 10 ns edges 2 us after EN rises, from 0 V at 2 mA | at most 180 | 170.75 | mV | ss_hot | 145.35 | 170.75 | met on the schematic |
-| EN rising to VOUT within 1.5 % of 1.20 V for good, 0.1 mA load | at most 2 | 1.3196 | us | ss_cold iload=0.0001 | 1.0361 | 1.3196 | met on the schematic |
+| VOUT overshoot on the load's release, 20 to 2 mA with 10 ns edges | at most 100 | 86.051 | mV | ss_hot | 64.91 | 86.051 | met on the schematic |
+| peak VOUT above its value before EN falls, load released from 20 to 2 mA in 10 ns at the same instant | at most 100 | 86.073 | mV | ss_hot | 65.018 | 86.073 | met on the schematic |
+| VOUT undershoot, 2 to 20 mA step with 10 ns edges 2 us after EN rises, from 0 V at 2 mA | at most 180 | 152.59 | mV | ss_hot | 107.69 | 152.59 | met on the schematic |
+| stretch: VOUT undershoot, 2 to 20 mA step with 10 ns edges 2 us after EN rises, from 0 V at 2 mA | at most 120 | 152.59 | mV | ss_hot | 107.69 | 152.59 | missed on the schematic (stretch) |
+| EN rising to VOUT within 1.5 % of 1.20 V for good, 0.1 mA load | at most 2 | 1.3242 | us | ss_cold iload=0.0001 | 1.0443 | 1.3242 | met on the schematic |
 | VIN at which the clamp's VIN_OK lets the regulator start, EN high, AUX 3.0 and 3.6 V | at most 1.35 | 1.2855 | V | ss_cold vaux=3.6 | 0.9915 | 1.2855 | met on the schematic |
-| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.34684 | V | ff_hot | 0.083515 | 0.34684 | met on the schematic |
-| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.41696 | V | ff_hot | 0.082822 | 0.41696 | met on the schematic |
-| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2153 | V | ff_hot | 1.2089 | 1.2153 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2157 | V | ff_hot | 1.209 | 1.2157 | met on the schematic |
-| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2336 | V | ff_hot | 1.2173 | 1.2336 | met on the schematic |
-| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2156 | V | ff_hot | 1.2089 | 1.2156 | met on the schematic |
-| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00084742 | V | ff_hot | 0.00035215 | 0.00084742 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00085814 | V | ff_hot | 0.00034469 | 0.00085814 | met on the schematic |
-| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.0034382 | V | ff_hot | 0.0022384 | 0.0034382 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024014 | V | ff_hot | 0.002238 | 0.0024014 | met on the schematic |
-| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.0023099 | V | ss_cold | 0.002182 | 0.0023099 | met on the schematic |
-| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.017589 | V | ff_hot | 0.0024054 | 0.017589 | met on the schematic |
+| peak VOUT with EN high and DVDD absent, 0.1 mA load | at most 1.26 | 0.35426 | V | ff_hot | 0.078177 | 0.35426 | met on the schematic |
+| peak VOUT with EN high and IBIAS open, 0.1 mA load | at most 1.26 | 0.41969 | V | ff_hot | 0.077653 | 0.41969 | met on the schematic |
+| peak VOUT with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1.26 | 1.2133 | V | ff_hot | 1.209 | 1.2133 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2147 | V | ff_hot | 1.209 | 1.2147 | met on the schematic |
+| peak VOUT with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1.26 | 1.2333 | V | ff_hot | 1.2171 | 1.2333 | met on the schematic |
+| peak VOUT with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1.26 | 1.2126 | V | ss_cold | 1.2067 | 1.2126 | met on the schematic |
+| peak IMON pin voltage with EN high and DVDD absent, 0.1 mA load | at most 1 | 0.00082809 | V | ff_hot | 0.00035233 | 0.00082809 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS open, 0.1 mA load | at most 1 | 0.00085569 | V | ff_hot | 0.00034656 | 0.00085569 | met on the schematic |
+| peak IMON pin voltage with EN high and IBIAS arriving 5 us after the supplies, 0.1 mA load | at most 1 | 0.003398 | V | ff_hot | 0.0022329 | 0.003398 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.0024141 | V | ff_hot | 0.0022348 | 0.0024141 | met on the schematic |
+| peak IMON pin voltage with EN high and VIN arriving last, ramped in 100 us, 0.1 mA load | at most 1 | 0.00231 | V | ss_cold | 0.002182 | 0.00231 | met on the schematic |
+| peak IMON pin voltage with EN high and AUX arriving last, ramped in 1 us, 0.1 mA load | at most 1 | 0.018779 | V | ff_hot | 0.0023927 | 0.018779 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, pin held at 0 V | at most 10 | 0.26445 | % | ff_hot | 0.11825 | 0.26445 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, pin held at 1.0 V | at most 10 | 0.2318 | % | ff_hot | 0.11665 | 0.2318 | met on the schematic |
-| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.016898 | uA | ss_cold | 0.0070577 | 0.016898 | met on the schematic |
-| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45291 | us | ss_hot | 0.22884 | 0.45291 | met on the schematic |
+| IMON offset from ILOAD / 1000 at 0.1 mA, pin at 0 and 1.0 V | at most 0.5 | 0.016862 | uA | ss_cold | 0.0070483 | 0.016862 | met on the schematic |
+| IMON settling to 5 % of its final value after the 2 to 20 mA step with 10 ns edges | at most 2 | 0.45576 | us | ss_hot | 0.23448 | 0.45576 | met on the schematic |
 | IMON gain error at 2, 10 and 20 mA, trimmed part, code held over supply and temperature | at most 10 | 0.22825 | % | ff_hot | 0.14778 | 0.22825 | met on the schematic |
-| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 6.9736 | % | tt sample 17 | 0.30061 | 6.9736 | met on the schematic |
-| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 280.56 | mV | tt | 280.56 | 280.56 | missed on the schematic |
-| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 138.07 | mV | tt | 138.07 | 138.07 | met on the schematic |
+| IMON gain error at 2, 10 and 20 mA after trim, 40 mismatch samples at the typical corner | at most 10 | 6.2433 | % | tt sample 34 | 0.12973 | 6.2433 | met on the schematic |
+| the model's worst VOUT undershoot, steps from 0.1, 0.5, 2 and 5 mA to 20 mA, 1 and 10 ns edges | at most 180 | 280.37 | mV | tt | 280.37 | 280.37 | missed on the schematic |
+| the model's VOUT undershoot on load_step's step, 2 to 20 mA with 10 ns edges | at most 180 | 138.06 | mV | tt | 138.06 | 138.06 | met on the schematic |
 
-Against W23 (CI at 664c5f5), what this issue changed (design failures,
-F56, F57, section 12):
+Against W26 (CI at 0d88919), what this issue changed (design failures,
+F58, section 13):
 
-- Wake-up at 0.1 mA: the wakeup bench now also runs at 0.1 mA, and the
-  project's row wakeup_light_load holds EN to VOUT within 1.5 % of 1.20 V
-  for good to 2 us, beside the wakeup row at 2 mA. Before the mend it read
-  1.900 / 2.186 / 1.870 / 1.781 us at tt / ss_cold / ss_hot / ff_hot (run
-  LW-1): the settling window brought MPT2's whole idle current on within
-  0.6 us of the soft start's end, the buffer (tails at 5 uA) sinks it only
-  with VG some 90 mV above AMPOUT, and the unboosted error amplifier moves
-  AMPOUT at about 0.2 V/us while VOUT stood 20 to 33 mV high. Now 1.113 /
-  1.320 / 1.093 / 1.036 us (W26), VOUT peaking 2.3 mV or more under the
-  band's top, and 1.036 to 1.326 us at the supply crossings (run LW-6).
-- The mend: the settling window's sink MDTN2 is five MDTN (4.25 um, one
-  finger) in place of fifteen; its diode MDT2 stays fifteen MDT. GT comes
-  down from AUX within about 1 us, to some 40 mV over its bias, and after
-  the window MDTN alone brings GB to its bias over 1 to 2 us, so the
-  buffer's offset builds at the error amplifier's pace. MPTS and its BOOST
-  gate are unchanged. The core is now 262.6 x 217.1 um (57,008 um2).
-- What it costs: the step 2 us after EN (undershoot_after_enable) reads
-  145.35 / 151.71 / 170.75 / 164.04 mV against 180 (122.43 / 106.26 /
-  152.36 / 146.11 in W23), and 164.04 to 170.75 mV at the supply crossings
-  of ss_hot and ff_hot (LW-6). The settled step (152.94 mV), PSR
-  (37.07 dB), phase margin (51.92 deg) and quiescent current (112.57 uA)
-  are as in W23; wake-up at 2 mA takes 1.108 to 1.254 us (1.087 to 1.255);
-  the sequencing peaks at 0.1 mA fall to 1.2089 to 1.2336 V (up to
-  1.2410 V in W23).
-- Three other ways were tried and recorded (F57): a sink at VG copying
-  MPT2's idle current, held (quiescent 127.38 uA at tt, phase margin
-  40.87 deg) or let go after the window, which drawn took 62 mV on its
-  holding node from the WP lane and lost the operating points of bufloop
-  and loop; the window's sink at three, six and seven MDTN; and the error
-  amplifier's boosts held by the window.
+- The stretch undershoot is now read over both steps: the project's
+  stretch row undershoot_after_enable_stretch (120 mV, printed, gating
+  nothing) reads wake_step beside the specification's undershoot_stretch
+  on load_step. W26's window sink at five MDTN had raised the step 2 us
+  after EN to 145.35 / 151.71 / 170.75 / 164.04 mV at tt / ss_cold /
+  ss_hot / ff_hot, 11.6 % past the stretch's 152.94 mV, so it was undone
+  (f776843): MDTN2 is fifteen MDTN again, and wakeup_light_load failed
+  again, 1.900 / 2.186 / 1.870 / 1.781 us (run LU-1).
+- The mend: a hand-over sink at VG in buf. While the settling window is
+  open, MHI sinks from VG a copy of MPT2's idle current (MHR, two MDT on
+  GB, into the diode MHD through the switch MHS), so the buffer needs no
+  offset for it; when the window closes, CHS (1 pF) holds MHI's gate HS
+  and the floor MHF (0.3/40 um at VBNB) lets it down at 20 to 30 mV/us, so
+  the unboosted error amplifier takes MPT2's idle over at its own pace. HS
+  rests at VSS, so DC, the loop and the quiescent current are as before.
+  The core is now 300.1 x 222.7 um (66,838 um2, 58,799 before).
+- Now, W27: wakeup_light_load 1.119 / 1.324 / 1.098 / 1.044 us, and 0.932 to
+  1.167 us at the 24 crossings of VIN 1.4 and 1.6 V, AUX 3.0 and 3.6 V and
+  -40 and 105 C with tt, ss and ff devices (run HS-4); the step 2 us after
+  EN 122.18 / 107.69 / 152.59 / 145.72 mV (98.93 to 152.59 mV at the crossings,
+  HS-4), so the stretch undershoot over both steps is load_step's
+  152.93 mV at ss_hot. Undershoot, PSR (37.06 dB), phase margin (51.78
+  deg), quiescent current (112.57 uA), wake-up at 2 mA, power-down and the
+  sequencing peaks hold, each within a tenth of W26's. The trim row over
+  the 40 mismatch samples reads 0.780 % (0.639 % in W26): the samples'
+  draws move with the core's device list (as in design failures, F50), not
+  traced further. The operating points of loop, psr and imonloop at
+  ss_cold are now found only by ngspice's transient fallback (the
+  sign-off's note that a node may float or be unsettled); with the
+  sink's replica MHR or its output MHI taken out of a scratch copy of
+  loop's ss_cold deck at 0.1 mA, the operating point is found directly
+  (run HS-5). Not traced further.
+- Attempts (F58): six MDTN in the window's sink (the step 166.76 mV at
+  ss_hot, VOUT 0.6 mV under the band's top at ff_hot); the sink's gate let
+  down by a diode, which left HS nearly floating at DC and lost loop's
+  operating point at ss_cold, 0.1 mA; floors too fast or drawn with a
+  DRC error; a 2 pF holding capacitor that lagged GB.
 
-The planted faults (W26), each a patch that the sign-off applies to a
+The planted faults (W27), each a patch that the sign-off applies to a
 copy, rebuilt and rerun on its row at the row's corners:
 
 | fault | slip | row | with the slip | caught |
 |---|---|---|---|---|
 | aux_rail_via (core) | a via on the wrong layer cuts the PMOS rows' AUX rails | core's lvs | LVS mismatch | yes |
 | clamp_without_vin_ok | the clamp's OFF NAND without VIN_OK | seq_vin_last_1us, at most 1.26 V | 1.384 to 1.529 V, four corners of four past | yes |
-| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 148.64 to 190.73 mV, two corners of four past | yes |
-| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 336.94 mV at tt | no: the row is unmet without it too (280.56 mV), a listed miss in signoff/pending |
-| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 172.15 mV at tt (138.07 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
-| sink_gate_to_vss | the release sink's gate tied to VSS | release_overshoot, at most 100 mV | 119.49 to 149.33 mV, four corners of four past | yes |
-| window_sink_off | the settling window's sink switch MSWN with its gate on VSS | undershoot_after_enable, at most 180 mV | 152.02 to 194.05 mV, two corners of four past (ss_hot, ff_hot) | yes |
+| pullup_gate_on_bias | MPT2's gate on its bias node GB, not GT | undershoot, at most 180 mV | 148.59 to 190.69 mV, two corners of four past | yes |
+| pullup_gate_on_bias_model | the same slip | model_worst_undershoot, at most 180 mV | 336.96 mV at tt | no: the row is unmet without it too (280.37 mV), a listed miss in signoff/pending |
+| pullup_gate_on_bias_model_step | the same slip | model_step_undershoot, at most 180 mV (design review R14) | 172.16 mV at tt (138.06 without) | no: with the 20 mm pass device no pull-up slip takes this step past 180 mV at tt (F46), a listed miss in signoff/pending |
+| sink_gate_to_vss | the release sink's gate tied to VSS | release_overshoot, at most 100 mV | 119.43 to 149.31 mV, four corners of four past | yes |
+| window_sink_off | the settling window's sink switch MSWN with its gate on VSS | undershoot_after_enable, at most 180 mV | 151.86 to 193.91 mV, two corners of four past (ss_hot, ff_hot) | yes |
 
-The drawn core alone (signoff/core.toml, W26; 262.6 x 217.1 um, the LEF's
-size, with the settling window's sink at five MDTN, F56):
+The drawn core alone (signoff/core.toml, W27; 300.1 x 222.7 um, the LEF's
+size, with the hand-over sink, F58):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.161 | deg | ff_hot iload=0.02 | 87.161 | 117.37 | met |
+| phase margin of the VG buffer's own loop, core alone driving the pass device, 0.1 and 20 mA | at least 45 | 87.086 | deg | ff_hot iload=0.02 | 87.086 | 117.47 | met |
 
-The drawn pass device alone (signoff/pass.toml, W26; design review R19):
+The drawn pass device alone (signoff/pass.toml, W27; design review R19):
 its effective gate capacitance at 12 MHz (three times the loop's crossing,
 where the buffer's budget puts the VG pole), 20 mA into 200 pF, now 20 mm
 in 95.7 x 453.0 um:
@@ -205,10 +212,10 @@ in 95.7 x 453.0 um:
 The drawn cells, their matching and their measured rules, the trim
 procedure with its pre-trim spread and code histogram, the model's figures,
 IMON, the release sink, what the transient-boost capacitor contributes and
-the typical curves: doc/datasheet.md, sections 4 to 7, from W26 (its
-electrical table, the wake-up at 0.1 mA and the step 2 us after EN), and
-from W23, D-ws, D-sink and MG-42, with the window's sink then at fifteen
-MDTN, not re-read.
+the typical curves: doc/datasheet.md, sections 4 to 7, from W27 (its
+electrical table, the wake-up at 0.1 mA and the step 2 us after EN) and
+D-hs (its curves and the core's layout plot), and from W23, D-sink and
+MG-42, not re-read.
 
 Cost, measured with bash's `time` on this project's CI machine (8 cores,
 a processor that reads as a 2.45 GHz AMD EPYC):
@@ -227,6 +234,7 @@ a processor that reads as a 2.45 GHz AMD EPYC):
 | W24 | c7bc418 (W23's circuit; comments in buf.sch and scirail.toml) | `.ci/run` | 16124.9 + 73.8 s | 270.0 | 39 min 51 s |
 | W25 | 1e7cc43 (the window's sink at five MDTN) | `.ci/run`, stopped on a fault's patch (window_sink_off not run) | 10240.6 + 53.3 s | 171.6 | 25 min 24 s |
 | W26 | 0d88919 (W25's circuit, the fault patches regenerated) | `.ci/run` | 11200.3 + 58.7 s | 187.7 | 28 min 17 s |
+| W27 | cd1acad (the hand-over sink, the window's sink at fifteen MDTN) | `.ci/run` | 9652.0 + 46.0 s | 161.6 | 23 min 48 s |
 
 W20 and W22 are CI on clean clones of the commit before the release
 sink's work and of its last circuit, on this machine the same day, each with nothing
@@ -239,8 +247,11 @@ and M7/M8 without the sink), and 12 of its 44 parts found no operating
 point at -40 C and started cold, where only ss_cold and ss_hot had before
 (design failures, F37, F29). W22's three tables equal W21's to the digit.
 
-W26, CI on a clean clone of the window with its sink at five MDTN and
-nothing else running, cost 187.7 core-minutes, against W23's 231.7 and
+W27, CI on a clean clone of the hand-over sink with nothing else
+running, cost 161.6 core-minutes; the drop from W26 was not traced, and
+ci_cost stays in signoff/pending. W26, CI on a clean clone of the window
+with its sink at five MDTN and nothing else running, cost 187.7
+core-minutes, against W23's 231.7 and
 W24's 270.0 for the window at fifteen; the drop was not traced (the same
 machine, the same benches and faults, the bench wakeup now also at 0.1 mA,
 four more runs), and ci_cost stays in signoff/pending. W23, CI on a clean

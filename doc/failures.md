@@ -921,7 +921,7 @@ at ss_hot and ff_hot. Figures are tt / ss_cold / ss_hot / ff_hot.
   pull GB up, so from above the return is slew-limited.
 - Fix: a settling window in buf. While VRAMP is below about half AUX (the
   soft start and 0.9 to 1.6 us after it), MDT2 (fifteen MDT, 600 um) and
-  MDTN2 (fifteen MDTN; five since F56) join GB through two switches. The
+  MDTN2 (fifteen MDTN; five from F56 to F58) join GB through two switches. The
   diode then runs sixteen-fold at MDT's own density, so GB's level and MPT2's idle current
   are the same as outside the window, while GB and GT sink sixteen MDTN
   currents. At ss_hot GT is at 2.533 V 0.55 us after BOOST falls and at
@@ -1015,7 +1015,8 @@ at ss_hot and ff_hot. Figures are tt / ss_cold / ss_hot / ff_hot.
   1.5 % of 1.20 V for good, at most 2 us: 1.900 / 2.186 / 1.870 /
   1.781 us (LW-1). The attempts above were judged on 1 % of final; those
   of section 12 on this row.
-- Fix: MDTN2 from fifteen MDTN to five (4.25 um at 4 um, one finger); MDT2
+- Tried, kept in 1e7cc43 and undone in f776843 (F58): MDTN2 from fifteen
+  MDTN to five (4.25 um at 4 um, one finger); MDT2
   stays fifteen MDT. The window's diode then runs at 6/16 of MDT's
   density: GT comes down from AUX within about 1 us of BOOST falling, to
   some 40 mV over its bias, MPT2 at about a third of its idle, and after
@@ -1033,7 +1034,7 @@ Runs, 2026-12-26. LW-1: wakeup with `--at iload=1e-4` at the four
 corners, bench and row added to 12fad80. LW-2 to LW-4: scratch copies of
 LW-1's folders and of the same commit's wakeup, wake_step, loop and iq
 folders, devices written into the extracted core as netlist lines or
-resized there. LW-5: the kept design (MDTN2 five MDTN, op hints
+resized there. LW-5: the design then kept (MDTN2 five MDTN, op hints
 regenerated): wakeup at 2 and 0.1 mA, wake_step, loop (0.1 and 20 mA),
 psr, iq, load_step, powerdown, ipd and the six sequencing benches at the
 four corners, and `signoff run signoff/core.toml`. LW-6: wakeup at 0.1 mA
@@ -1055,7 +1056,7 @@ and wake_step at the supply crossings (VIN 1.4 and 1.6 V, AUX 3.0 and
   operating points of bufloop at tt and ss_cold and of loop at tt, 0.1 mA,
   were no longer found (gmin and source stepping failed; with a 1 GOhm
   rshunt in the deck, found).
-- Not kept: the window's sink at five MDTN (F56) meets the row with no
+- Not kept then: the window's sink at five MDTN (F56) met the row with no
   new node.
 - Also tried (LW-3, LW-4): the window's sink at three, six and seven
   MDTN: three gave the step 2 us after EN 187.94 mV at ss_hot; six left
@@ -1065,3 +1066,89 @@ and wake_step at the supply crossings (VIN 1.4 and 1.6 V, AUX 3.0 and
   amplifier's boosts held by the window: 2 mA wake-up 2.291 us at ff_hot,
   and with the window ending earlier the step 184.21 mV at ss_hot.
 
+
+## 13. The step 2 us after EN against the wake-up at 0.1 mA
+
+Runs, 2026-12-26. LU-1: wakeup with `--at iload=1e-4` and wake_step at the
+four corners, and `signoff run signoff/core.toml`, at f776843 (the
+window's sink back at fifteen MDTN). HS-1: scratch copies of LU-1's
+folders, devices written into the extracted core as netlist lines. HS-2:
+the first drawn hand-over sink (HS let down by a diode): wakeup at 0.1 and
+2 mA, wake_step, loop (0.1 and 20 mA), psr, iq, load_step, powerdown, ipd
+and the six sequencing benches at the four corners, wakeup at 0.1 mA and
+wake_step at the crossings. HS-3: the kept design (cd1acad's tree, op
+hints regenerated), the same benches at the four corners and `signoff run
+signoff/core.toml`. HS-4: wakeup at 0.1 mA and wake_step at the crossings
+of VIN 1.4 and 1.6 V, AUX 3.0 and 3.6 V and -40 and 105 C with tt, ss and
+ff devices (`--corner tt,ss_hot,ff_hot --at temp=-40,105`), 24 each.
+HS-5: loop, psr and imonloop at the four corners with op_state lengthened
+to 60 us and the op hints regenerated (not kept), and scratch copies of
+its loop folder at ss_cold, 0.1 mA. Figures are tt / ss_cold / ss_hot /
+ff_hot.
+
+### 13.1 F58. Five MDTN traded the step 2 us after EN for the wake-up at 0.1 mA
+- Seen: with the window's sink at five MDTN (F56), the step 2 us after EN
+  read 145.35 / 151.71 / 170.75 / 164.04 mV (W26) against 122.43 /
+  106.26 / 152.36 / 146.11 mV with fifteen (LU-1): at ss_hot 11.6 % past
+  the stretch undershoot's 152.94 mV (load_step's settled step), and at
+  ss_cold past the stretch's 120 mV where it had been under. A change
+  that worsens a listed miss's figure by over a tenth is left out; the
+  stretch row read load_step alone, so the sign-off did not show it.
+- Cause: one knob for two needs. The step 2 us after EN needs MPT2's idle
+  current on by then; at 0.1 mA the buffer (tails at 5 uA) sinks that
+  current only with some 90 mV of offset, which the unboosted error
+  amplifier builds over microseconds (F56). The window's sink sets when
+  the idle current arrives, for both at once. Six MDTN (HS-1): the step
+  139.29 / 146.99 / 166.76 / 161.43 mV and wakeup_light_load 1.113 /
+  1.322 / 1.094 / 1.033 us, VOUT peaking at 1.2174 V at ff_hot, 0.6 mV
+  under the band's top; met at the four corners with no margin left for
+  the crossings, which were not run.
+- Undone (f776843): MDTN2 fifteen MDTN again; wakeup_light_load 1.900 /
+  2.186 / 1.870 / 1.781 us (LU-1), listed as failing until the fix.
+- Fix: a hand-over sink at VG in buf. While the window is open, MHR (two
+  MDT, gate GB) feeds the diode MHD through the switch MHS (gate WN), and
+  MHI (ten MHD) sinks from VG a copy of MPT2's idle current, so the
+  buffer needs no offset for it. When the window closes, CHS (1 pF) holds
+  HS and the floor MHF (0.3/40 um at VBNB) lets HS down at 20 to 30 mV/us
+  (HS-3, read from the waveform at tt, ss_cold, ff_hot), so MHI's current
+  halves about each microsecond and the error amplifier takes MPT2's idle
+  over at its own pace; HS rests at VSS, so DC and the quiescent current
+  are unchanged. The window itself is as in F52, fifteen MDTN. HS-3:
+  wakeup_light_load 1.119 / 1.324 / 1.098 / 1.044 us, VOUT at most 7.2 mV
+  over its final value after the soft start; the step 2 us after EN
+  122.18 / 107.69 / 152.59 / 145.72 mV; undershoot 152.93 mV, PSR
+  37.06 dB, phase margin 51.78 deg, quiescent 112.57 uA, wake-up at 2 mA
+  1.112 to 1.258 us, sequencing peaks 1.2090 to 1.2333 V. HS-4:
+  wakeup_light_load 0.932 to 1.167 us and the step 98.93 to 152.59 mV,
+  24 of 24 each.
+- Layout: MHD and MHI at the end of row A, so HS's gates sit in the
+  channel above it, where WN and WP reach only the window's inverters;
+  MHS beside RT at the end of row B; HS's lane between IB_BUF's and
+  IB_VB's; MHF in two 20 um halves (MHF1, MHF2), one at each row's end.
+  Extracted coupling onto HS: 0.20 fF from WN, 0.16 fF from WP, 14.3 fF
+  from BOOST (which moves while the window is open and HS is driven).
+  Core 300.1 x 222.7 um, 66,838 um2 (58,799).
+- Left: the operating points of loop, psr and imonloop at ss_cold are
+  found only by ngspice's transient fallback (gmin and source stepping
+  fail; HS-3, W27), where before the sink they were found directly. Not
+  the hints: with op_state at 60 us, HS's hint 2 mV, the same (HS-5). In
+  scratch copies of the loop deck the operating point is found directly
+  with MHR or MHI taken out, and not with a 10 MOhm from HS to VSS or
+  without HS's hints (HS-5). The figures are read from the transient
+  fallback's state; not traced further.
+- Attempts (HS-1 scratch, HS-2 drawn; the step stayed within 2.4 mV of
+  LU-1's in each):
+  - HS let down by a diode (0.3/10 um, HS to VSS): 1.119 / 1.325 /
+    1.100 / 1.046 us drawn (HS-2), 0.931 to 1.172 us at the crossings;
+    but HS was nearly floating at DC (its level set by the diode's and
+    MHS's leakage), and loop's operating point at ss_cold, 0.1 mA, was
+    not found; the quiescent row, read 25 to 30 us after EN, took the
+    sink's slow tail (113.38 uA). With 0.3/5 um, VOUT peaked 7.9 mV over
+    its final value at ss_hot against 4.3 mV.
+  - floors at VBNB: one 0.3/10 um let HS down too fast, 1.433 / 1.694 /
+    2.731 / 3.086 us; two in series 1.113 to 1.321 us, peaks up to 9.5 mV;
+    0.15/20 um met the row, but drawn its via stubs broke M1.b; CHS at
+    2 pF with 0.3/20 um lagged GB in the window, 1.966 us at ss_cold.
+  - the first cut with MHR at 10 um and an ideal 25 nA pull-down: HS
+    never charged in the window (0.36 uA into 1 pF from below VSS), no
+    effect.
