@@ -308,6 +308,9 @@ design_review.rst: the review table
     model's record and the two listed-miss faults in signoff/pending);
     161.6 core-minutes (9652.0 s user, 46.0 s sys), 23 min 48 s. Its tables are
     the README's results.
+76. **D-hs**: ``make datasheet VALUES=`` W27's spec/values.csv
+    ``DATASHEET_FLAGS="-j 6"`` at cd1acad, with doc/requirements.txt in a
+    venv over the system's packages (KLayout's module), 2026-12-26.
 
 W1, S-li, S-tc40 and S-trim are on the schematic; W2 to W15 simulate the
 drawn core extracted and the other blocks from their schematics; W17 and P-2
