@@ -347,7 +347,7 @@ C {lab_pin.sym} 3820 930 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 3820 900 0 1 {name=l188 lab=VSS}
 T {HS's floor, 0.3/40 um in two halves: tens of nA from MDTN's bias; HS falls 20 to 30 mV/us after the window, so MHI halves about each us, and HS rests at VSS,
 its DC defined (F58: a diode 0.3/10 um in its place left HS nearly floating at DC, and loop's operating point at ss_cold, 0.1 mA, was not found;
-0.3/10 um here faded too fast, 3.09 us at ff_hot)} 3940 940 0 0 0.2 0.2 {}
+with MHF it is found, but only by ngspice's transient fallback; 0.3/10 um here faded too fast, 3.09 us at ff_hot)} 3940 940 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 3800 1000 0 0 {name=CHS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 970 0 0 {name=l183 lab=HS}

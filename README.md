@@ -156,7 +156,7 @@ F58, section 13):
   offset for it; when the window closes, CHS (1 pF) holds MHI's gate HS
   and the floor MHF (0.3/40 um at VBNB) lets it down at 20 to 30 mV/us, so
   the unboosted error amplifier takes MPT2's idle over at its own pace. HS
-  rests at VSS, so DC, the loop and the quiescent current are as before.
+  rests at VSS, so DC and the quiescent current are as before.
   The core is now 300.1 x 222.7 um (66,838 um2, 58,799 before).
 - Now, W27: wakeup_light_load 1.119 / 1.324 / 1.098 / 1.044 us, and 0.932 to
   1.167 us at the 24 crossings of VIN 1.4 and 1.6 V, AUX 3.0 and 3.6 V and

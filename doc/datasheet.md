@@ -424,8 +424,9 @@ takes that current instead: while the window is open MHI copies MPT2's
 idle from GB and sinks it from VG; when the window closes its gate HS is
 held on 1 pF and let down at 20 to 30 mV/us by a floor of tens of nA, so
 MHI hands the current over to the buffer as the error amplifier follows.
-HS rests at VSS: DC, the loop and the quiescent current are unchanged
-(F58). A window sink of five MDTN also met the 0.1 mA row, but raised the
+HS rests at VSS: DC and the quiescent current are unchanged, the phase
+margin 51.78 deg against 51.92 in W26 (F58; its operating point at
+ss_cold, section 8). A window sink of five MDTN also met the 0.1 mA row, but raised the
 step 2 us after EN to 170.75 mV at ss_hot (run W26), past a tenth over the
 stretch undershoot's figure, and was undone.
 
